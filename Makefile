@@ -1,0 +1,52 @@
+# DULCE build and checks
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(wildcard xschem/leaves/*.leaf)
+SCHEMATICS := $(patsubst xschem/leaves/%.leaf,xschem/%.sch,$(LEAVES))
+NETLISTS := $(patsubst xschem/leaves/%.leaf,build/xschem/%.spice,$(LEAVES))
+HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlists headers loop check test signoff clean
+.SECONDARY: $(SCHEMATICS)
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+headers: $(HEADERS)
+
+# schematics from their device lists
+xschem/%.sch: xschem/leaves/%.leaf xschem/leafgen.py
+	$(PYTHON) xschem/leafgen.py $< $@
+
+# netlists of the leaf cells
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
+	@test -s $@ || (echo "xschem wrote no netlist for $*"; exit 1)
+
+# model headers for hand runs
+build/header/%.spice: tools/kit_header.py
+	@mkdir -p build/header
+	$(PYTHON) tools/kit_header.py $* > $@
+
+loop: netlists
+	signoff sim signoff/dulce.toml loop --corner tt
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

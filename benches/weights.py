@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Pump weight bench."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dulce import cdr  # noqa: E402
+from dulce.spice import SimulationError  # noqa: E402
+from dulce.waveform import MeasureError  # noqa: E402
+
+LEVELS = (0.6, 0.9, 1.2)
+
+
+def main():
+    conditions = cdr.Conditions.from_environment()
+    print(f"weights bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
+    try:
+        # code from the arm currents at 1.8 V and 27 C
+        code = cdr.choose_pump_code(cdr.pump_search(conditions))
+        print(f"pump_code = {code}")
+
+        # ratios at the corner with the code held
+        found = cdr.pump_search(conditions, LEVELS, trim=False, name="pump_corner", codes=[code])
+        for level in LEVELS:
+            currents = found[(code, level)]
+            print(f"  vctrl {level} V: arm1 {currents['arm1'] * 1e6:.3f} uA, arm3 {currents['arm3'] * 1e6:.3f} uA, "
+                  f"sink {-currents['sink'] * 1e6:.3f} uA", flush=True)
+            for arm, ratio in cdr.ratios(currents).items():
+                print(f"ratio = {ratio:.5f}")
+    except SimulationError as error:
+        print(f"weights: {error}", file=sys.stderr)
+        return 1
+    except MeasureError as error:
+        print(f"weights: no value: {error}")
+        print("ratio = nan")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

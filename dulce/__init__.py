@@ -1,0 +1,1 @@
+"""DULCE bench measurements."""

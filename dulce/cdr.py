@@ -1,0 +1,441 @@
+"""Trim searches and whole-loop runs of the CDR."""
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure, spice
+from .prbs import prbs7, pwl, pwl_text
+from .waveform import MeasureError, read_table
+
+PERIOD = 2e-9
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+NOMINAL_CODE = 8
+WINDOW_START = 300e-9
+WINDOW_BITS = 127
+RUN_END = 570e-9
+PRESET_OFFSET = 0.010
+
+TOP = Path(__file__).resolve().parents[1] / "spice" / "dulce_cdr.spice"
+CLOCK_NODE = "xcdr.xcore.xdet.sample_clock"
+DATA_NODE = "xcdr.xcore.xdet.sample_data"
+
+
+@dataclass
+class Conditions:
+    """Supply, temperature and files of one corner."""
+
+    vdd: float
+    temp: float
+    folder: Path
+    header: str = ""
+    netlist: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        return cls(float(spice.environment("SIGNOFF_VDD")), float(spice.environment("SIGNOFF_TEMP")),
+                   Path(spice.environment("SIGNOFF_DIR")), spice.environment("SIGNOFF_HEADER"),
+                   spice.environment("SIGNOFF_NETLIST"))
+
+    def simulate(self, name, body, trim=False, folder=None):
+        """Run a deck at the corner, or at 1.8 V and 27 C of the same process for a trim search."""
+        overrides = f".param vdd={TRIM_VDD}\n.temp {TRIM_TEMP}\n" if trim else ""
+        top = f'.include "{TOP}"\n'
+        return spice.run(folder or self.folder, name, overrides + top + body, self.header, self.netlist)
+
+
+@dataclass
+class Codes:
+    band: int = 0
+    pump: int = NOMINAL_CODE
+    delay: int = NOMINAL_CODE
+    notes: dict = field(default_factory=dict)
+
+
+def bits(prefix, code, count=4):
+    """Sources that hold a code on static pins, most significant bit first."""
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in reversed(range(count)))
+
+
+def code_bits(prefix, parameter, count=4):
+    """Sources that follow a code parameter, so that alterparam can step it."""
+    lines = []
+    for bit in reversed(range(count)):
+        level = f"floor({parameter}/{2 ** bit})-2*floor({parameter}/{2 ** (bit + 1)})"
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {{vdd*({level})}}")
+    return "\n".join(lines)
+
+
+def foreach(values):
+    return " ".join(str(value) for value in values)
+
+
+# Trim step 1: band nearest 500 MHz at 0.9 V
+
+def band_search(conditions):
+    """The band whose clock_out is nearest 500 MHz with vctrl forced to 0.9 V, at 1.8 V and 27 C."""
+    print("band search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
+    body = f"""
+.param band=0
+vdd vdd 0 {{vdd}}
+vload vdd_load 0 {{vdd}}
+vdata data_in 0 0
+vforce vctrl 0 0.9
+{bits("delay_trim", NOMINAL_CODE)}
+{bits("pump_trim", NOMINAL_CODE)}
+{code_bits("band", "band", 2)}
+xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
++ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl dulce_cdr
+xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
+.control
+set wr_singlescale
+set wr_vecnames
+foreach band 0 1 2 3
+  alterparam band = $band
+  reset
+  tran 4p 40n 0 4p
+  wrdata band_{{$band}}.txt v(clock_out)
+end
+.endc
+"""
+    conditions.simulate("band_search", body, trim=True)
+    frequencies = {}
+    for band in range(4):
+        table = read_table(conditions.folder / f"band_{band}.txt", ["v(clock_out)"])
+        frequencies[band] = measure.frequency(table["time"], table["v(clock_out)"], TRIM_VDD / 2, after=10e-9)
+        print(f"  band {band}: {frequencies[band] / 1e6:.1f} MHz", flush=True)
+    return min(frequencies, key=lambda band: abs(frequencies[band] - 500e6)), frequencies
+
+
+# Trim step 2: sink against sources, one arm at a time
+
+def core_deck(clock_lines, data_lines, vctrl, delay_code, pump_code, extra=""):
+    return f"""
+vdd vdd 0 {{vdd}}
+vforce vctrl 0 {vctrl}
+{clock_lines}
+{data_lines}
+{delay_code}
+{pump_code}
+xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
+xcore vdd 0 data_in clock clock_b vctrl bias_pump bias_buffer bias_delay
++ delay_trim3 delay_trim2 delay_trim1 delay_trim0 pump_trim3 pump_trim2 pump_trim1 pump_trim0 data_out dulce_core
+cdata_out data_out 0 5f
+vvco_load bias_vco vco_load 0
+xvco_load vco_load vco_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+{extra}
+"""
+
+
+def slow_clock_lines():
+    """50 MHz clock, and one data transition at a falling clock edge, so each arm is on alone for 10 ns."""
+    clock = "vclock_source clock_source 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)\nrclock clock_source clock 50\n"
+    clock += "vclock_b_source clock_b_source 0 pulse({vdd} 0 0 50p 50p 9.95n 20n)\nrclock_b clock_b_source clock_b 50"
+    data = "vdata_source data_source 0 pwl(0 0 50n 0 50.1n {vdd} 90n {vdd} 90.1n 0)\nrdata data_source data_in 50"
+    return clock, data
+
+
+ARM_WINDOWS = {"arm1": (92e-9, 98e-9), "sink": (102e-9, 108e-9), "arm3": (112e-9, 118e-9), "idle": (122e-9, 128e-9)}
+
+
+def arm_currents(path):
+    """Mean current into vctrl while each arm is on alone, less the idle current."""
+    table = read_table(path, ["i(vforce)"])
+    means = {name: measure.mean(table["time"], table["i(vforce)"], start, stop)
+             for name, (start, stop) in ARM_WINDOWS.items()}
+    idle = means.pop("idle")
+    return {name: value - idle for name, value in means.items()}
+
+
+def ratios(currents):
+    """Sink over each source arm, as magnitudes."""
+    for name in ("arm1", "arm3"):
+        if currents[name] <= 0:
+            raise MeasureError(f"{name} sources no current into vctrl ({currents[name] * 1e6:.3g} uA)")
+    if currents["sink"] >= 0:
+        raise MeasureError(f"the sink draws no current from vctrl ({currents['sink'] * 1e6:.3g} uA)")
+    return {name: -currents["sink"] / currents[name] for name in ("arm1", "arm3")}
+
+
+def pump_search(conditions, levels=(0.9,), trim=True, name="pump_search", codes=range(16)):
+    """Arm currents for each pump code and vctrl level. Returns {(code, level): currents}."""
+    print(f"pump search at {'1.8 V, 27 C' if trim else 'the corner'}, vctrl {', '.join(map(str, levels))} V", flush=True)
+    clock, data = slow_clock_lines()
+    body = ".param code=8 level=0.9\n" + core_deck(clock, data, "{level}", bits("delay_trim", NOMINAL_CODE),
+                                                   code_bits("pump_trim", "code"))
+    body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+foreach level {foreach(levels)}
+  foreach code {foreach(codes)}
+    alterparam level = $level
+    alterparam code = $code
+    reset
+    tran 5p 130n 0 20p
+    wrdata {name}_{{$code}}_{{$level}}.txt i(vforce)
+  end
+end
+.endc
+"""
+    conditions.simulate(name, body, trim=trim)
+    found = {}
+    for level in levels:
+        for code in codes:
+            found[(code, level)] = arm_currents(conditions.folder / f"{name}_{code}_{level}.txt")
+    return found
+
+
+def choose_pump_code(currents):
+    """The code whose sink is nearest twice the mean source."""
+    def error(code):
+        values = currents[(code, 0.9)]
+        return abs(-values["sink"] / ((values["arm1"] + values["arm3"]) / 2) - 2.0)
+    return min((code for code, level in currents if level == 0.9), key=error)
+
+
+# Trim step 3: delay code that nulls the net charge with the clock at bit centre
+
+def fast_clock_lines(phase):
+    clock = f"vclock_source clock_source 0 pulse(0 {{vdd}} {phase:.6e} 50p 50p 0.95n 2n)\nrclock clock_source clock 50\n"
+    clock += f"vclock_b_source clock_b_source 0 pulse({{vdd}} 0 {phase:.6e} 50p 50p 0.95n 2n)\nrclock_b clock_b_source clock_b 50"
+    return clock
+
+
+def pattern_lines(cycles=12):
+    """Data 1100 repeated from 4 ns, with 100 ps edges from a 50 ohm source."""
+    pattern = [1, 1, 0, 0] * cycles
+    text = pwl_text(pwl(pattern, PERIOD, 100e-12, TRIM_VDD, start=4e-9))
+    return f"vdata_source data_source 0 pwl({text})\nrdata data_source data_in 50"
+
+
+def charge_per_transition(path, start, stop):
+    table = read_table(path, ["i(vforce)"])
+    transitions = (stop - start) / (2 * PERIOD)
+    return measure.mean(table["time"], table["i(vforce)"], start, stop) * (stop - start) / transitions
+
+
+def delay_search(conditions, pump_code):
+    """Net pump charge per transition for each delay code, the clock at the centre of sample_data."""
+    print("delay search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
+
+    # centre the sampling edge
+    phase = 0.5e-9
+    for attempt in range(2):
+        body = ".param code=8\n" + core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, code_bits("delay_trim", "code"),
+                                             bits("pump_trim", pump_code))
+        body += """
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 40n 0 5p
+wrdata centre.txt v(xcore.xdet.sample_clock) v(xcore.xdet.sample_data)
+.endc
+"""
+        conditions.simulate(f"delay_centre_{attempt}", body, trim=True)
+        table = read_table(conditions.folder / "centre.txt", ["v(xcore.xdet.sample_clock)", "v(xcore.xdet.sample_data)"])
+        edges = [edge for edge in measure.crossings(table["time"], table["v(xcore.xdet.sample_clock)"], TRIM_VDD / 2)
+                 if edge > 8e-9]
+        transitions = measure.crossings(table["time"], table["v(xcore.xdet.sample_data)"], TRIM_VDD / 2, "both")
+        offset = measure.bit_centre_offset(edges, transitions, PERIOD)
+        print(f"  clock phase {phase * 1e12:.1f} ps: edge {offset * 1e12:+.1f} ps from bit centre", flush=True)
+        phase = (phase - offset) % PERIOD
+
+    # step every delay code, and the untrimmed pair
+    body = ".param code=8 pump=8\n" + core_deck(fast_clock_lines(phase), pattern_lines(), 0.9,
+                                                code_bits("delay_trim", "code"), code_bits("pump_trim", "pump"))
+    body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code {foreach(range(16))}
+  alterparam code = $code
+  alterparam pump = {pump_code}
+  reset
+  tran 2p 40n 0 5p
+  wrdata delay_{{$code}}.txt i(vforce)
+end
+alterparam code = {NOMINAL_CODE}
+alterparam pump = {NOMINAL_CODE}
+reset
+tran 2p 40n 0 5p
+wrdata delay_untrimmed.txt i(vforce)
+.endc
+"""
+    conditions.simulate("delay_search", body, trim=True)
+    charges = {code: charge_per_transition(conditions.folder / f"delay_{code}.txt", 12e-9, 36e-9) for code in range(16)}
+    untrimmed = charge_per_transition(conditions.folder / "delay_untrimmed.txt", 12e-9, 36e-9)
+    for code, charge in charges.items():
+        print(f"  delay code {code:2d}: {charge * 1e15:+.2f} fC a transition", flush=True)
+    return charges, untrimmed
+
+
+def choose_delay_code(charges):
+    """The code next to the sign change of the net charge with the smaller magnitude."""
+    codes = sorted(charges)
+    changes = [code for code, following in zip(codes, codes[1:]) if (charges[code] > 0) != (charges[following] > 0)]
+    if not changes:
+        raise MeasureError("the net charge keeps one sign over every delay code: the trim cannot centre the edge")
+    code = changes[0]
+    return min((code, code + 1), key=lambda one: abs(charges[one]))
+
+
+def trim(conditions):
+    """Codes chosen at 1.8 V and 27 C, in the order of the production procedure."""
+    codes = Codes()
+    codes.band, codes.notes["band_mhz"] = band_search(conditions)
+    currents = pump_search(conditions)
+    codes.pump = choose_pump_code(currents)
+    chosen = currents[(codes.pump, 0.9)]
+    codes.notes["arm_ua"] = (chosen["arm1"] + chosen["arm3"]) / 2 * 1e6
+    charges, untrimmed = delay_search(conditions, codes.pump)
+    codes.delay = choose_delay_code(charges)
+    codes.notes["untrimmed_fc"] = untrimmed * 1e15
+    print(f"codes: band {codes.band}, pump {codes.pump}, delay {codes.delay}", flush=True)
+    return codes
+
+
+# Locked control voltage from the VCO alone, at the corner
+
+def vco_frequencies(conditions, band, levels, name):
+    body = f"""
+.param level=0.9
+vdd vdd 0 {{vdd}}
+vforce vctrl 0 {{level}}
+{bits("band", band, 2)}
+xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
+xvco vdd 0 vctrl bias_vco band1 band0 clock clock_b clock_out dulce_vco
+cclock clock 0 50f
+cclock_b clock_b 0 50f
+cclock_out clock_out 0 20f
+.control
+set wr_singlescale
+set wr_vecnames
+foreach level {foreach(levels)}
+  alterparam level = $level
+  reset
+  tran 4p 40n 0 4p
+  wrdata {name}_{{$level}}.txt v(clock_out)
+end
+.endc
+"""
+    conditions.simulate(name, body)
+    found = {}
+    for level in levels:
+        table = read_table(conditions.folder / f"{name}_{level}.txt", ["v(clock_out)"])
+        found[level] = measure.frequency(table["time"], table["v(clock_out)"], conditions.vdd / 2, after=10e-9)
+    return found
+
+
+def locked_vctrl(conditions, band):
+    """The vctrl at which the VCO alone runs at 500 MHz, by two rounds of interpolation."""
+    print("locked vctrl from the VCO alone at the corner", flush=True)
+    points = vco_frequencies(conditions, band, (0.6, 0.9, 1.2), "vco_coarse")
+    for attempt in range(2):
+        ordered = sorted(points.items())
+        pairs = [(low, high) for low, high in zip(ordered, ordered[1:]) if low[1] <= 500e6 <= high[1]]
+        if not pairs:
+            raise MeasureError(f"the VCO does not reach 500 MHz in band {band} between 0.6 and 1.2 V")
+        (v0, f0), (v1, f1) = pairs[0]
+        estimate = round(v0 + (500e6 - f0) * (v1 - v0) / (f1 - f0), 4)
+        print(f"  estimate {estimate:.4f} V", flush=True)
+        if attempt == 1 or abs(v1 - v0) < 0.004:
+            return estimate
+        points |= vco_frequencies(conditions, band, (estimate,), f"vco_fine_{attempt}")
+    return estimate
+
+
+# Whole loop
+
+def cdr_instance(top="dulce_cdr"):
+    return f"""xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
++ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl {top}"""
+
+
+def loop_deck(conditions, codes, preset, data, end, top, saved, extra=""):
+    return f"""{extra}
+vdd vdd 0 {{vdd}}
+vload vdd_load 0 {{vdd}}
+{data}
+{bits("delay_trim", codes.delay)}
+{bits("pump_trim", codes.pump)}
+{bits("band", codes.band, 2)}
+{cdr_instance(top)}
+xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
+.ic v(vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {end * 1e9:.3f}n 0 4p
+wrdata loop.txt {" ".join(saved)}
+.endc
+"""
+
+
+def start_phase(conditions, codes, preset, top="dulce_cdr"):
+    """The phase of the sampling edges soon after start, with no data transition yet."""
+    data = "vdata data_in 0 0"
+    body = loop_deck(conditions, codes, preset, data, 14e-9, top, [f"v({CLOCK_NODE})"])
+    conditions.simulate("start_phase", body, folder=conditions.folder / "start")
+    table = read_table(conditions.folder / "start" / "loop.txt", [f"v({CLOCK_NODE})"])
+    edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 4e-9]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} sampling edges in the first 14 ns: the VCO does not start")
+    return edges[-1] % PERIOD
+
+
+def data_source(conditions, phase, end):
+    """PRBS7 from a 50 ohm source with 100 ps edges, bit boundaries on the given phase."""
+    count = int(end / PERIOD) + 2
+    points = pwl(prbs7(count), PERIOD, 100e-12, conditions.vdd, start=phase)
+    return f"vdata_source data_source 0 pwl({pwl_text(points)})\nrdata data_source data_in 50"
+
+
+def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra=""):
+    """Start a whole-loop run in its own folder and return the process."""
+    saved = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(vctrl)", "i(vdd)"]
+    body = loop_deck(conditions, codes, preset, data_source(conditions, phase, RUN_END), RUN_END, top, saved, extra)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "loop.sp"
+    includes = "".join(f'.include "{path}"\n' for path in (conditions.header, conditions.netlist, TOP))
+    deck.write_text(f"* loop\n{includes}{body}\n.end\n")
+    print(f"  ngspice {deck}", flush=True)
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=open(folder / "loop.log", "w"),
+                            stderr=subprocess.STDOUT)
+
+
+def finish_loop(process, folder):
+    code = process.wait()
+    log = (folder / "loop.log").read_text()
+    bad = [line for line in log.splitlines() if spice.ERRORS.search(line)]
+    if code != 0 or bad:
+        raise spice.SimulationError(f"{folder / 'loop.sp'}: {bad[0] if bad else f'exit code {code}'}")
+
+
+def loop_figures(path, vdd):
+    """Lock, errors, jitter, offset and power from a whole-loop waveform."""
+    names = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(vctrl)", "i(vdd)"]
+    table = read_table(path, names)
+    time = table["time"]
+    edges = measure.crossings(time, table[f"v({CLOCK_NODE})"], vdd / 2)
+    window = measure.window_edges(edges, WINDOW_START, WINDOW_BITS, PERIOD)
+    reference = measure.mean_phase(window, PERIOD)
+    locked = measure.lock_time(edges, reference, window[-1], PERIOD)
+    transitions = measure.crossings(time, table[f"v({DATA_NODE})"], vdd / 2, "both")
+    received = [int(value > vdd / 2) for value in measure.sample(time, table["v(data_out)"], [edge + PERIOD / 2 for edge in window])]
+    stop = window[-1] + PERIOD / 2
+    return {
+        "lock_ns": locked * 1e9,
+        "bit_errors": measure.bit_errors(received, prbs7(WINDOW_BITS)),
+        "ddj_ps": measure.peak_to_peak(window, PERIOD) * 1e12,
+        "offset_ps": measure.bit_centre_offset(window, transitions, PERIOD) * 1e12,
+        "power_mw": measure.mean_power(time, table["i(vdd)"], vdd, window[0], stop) * 1e3,
+        "vctrl_v": measure.mean(time, table["v(vctrl)"], window[0], stop),
+    }
+
+
+def cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system + usage.user + usage.system

@@ -1,0 +1,149 @@
+"""Timing, retiming and power figures from waveforms."""
+
+import bisect
+import math
+
+from .waveform import MeasureError
+
+
+def crossings(time, values, level, direction="rise"):
+    """Times at which the waveform crosses level, interpolated linearly."""
+    if direction not in ("rise", "fall", "both"):
+        raise ValueError(f"direction {direction!r}")
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        rising = before < 0 <= after
+        falling = before >= 0 > after
+        if rising and direction != "fall" or falling and direction != "rise":
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def frequency(time, values, level, after=0.0, cycles=10):
+    """Mean frequency in Hz over the rising crossings after a start time."""
+    edges = [edge for edge in crossings(time, values, level) if edge >= after]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"{len(edges)} rising edges after {after * 1e9:g} ns, and {cycles + 1} are needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def wrap(delta, period):
+    """A time difference folded into [-period/2, period/2)."""
+    return (delta + period / 2) % period - period / 2
+
+
+def window_edges(edges, start, count, period):
+    """The first count edges at or after start, which must come once a period."""
+    index = bisect.bisect_left(edges, start)
+    chosen = edges[index:index + count]
+    if len(chosen) < count:
+        raise MeasureError(f"{len(chosen)} sampling edges from {start * 1e9:g} ns, and {count} are needed")
+    for earlier, later in zip(chosen, chosen[1:]):
+        if not 0.5 * period < later - earlier < 1.5 * period:
+            raise MeasureError(f"sampling edges {earlier * 1e9:.4f} and {later * 1e9:.4f} ns are not one period apart")
+    return chosen
+
+
+def grid_deviations(edges, period):
+    """Each edge's distance from an ideal grid of the given period through the first edge."""
+    return [edge - edges[0] - index * period for index, edge in enumerate(edges)]
+
+
+def peak_to_peak(edges, period):
+    deviations = grid_deviations(edges, period)
+    return max(deviations) - min(deviations)
+
+
+def mean_phase(edges, period):
+    """The window's mean edge time, folded to one period after the first edge."""
+    return edges[0] + sum(grid_deviations(edges, period)) / len(edges)
+
+
+def lock_time(edges, reference, stop, period, tolerance=0.05):
+    """The first edge after which every edge up to stop lies within tolerance UI of the reference phase."""
+    considered = [edge for edge in edges if edge <= stop]
+    if not considered:
+        raise MeasureError("no sampling edge before the end of the window")
+    locked = None
+    for edge in reversed(considered):
+        if abs(wrap(edge - reference, period)) > tolerance * period:
+            break
+        locked = edge
+    if locked is None:
+        raise MeasureError("the loop is not locked at the end of the window")
+    return locked
+
+
+def bit_centre_offset(edges, transitions, period):
+    """Mean of each edge's distance from the centre of the bit that it samples; positive is late."""
+    if not transitions:
+        raise MeasureError("the data has no transition")
+    offsets = []
+    for edge in edges:
+        index = bisect.bisect_left(transitions, edge)
+        if index == 0:
+            raise MeasureError(f"no data transition before the sampling edge at {edge * 1e9:.4f} ns")
+        offsets.append(wrap(edge - transitions[index - 1] - period / 2, period))
+    return sum(offsets) / len(offsets)
+
+
+def sample(time, values, moments):
+    """Values at the given moments, interpolated linearly."""
+    found = []
+    for moment in moments:
+        index = bisect.bisect_left(time, moment)
+        if index < len(time) and time[index] == moment:
+            found.append(values[index])
+            continue
+        if index == 0 or index >= len(time):
+            raise MeasureError(f"no waveform at {moment * 1e9:.4f} ns")
+        share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+        found.append(values[index - 1] + share * (values[index] - values[index - 1]))
+    return found
+
+
+def bit_errors(received, sent):
+    """Errors of the received bits against the best alignment of one period of the sent sequence."""
+    if len(received) != len(sent):
+        raise MeasureError(f"{len(received)} bits received against a sequence of {len(sent)}")
+    count = len(sent)
+    return min(sum(received[index] != sent[(index + shift) % count] for index in range(count)) for shift in range(count))
+
+
+def mean(time, values, start, stop):
+    """Time average of a waveform between start and stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"averaging window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the run")
+    index = bisect.bisect_right(time, start)
+    points = [(start, sample(time, values, [start])[0])]
+    points += [(time[i], values[i]) for i in range(index, len(time)) if time[i] < stop]
+    points.append((stop, sample(time, values, [stop])[0]))
+    total = sum((v0 + v1) / 2 * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return total / (stop - start)
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power in watts drawn from a supply whose current into its positive pin is given."""
+    return -volts * mean(time, current, start, stop)
+
+
+def settle_time(time, supply, threshold, outputs, tolerance=0.1):
+    """Time from the supply passing threshold until every output stays within tolerance of its expected value.
+
+    outputs maps a name to (values, expected). Returns 0 where they are already there."""
+    passed = crossings(time, supply, threshold)
+    if not passed:
+        raise MeasureError(f"the supply never reaches {threshold:g} V")
+    latest = passed[0]
+    for name, (values, expected) in outputs.items():
+        if expected == 0:
+            raise MeasureError(f"{name} has an expected value of zero, so no relative tolerance applies")
+        outside = [abs(value - expected) > tolerance * abs(expected) for value in values]
+        if outside[-1]:
+            raise MeasureError(f"{name} ends at {values[-1]:.4g}, outside {tolerance:.0%} of {expected:.4g}: it never starts")
+        last = max((index for index, bad in enumerate(outside) if bad), default=None)
+        if last is not None:
+            latest = max(latest, time[last + 1])
+    return latest - passed[0]

@@ -1,0 +1,60 @@
+"""ngspice runs for the command benches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"unable to open input file|undefined parameter|could not find a valid modelname|"
+                    r"too (few|many) parameters for subcircuit", re.I)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class SimulationError(Exception):
+    """ngspice failed, or printed no figure that was asked for."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def run(folder, name, body, header=None, netlist=None):
+    """Write a deck of header, netlist and body into folder, run it, and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parts = [f"* {name}"]
+    parts += [f'.include "{header or environment("SIGNOFF_HEADER")}"']
+    parts += [f'.include "{netlist or environment("SIGNOFF_NETLIST")}"']
+    parts += [body, ".end", ""]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(parts))
+    print(f"  ngspice {deck.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if ERRORS.search(line) and "measure" not in line.lower()]
+    if done.returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"{deck}: {reason}")
+    return log
+
+
+def values(log, names):
+    """The last 'name = number' of each name asked for; a missing or failed one is an error."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                found[match[1].lower()] = math.nan
+    missing = [name for name in names if not math.isfinite(found.get(name.lower(), math.nan))]
+    if missing:
+        raise SimulationError(f"no value for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}

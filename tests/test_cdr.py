@@ -1,0 +1,159 @@
+"""Known-answer tests of the trim choices and the whole-loop figures."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from dulce import cdr
+from dulce.prbs import prbs7
+from dulce.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = cdr.PERIOD
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_band_nearest_500_mhz_in_either_order():
+    choose = load_script("vco_post").choose_band
+    assert choose({0: 430e6, 1: 490e6, 2: 515e6, 3: 600e6}) == 1
+    assert choose({0: 600e6, 1: 515e6, 2: 490e6, 3: 430e6}) == 2
+
+
+def currents(ratio, source=25e-6):
+    return {"arm1": source, "arm3": source, "sink": -ratio * source}
+
+
+def test_pump_code_nearest_two_in_either_order():
+    rising = {(code, 0.9): currents(1.8 + 0.03 * code) for code in range(16)}
+    assert cdr.choose_pump_code(rising) == 7
+    falling = {(code, 0.9): currents(2.25 - 0.03 * code) for code in range(16)}
+    assert cdr.choose_pump_code(falling) == 8
+
+
+def test_ratios_are_magnitudes_of_each_arm():
+    found = cdr.ratios({"arm1": 25e-6, "arm3": 20e-6, "sink": -50e-6})
+    assert found == {"arm1": pytest.approx(2.0), "arm3": pytest.approx(2.5)}
+
+
+def test_ratios_refuse_a_wrong_sign():
+    with pytest.raises(MeasureError, match="sink"):
+        cdr.ratios({"arm1": 25e-6, "arm3": 25e-6, "sink": 50e-6})
+    with pytest.raises(MeasureError, match="arm3"):
+        cdr.ratios({"arm1": 25e-6, "arm3": -25e-6, "sink": -50e-6})
+
+
+def test_delay_code_at_the_sign_change():
+    charges = {code: (6.5 - code) * 1e-15 for code in range(16)}
+    assert cdr.choose_delay_code(charges) in (6, 7)
+    charges = {code: (6.2 - code) * 1e-15 for code in range(16)}
+    assert cdr.choose_delay_code(charges) == 6
+    charges = {code: (code - 9.7) * 1e-15 for code in range(16)}
+    assert cdr.choose_delay_code(charges) == 10
+
+
+def test_delay_code_needs_a_sign_change():
+    with pytest.raises(MeasureError, match="one sign"):
+        cdr.choose_delay_code({code: (20 + code) * 1e-15 for code in range(16)})
+
+
+def test_bit_decoding():
+    assert cdr.bits("band", 2, 2) == "vband1 band1 0 {vdd*1}\nvband0 band0 0 {vdd*0}"
+
+
+def synthetic_loop(path, offset=40e-12, ripple=0.0, settle=0.0, error_bit=None, vdd=1.8, end=570e-9, step=20e-12):
+    """A waveform table as the loop bench writes it: known offset, jitter and lock."""
+    count = int(end / PERIOD) + 2
+    sent = prbs7(count)
+    data_phase = 0.37e-9
+    rows = ["time v({0}) v({1}) v(data_out) v(vctrl) i(vdd)".format(cdr.CLOCK_NODE, cdr.DATA_NODE)]
+
+    def edge_time(index):
+        wobble = ripple if index % 2 else 0.0
+        start = settle * 2.0 ** (-index / 10.0)
+        return data_phase + PERIOD / 2 + offset + index * PERIOD + wobble + start
+
+    edges = [edge_time(index) for index in range(count)]
+    rise = 40e-12
+
+    def clock_at(moment):
+        # linear 40 ps edges, so interpolation between 20 ps samples is exact
+        level = 0.0
+        for edge in edges:
+            if edge - PERIOD < moment < edge + PERIOD:
+                since = moment - edge
+                if 0 <= since < rise:
+                    level = max(level, since / rise)
+                elif rise <= since < PERIOD / 2:
+                    level = 1.0
+                elif PERIOD / 2 <= since < PERIOD / 2 + rise:
+                    level = max(level, 1 - (since - PERIOD / 2) / rise)
+        return vdd * level
+
+    def data_at(moment):
+        bit = int((moment - data_phase) // PERIOD) if moment >= data_phase else -1
+        level = sent[max(bit, 0)]
+        since = moment - data_phase - bit * PERIOD
+        if bit > 0 and since < rise and sent[bit] != sent[bit - 1]:
+            level = sent[bit - 1] + (sent[bit] - sent[bit - 1]) * since / rise
+        return vdd * level
+
+    steps = int(end / step)
+    edge_index = 0
+    for number in range(steps + 1):
+        moment = number * step
+        while edge_index + 1 < len(edges) and edges[edge_index + 1] <= moment:
+            edge_index += 1
+        # data_out holds the bit captured at the latest edge
+        captured = int((edges[edge_index] - data_phase) // PERIOD) if moment >= edges[0] else 0
+        value = sent[captured]
+        if error_bit is not None and captured == error_bit:
+            value ^= 1
+        rows.append(f"{moment:.6e} {clock_at(moment):.6g} {data_at(moment):.6g} {vdd * value:.4g} 0.9 -1e-3")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_loop_figures_of_a_clean_lock(tmp_path):
+    synthetic_loop(tmp_path / "loop.txt")
+    figures = cdr.loop_figures(tmp_path / "loop.txt", 1.8)
+    assert figures["bit_errors"] == 0
+    assert figures["offset_ps"] == pytest.approx(40, abs=1)
+    assert figures["ddj_ps"] < 1
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["lock_ns"] < 3
+
+
+def test_loop_figures_see_an_early_edge(tmp_path):
+    synthetic_loop(tmp_path / "loop.txt", offset=-70e-12)
+    assert cdr.loop_figures(tmp_path / "loop.txt", 1.8)["offset_ps"] == pytest.approx(-70, abs=1)
+
+
+def test_loop_figures_see_jitter(tmp_path):
+    synthetic_loop(tmp_path / "loop.txt", ripple=12e-12)
+    assert cdr.loop_figures(tmp_path / "loop.txt", 1.8)["ddj_ps"] == pytest.approx(12, abs=1)
+
+
+def test_loop_figures_count_a_wrong_bit(tmp_path):
+    synthetic_loop(tmp_path / "loop.txt", error_bit=200)
+    assert cdr.loop_figures(tmp_path / "loop.txt", 1.8)["bit_errors"] == 1
+
+
+def test_loop_figures_find_a_late_lock(tmp_path):
+    # 0.9 UI start, halving every ten bits, is inside 0.05 UI after bit 45
+    synthetic_loop(tmp_path / "loop.txt", settle=0.9 * PERIOD)
+    lock = cdr.loop_figures(tmp_path / "loop.txt", 1.8)["lock_ns"]
+    assert 80 < lock < 100
+
+
+def test_loop_figures_refuse_a_dead_clock(tmp_path):
+    rows = ["time v({0}) v({1}) v(data_out) v(vctrl) i(vdd)".format(cdr.CLOCK_NODE, cdr.DATA_NODE)]
+    rows += [f"{index * 1e-9:.6e} 0 0 0 0.9 0" for index in range(600)]
+    (tmp_path / "loop.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="sampling edges"):
+        cdr.loop_figures(tmp_path / "loop.txt", 1.8)
