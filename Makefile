@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(wildcard xschem/leaves/*.leaf)
 SCHEMATICS := $(patsubst xschem/leaves/%.leaf,xschem/%.sch,$(LEAVES))
 NETLISTS := $(patsubst xschem/leaves/%.leaf,build/xschem/%.spice,$(LEAVES))
-HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice)
+HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice ss_high.spice ff_low.spice stdcells.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists headers loop check test signoff clean
@@ -29,6 +29,10 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || (echo "xschem wrote no netlist for $*"; exit 1)
 
 # model headers for hand runs
+build/header/stdcells.spice:
+	@mkdir -p build/header
+	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
 build/header/%.spice: tools/kit_header.py
 	@mkdir -p build/header
 	$(PYTHON) tools/kit_header.py $* > $@

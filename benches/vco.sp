@@ -33,7 +33,7 @@ foreach band 0 1 2 3
     alterparam band = $band
     alterparam level = $level
     reset
-    tran 4p 40n 0 4p
+    tran 4p 50n 0 20p
     wrdata corner_{$band}_{$level}.txt v(clock_out)
   end
 end
@@ -45,7 +45,7 @@ foreach band 0 1 2 3
   alterparam band = $band
   alterparam level = 0.9
   reset
-  tran 4p 40n 0 4p
+  tran 4p 50n 0 20p
   wrdata trim_{$band}.txt v(clock_out)
 end
 .endc

@@ -15,7 +15,7 @@ TRIM_VDD = 1.8
 
 def clock_frequency(path, vdd):
     table = read_table(path, ["v(clock_out)"])
-    return frequency(table["time"], table["v(clock_out)"], vdd / 2, after=10e-9)
+    return frequency(table["time"], table["v(clock_out)"], vdd / 2, after=8e-9)
 
 
 def choose_band(frequencies):

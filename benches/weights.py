@@ -19,13 +19,12 @@ def main():
     print(f"weights bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
     try:
         # code from the arm currents at 1.8 V and 27 C
-        code = cdr.choose_pump_code(cdr.pump_search(conditions))
+        code, _ = cdr.pump_search(conditions)
         print(f"pump_code = {code}")
 
         # ratios at the corner with the code held
-        found = cdr.pump_search(conditions, LEVELS, trim=False, name="pump_corner", codes=[code])
         for level in LEVELS:
-            currents = found[(code, level)]
+            currents = cdr.pump_currents(conditions, code, level, trim=False, name="corner")
             print(f"  vctrl {level} V: arm1 {currents['arm1'] * 1e6:.3f} uA, arm3 {currents['arm3'] * 1e6:.3f} uA, "
                   f"sink {-currents['sink'] * 1e6:.3f} uA", flush=True)
             for arm, ratio in cdr.ratios(currents).items():

@@ -59,17 +59,35 @@ def bits(prefix, code, count=4):
     return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in reversed(range(count)))
 
 
-def code_bits(prefix, parameter, count=4):
-    """Sources that follow a code parameter, so that alterparam can step it."""
-    lines = []
-    for bit in reversed(range(count)):
-        level = f"floor({parameter}/{2 ** bit})-2*floor({parameter}/{2 ** (bit + 1)})"
-        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {{vdd*({level})}}")
-    return "\n".join(lines)
+def search_code(evaluate, rising, codes=16):
+    """The code nearest the zero of a monotonic figure, by bisection. Returns (code, {code: figure}).
 
+    Where the zero lies outside the range, the end code nearest it is returned."""
+    found = {}
 
-def foreach(values):
-    return " ".join(str(value) for value in values)
+    def figure(code):
+        if code not in found:
+            found[code] = evaluate(code)
+        return found[code]
+
+    def past(code):
+        return figure(code) >= 0 if rising else figure(code) <= 0
+
+    # first code at or past the zero
+    low, high = 0, codes
+    while low < high:
+        middle = (low + high) // 2
+        if past(middle):
+            high = middle
+        else:
+            low = middle + 1
+    if low == codes:
+        print(f"  no code reaches the zero: code {codes - 1} is the nearest", flush=True)
+        return codes - 1, found
+    if low == 0:
+        print("  every code is past the zero: code 0 is the nearest", flush=True)
+        return 0, found
+    return min((low - 1, low), key=lambda code: abs(figure(code))), found
 
 
 # Trim step 1: band nearest 500 MHz at 0.9 V
@@ -77,34 +95,28 @@ def foreach(values):
 def band_search(conditions):
     """The band whose clock_out is nearest 500 MHz with vctrl forced to 0.9 V, at 1.8 V and 27 C."""
     print("band search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
-    body = f"""
-.param band=0
+    frequencies = {}
+    for band in range(4):
+        body = f"""
 vdd vdd 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
 vdata data_in 0 0
 vforce vctrl 0 0.9
 {bits("delay_trim", NOMINAL_CODE)}
 {bits("pump_trim", NOMINAL_CODE)}
-{code_bits("band", "band", 2)}
-xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
-+ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl dulce_cdr
+{bits("band", band, 2)}
+{cdr_instance()}
 xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
 .control
 set wr_singlescale
 set wr_vecnames
-foreach band 0 1 2 3
-  alterparam band = $band
-  reset
-  tran 4p 40n 0 4p
-  wrdata band_{{$band}}.txt v(clock_out)
-end
+tran 4p 50n 0 20p
+wrdata band_{band}.txt v(clock_out)
 .endc
 """
-    conditions.simulate("band_search", body, trim=True)
-    frequencies = {}
-    for band in range(4):
+        conditions.simulate(f"band_{band}", body, trim=True)
         table = read_table(conditions.folder / f"band_{band}.txt", ["v(clock_out)"])
-        frequencies[band] = measure.frequency(table["time"], table["v(clock_out)"], TRIM_VDD / 2, after=10e-9)
+        frequencies[band] = measure.frequency(table["time"], table["v(clock_out)"], TRIM_VDD / 2, after=8e-9)
         print(f"  band {band}: {frequencies[band] / 1e6:.1f} MHz", flush=True)
     return min(frequencies, key=lambda band: abs(frequencies[band] - 500e6)), frequencies
 
@@ -159,41 +171,41 @@ def ratios(currents):
     return {name: -currents["sink"] / currents[name] for name in ("arm1", "arm3")}
 
 
-def pump_search(conditions, levels=(0.9,), trim=True, name="pump_search", codes=range(16)):
-    """Arm currents for each pump code and vctrl level. Returns {(code, level): currents}."""
-    print(f"pump search at {'1.8 V, 27 C' if trim else 'the corner'}, vctrl {', '.join(map(str, levels))} V", flush=True)
+def mean_ratio(currents):
+    """Sink over the mean of the two source arms."""
+    return -currents["sink"] / ((currents["arm1"] + currents["arm3"]) / 2)
+
+
+def pump_currents(conditions, code, level, trim=True, name="pump"):
+    """Arm currents at one pump code and vctrl level."""
+    label = f"{name}_{code}_{level}"
     clock, data = slow_clock_lines()
-    body = ".param code=8 level=0.9\n" + core_deck(clock, data, "{level}", bits("delay_trim", NOMINAL_CODE),
-                                                   code_bits("pump_trim", "code"))
+    body = core_deck(clock, data, level, bits("delay_trim", NOMINAL_CODE), bits("pump_trim", code))
     body += f"""
 .control
 set wr_singlescale
 set wr_vecnames
-foreach level {foreach(levels)}
-  foreach code {foreach(codes)}
-    alterparam level = $level
-    alterparam code = $code
-    reset
-    tran 5p 130n 0 20p
-    wrdata {name}_{{$code}}_{{$level}}.txt i(vforce)
-  end
-end
+tran 5p 130n 0 100p
+wrdata {label}.txt i(vforce)
 .endc
 """
-    conditions.simulate(name, body, trim=trim)
-    found = {}
-    for level in levels:
-        for code in codes:
-            found[(code, level)] = arm_currents(conditions.folder / f"{name}_{code}_{level}.txt")
-    return found
+    conditions.simulate(label, body, trim=trim)
+    currents = arm_currents(conditions.folder / f"{label}.txt")
+    print(f"  pump code {code:2d} at {level} V: sink over sources {mean_ratio(currents):.4f}", flush=True)
+    return currents
 
 
-def choose_pump_code(currents):
-    """The code whose sink is nearest twice the mean source."""
+def pump_search(conditions):
+    """The pump code whose sink is nearest twice the mean source, at 1.8 V, 27 C and vctrl 0.9 V."""
+    print("pump search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
+    measured = {}
+
     def error(code):
-        values = currents[(code, 0.9)]
-        return abs(-values["sink"] / ((values["arm1"] + values["arm3"]) / 2) - 2.0)
-    return min((code for code, level in currents if level == 0.9), key=error)
+        measured[code] = pump_currents(conditions, code, 0.9)
+        return mean_ratio(measured[code]) - 2.0
+
+    code, _ = search_code(error, rising=True)
+    return code, measured[code]
 
 
 # Trim step 3: delay code that nulls the net charge with the clock at bit centre
@@ -218,19 +230,21 @@ def charge_per_transition(path, start, stop):
 
 
 def delay_search(conditions, pump_code):
-    """Net pump charge per transition for each delay code, the clock at the centre of sample_data."""
+    """The delay code that nulls the net pump charge with the clock at the centre of sample_data.
+
+    Returns the code and the charge a transition at the untrimmed codes."""
     print("delay search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
 
     # centre the sampling edge
     phase = 0.5e-9
     for attempt in range(2):
-        body = ".param code=8\n" + core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, code_bits("delay_trim", "code"),
-                                             bits("pump_trim", pump_code))
+        body = core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, bits("delay_trim", NOMINAL_CODE),
+                         bits("pump_trim", pump_code))
         body += """
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 40n 0 5p
+tran 2p 40n 0 20p
 wrdata centre.txt v(xcore.xdet.sample_clock) v(xcore.xdet.sample_data)
 .endc
 """
@@ -243,55 +257,34 @@ wrdata centre.txt v(xcore.xdet.sample_clock) v(xcore.xdet.sample_data)
         print(f"  clock phase {phase * 1e12:.1f} ps: edge {offset * 1e12:+.1f} ps from bit centre", flush=True)
         phase = (phase - offset) % PERIOD
 
-    # step every delay code, and the untrimmed pair
-    body = ".param code=8 pump=8\n" + core_deck(fast_clock_lines(phase), pattern_lines(), 0.9,
-                                                code_bits("delay_trim", "code"), code_bits("pump_trim", "pump"))
-    body += f"""
+    # bisect on the sign of the net charge, which falls as the delay grows
+    def charge(label, delay, pump):
+        body = core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, bits("delay_trim", delay), bits("pump_trim", pump))
+        body += f"""
 .control
 set wr_singlescale
 set wr_vecnames
-foreach code {foreach(range(16))}
-  alterparam code = $code
-  alterparam pump = {pump_code}
-  reset
-  tran 2p 40n 0 5p
-  wrdata delay_{{$code}}.txt i(vforce)
-end
-alterparam code = {NOMINAL_CODE}
-alterparam pump = {NOMINAL_CODE}
-reset
-tran 2p 40n 0 5p
-wrdata delay_untrimmed.txt i(vforce)
+tran 2p 40n 0 20p
+wrdata delay_{label}.txt i(vforce)
 .endc
 """
-    conditions.simulate("delay_search", body, trim=True)
-    charges = {code: charge_per_transition(conditions.folder / f"delay_{code}.txt", 12e-9, 36e-9) for code in range(16)}
-    untrimmed = charge_per_transition(conditions.folder / "delay_untrimmed.txt", 12e-9, 36e-9)
-    for code, charge in charges.items():
-        print(f"  delay code {code:2d}: {charge * 1e15:+.2f} fC a transition", flush=True)
-    return charges, untrimmed
+        conditions.simulate(f"delay_{label}", body, trim=True)
+        value = charge_per_transition(conditions.folder / f"delay_{label}.txt", 12e-9, 36e-9)
+        print(f"  delay code {label}: {value * 1e15:+.3f} fC a transition", flush=True)
+        return value
 
-
-def choose_delay_code(charges):
-    """The code next to the sign change of the net charge with the smaller magnitude."""
-    codes = sorted(charges)
-    changes = [code for code, following in zip(codes, codes[1:]) if (charges[code] > 0) != (charges[following] > 0)]
-    if not changes:
-        raise MeasureError("the net charge keeps one sign over every delay code: the trim cannot centre the edge")
-    code = changes[0]
-    return min((code, code + 1), key=lambda one: abs(charges[one]))
+    code, _ = search_code(lambda code: charge(str(code), code, pump_code), rising=False)
+    untrimmed = charge("untrimmed", NOMINAL_CODE, NOMINAL_CODE)
+    return code, untrimmed
 
 
 def trim(conditions):
     """Codes chosen at 1.8 V and 27 C, in the order of the production procedure."""
     codes = Codes()
     codes.band, codes.notes["band_mhz"] = band_search(conditions)
-    currents = pump_search(conditions)
-    codes.pump = choose_pump_code(currents)
-    chosen = currents[(codes.pump, 0.9)]
+    codes.pump, chosen = pump_search(conditions)
     codes.notes["arm_ua"] = (chosen["arm1"] + chosen["arm3"]) / 2 * 1e6
-    charges, untrimmed = delay_search(conditions, codes.pump)
-    codes.delay = choose_delay_code(charges)
+    codes.delay, untrimmed = delay_search(conditions, codes.pump)
     codes.notes["untrimmed_fc"] = untrimmed * 1e15
     print(f"codes: band {codes.band}, pump {codes.pump}, delay {codes.delay}", flush=True)
     return codes
@@ -300,10 +293,12 @@ def trim(conditions):
 # Locked control voltage from the VCO alone, at the corner
 
 def vco_frequencies(conditions, band, levels, name):
-    body = f"""
-.param level=0.9
+    found = {}
+    for level in levels:
+        label = f"{name}_{level}"
+        body = f"""
 vdd vdd 0 {{vdd}}
-vforce vctrl 0 {{level}}
+vforce vctrl 0 {level}
 {bits("band", band, 2)}
 xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
 xvco vdd 0 vctrl bias_vco band1 band0 clock clock_b clock_out dulce_vco
@@ -313,19 +308,13 @@ cclock_out clock_out 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-foreach level {foreach(levels)}
-  alterparam level = $level
-  reset
-  tran 4p 40n 0 4p
-  wrdata {name}_{{$level}}.txt v(clock_out)
-end
+tran 4p 50n 0 20p
+wrdata {label}.txt v(clock_out)
 .endc
 """
-    conditions.simulate(name, body)
-    found = {}
-    for level in levels:
-        table = read_table(conditions.folder / f"{name}_{level}.txt", ["v(clock_out)"])
-        found[level] = measure.frequency(table["time"], table["v(clock_out)"], conditions.vdd / 2, after=10e-9)
+        conditions.simulate(label, body)
+        table = read_table(conditions.folder / f"{label}.txt", ["v(clock_out)"])
+        found[level] = measure.frequency(table["time"], table["v(clock_out)"], conditions.vdd / 2, after=8e-9)
     return found
 
 
@@ -368,7 +357,7 @@ xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p {end * 1e9:.3f}n 0 4p
+tran 2p {end * 1e9:.3f}n 0 20p
 wrdata loop.txt {" ".join(saved)}
 .endc
 """

@@ -30,11 +30,36 @@ def currents(ratio, source=25e-6):
     return {"arm1": source, "arm3": source, "sink": -ratio * source}
 
 
-def test_pump_code_nearest_two_in_either_order():
-    rising = {(code, 0.9): currents(1.8 + 0.03 * code) for code in range(16)}
-    assert cdr.choose_pump_code(rising) == 7
-    falling = {(code, 0.9): currents(2.25 - 0.03 * code) for code in range(16)}
-    assert cdr.choose_pump_code(falling) == 8
+def test_mean_ratio_of_the_two_sources():
+    assert cdr.mean_ratio({"arm1": 20e-6, "arm3": 30e-6, "sink": -50e-6}) == pytest.approx(2.0)
+    assert cdr.mean_ratio(currents(2.1)) == pytest.approx(2.1)
+
+
+def test_search_finds_a_rising_zero():
+    code, found = cdr.search_code(lambda code: 1.8 + 0.03 * code - 2.0, rising=True)
+    assert code == 7
+    assert len(found) <= 5
+
+
+def test_search_finds_a_falling_zero():
+    code, _ = cdr.search_code(lambda code: (6.2 - code) * 1e-15, rising=False)
+    assert code == 6
+    code, _ = cdr.search_code(lambda code: (6.7 - code) * 1e-15, rising=False)
+    assert code == 7
+
+
+def test_search_takes_the_nearer_neighbour_in_either_order():
+    assert cdr.search_code(lambda code: code - 9.7, rising=True)[0] == 10
+    assert cdr.search_code(lambda code: 9.7 - code, rising=False)[0] == 10
+    assert cdr.search_code(lambda code: code - 9.3, rising=True)[0] == 9
+    assert cdr.search_code(lambda code: 9.3 - code, rising=False)[0] == 9
+
+
+def test_search_stops_at_the_ends():
+    assert cdr.search_code(lambda code: code + 5, rising=True)[0] == 0
+    assert cdr.search_code(lambda code: code - 40, rising=True)[0] == 15
+    assert cdr.search_code(lambda code: -code - 5, rising=False)[0] == 0
+    assert cdr.search_code(lambda code: 40 - code, rising=False)[0] == 15
 
 
 def test_ratios_are_magnitudes_of_each_arm():
@@ -47,20 +72,6 @@ def test_ratios_refuse_a_wrong_sign():
         cdr.ratios({"arm1": 25e-6, "arm3": 25e-6, "sink": 50e-6})
     with pytest.raises(MeasureError, match="arm3"):
         cdr.ratios({"arm1": 25e-6, "arm3": -25e-6, "sink": -50e-6})
-
-
-def test_delay_code_at_the_sign_change():
-    charges = {code: (6.5 - code) * 1e-15 for code in range(16)}
-    assert cdr.choose_delay_code(charges) in (6, 7)
-    charges = {code: (6.2 - code) * 1e-15 for code in range(16)}
-    assert cdr.choose_delay_code(charges) == 6
-    charges = {code: (code - 9.7) * 1e-15 for code in range(16)}
-    assert cdr.choose_delay_code(charges) == 10
-
-
-def test_delay_code_needs_a_sign_change():
-    with pytest.raises(MeasureError, match="one sign"):
-        cdr.choose_delay_code({code: (20 + code) * 1e-15 for code in range(16)})
 
 
 def test_bit_decoding():
@@ -157,3 +168,30 @@ def test_loop_figures_refuse_a_dead_clock(tmp_path):
     (tmp_path / "loop.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError, match="sampling edges"):
         cdr.loop_figures(tmp_path / "loop.txt", 1.8)
+
+
+def current_table(path, levels):
+    rows = ["time i(vforce)"]
+    for index in range(1301):
+        moment = index * 0.1e-9
+        value = next((level for (start, stop), level in levels if start <= moment < stop), 0.2e-6)
+        rows.append(f"{moment:.6e} {value:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_arm_currents_less_idle(tmp_path):
+    current_table(tmp_path / "arms.txt", [((90e-9, 100e-9), 25.2e-6), ((100e-9, 110e-9), -49.8e-6), ((110e-9, 120e-9), 24.2e-6)])
+    found = cdr.arm_currents(tmp_path / "arms.txt")
+    assert found["arm1"] == pytest.approx(25e-6)
+    assert found["sink"] == pytest.approx(-50e-6)
+    assert found["arm3"] == pytest.approx(24e-6)
+
+
+def test_charge_per_transition(tmp_path):
+    # 2 fC a transition: 1 uA for 2 ns in every 4 ns
+    rows = ["time i(vforce)"]
+    for index in range(401):
+        moment = index * 0.1e-9
+        rows.append(f"{moment:.6e} {1e-6 if (moment % 4e-9) < 2e-9 else 0.0:.6e}")
+    (tmp_path / "charge.txt").write_text("\n".join(rows) + "\n")
+    assert cdr.charge_per_transition(tmp_path / "charge.txt", 12e-9, 36e-9) == pytest.approx(2e-15, rel=0.05)

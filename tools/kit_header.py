@@ -22,13 +22,15 @@ def section(path, name):
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2):
-        raise SystemExit("usage: kit_header.py PROCESS [res_high|res_low]")
+    if len(arguments) != 1:
+        raise SystemExit("usage: kit_header.py SECTION[_high|_low]")
+    section_name, _, level = arguments[0].partition("_")
+    if level not in ("high", "low"):
+        section_name, level = arguments[0], ""
 
-    # swap the passive corner in, as for the crossed corners
-    text = "\n".join(section(LIBRARY, arguments[0]))
-    if len(arguments) == 2:
-        level = arguments[1].split("_")[1]
+    # swap the passive corner in, as signoff does for its corners
+    text = "\n".join(section(LIBRARY, section_name))
+    if level:
         text = text.replace("res_nom", f"res_{level}").replace("cap_nom", f"cap_{level}")
         text = text.replace("res_typical__cap_typical", f"res_{level}__cap_{level}")
     print(text)

@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each note records a failure met while designing DULCE, its cause and the fix. Figures are from the schematic unless a note says otherwise, and each names the deck or bench that gave it.
+
+Detector
+--------
+
+Delay line too slow
+   The first delay trim (two starved stages with switched MOS varactors and restoring inverters) gave 290 to 360 ps at code 1000 and 35 to 50 ps between rising and falling edges. The varactors switched only between about 0.5 and 1.7 fF, so the fixed load dominated. The line now has one stage starved on both sides, and each bit switches current units off and a varactor pair on together (``det_delay_trim.sp``, tt: 101 ps at code 0000, 135 ps at 1000, 246 ps at 1111).
+
+XOR too slow and skewed
+   A complex-gate XOR driving 10 fF took 165 ps and loaded the flip-flops, so clock-to-Q rose to 145 ps. With output inverters it still showed 93 ps of skew between its true and inverted outputs, because of the internal node of the series PMOS stack. The XOR is now a pass-gate multiplexer with output inverters.
+
+Unequal flip-flop edges
+   Clock-to-Q was 115 ps rising and 144 ps falling. The output latch pull-up (M7) was widened to 1.5 um and the output pull-down (M10) to 1 um, which gives 143 and 130 ps (``det_clock_to_q.sp``, tt).
+
+Trim range below code 1000
+   The shortest delay of the line is about 100 ps, so with code 1000 set near the flip-flop clock-to-Q (136 ps at tt) only 29 to 43 ps of range is left below it, and the LSB is 4 to 7 ps near code 1000. The range above is 111 to 128 ps. This is open: a longer clock-to-Q or matched delay copies in front of the XORs would centre the range.
+
+Charge pump
+-----------
+
+Trim units drifting over corners
+   Narrow sink trim units (W of 0.5 to 0.57 um) moved the LSB by about 17% over corners, so code 1000 gave a ratio of 1.978 at ss_cold and 2.044 at ff_hot. The 15 trim units are now identical devices of W = 1.4 um and L = 6 um, whose ratio to a fixed unit holds within 1% over the three corners.
+
+Uneven step at code 1000
+   Bit 3 used one full unit while the lower bits used narrow units, so the step from 0111 to 1000 was 2.2 LSB. All trim units are now the same device, and bit n switches 2^n of them.
+
+Dump buffer loop gain below 40 dB
+   With the sink on at vctrl = 1.2 V the buffer's DC loop gain was 39 dB at tt and negative at ss_cold. Its output could carry only 60 uA against the 50 uA of the sink, and the low-threshold PMOS cascodes had little gain. The tails were raised to 15 uA (90 uA of output capacity), the PMOS cascodes lengthened to 1 um and the NMOS outputs widened to 12 um. The lowest loop gain is now 41.4 dB at ss_cold (``buffer.sp``).
+
+Buffer phase margin at ff_hot
+   After that change the margin fell to 50 degrees at ff_hot. The dump node capacitor was enlarged from 30 by 30 um to 40 by 40 um, which gives 65 degrees.
+
+VCO
+---
+
+Ring frozen by its latches
+   Latches on vdd and vss overpowered the starved inverters, and the ring stopped after one transition. Their sources now sit on the starved rails.
+
+V-to-I in triode
+   The thick-threshold PMOS diode of the control current sat at 0.54 V, so the converter went into triode and the frequency stopped rising above 1.1 V. The diode and the starve devices are now low-threshold PMOS, and the converter is a low-threshold NMOS.
+
+Kvco out of range
+   Kvco was 707 MHz/V at first and 222 MHz/V at ss_cold after a first change. The degeneration resistor was set to 29 kohm, which gives 304 MHz/V at tt and 250 MHz/V at ss_cold (``vco_tune.sp``).
+
+Supply pushing
+   The frequency fell 7% for a supply 5% high. A resistor from the control mirror to ground adds a current that rises with the supply, and the drift is now 2.7% for 5%.
+
+Clock skew
+   ``clock`` and ``clock_b`` were 53 ps apart, and the first buffer inverter moved the skew by 64 ps for 0.4 um of PMOS width. A cross-coupled pair between the buffers' middle nodes now holds the phases together. At tt the skew is 2.6 ps, and at ss_cold and ff_hot it is 15 and 13 ps, which is still above the 5 ps of the budget.
+
+Benches
+-------
+
+Transients after ``alterparam`` and ``reset``
+   A pump search that stepped the trim code with ``alterparam`` and ``reset`` inside one ngspice run failed on the second code. The operating point needed dynamic gmin stepping, and the transient then stopped at once with "timestep too small" at the previous run's end time. Each file written after that held the first code's waveform. The searches now run one ngspice process for each point, and the bench fails on any such message.
+
+Run time of the whole loop
+   With a 4 ps limit on the time step, 60 ns of the whole loop took 4 minutes, which projects to 38 minutes for the 570 ns run. The limit is now 20 ps, and the time step is set by the edges themselves. On the VCO alone at 0.9 V the frequency moved by 0.03 MHz against the 4 ps run, and the spread of its periods was 0.24 ps.
+
+Bias
+----
+
+The weak-inversion beta multiplier gives 5.0 uA at tt (``startup.sp``). Its current follows T/R, so it is 0.74 times nominal at ss_cold and 1.38 times at ff_hot. Kvco is 304, 250 and 324 MHz/V at tt, ss_cold and ff_hot (``vco_tune.sp``, band chosen at 1.8 V and 27 C), so the loop gain I·Kvco is about 0.61 and 1.47 times nominal at ss_cold and ff_hot, inside the plan's spread of 0.6 to 1.6 but at its low edge at ss_cold. The ring frequency at a fixed band and 0.9 V spreads from 0.92 to 1.12 times nominal over process (``vco_tune.sp``).

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of DULCE was reviewed before design work by reading and by arithmetic on small models of the ideal loop. No circuit was simulated in the review. Each finding below was then taken into the plan or the benches, and the last column names the test or the run that now covers it. A second reading of the plan gave the cases S1 to S5.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A jitter window that opens while the loop still settles reads the settling tail as jitter (35 ps at tt, 55 ps with the loop gain 40% low, in a loop of ideal blocks).
+     - serious
+     - The loop gain and filter must settle within the lock limit. The window itself is set by S2 below.
+     - ``loop`` at every corner; ``test_settling_before_the_window_stays_out_of_the_jitter``.
+   * - R2
+     - The tail of each packet through R and C1 was left out of the jitter estimate, which then rose to 23 ps with I·Kvco at 1.6 times nominal.
+     - serious
+     - C2 of 1.5 pF and R of 12 kohm, giving 48 degrees of phase margin.
+     - ``jitter`` at ff_hot.
+   * - R3
+     - A pump code found by nulling the mean current under asynchronous data absorbs the timing offset into the sink weight (1% per 20 ps).
+     - serious
+     - The pump code comes from the arm currents alone, then the delay code.
+     - ``weights`` at every corner and in 20 mismatch samples; ``offset``; the ``loop`` bench prints its codes.
+   * - R4
+     - A strong-inversion beta multiplier moves the loop gain and the ring frequency too far over corners.
+     - serious
+     - The bias runs in weak inversion (current near T/R), and the loop gain and ring spreads are budgeted.
+     - ``lock_time``, ``jitter``, ``vco_low`` and ``vco_high`` at ss_cold and ff_hot.
+   * - R5
+     - One input pair in the dump buffer cannot follow vctrl from 0.6 to 1.2 V at 1.71 V and ss_cold, and a starved input stage can show a good phase margin while not working.
+     - serious
+     - Complementary or low-threshold input pair. The ``buffer`` bench gives no value where the DC loop gain is below 40 dB and prints the tracking error.
+     - ``buffer_margin`` at ss_cold; ``weights`` at 0.6 and 1.2 V.
+   * - R6
+     - A start-up bench that compares outputs with their own final values passes a bias stuck at zero.
+     - serious
+     - Outputs are compared with a second bias on a steady supply whose start is forced, and no value is given if they never arrive.
+     - ``bias_start`` at every corner; ``test_bias_that_never_starts_gives_no_value``.
+   * - R7
+     - A ring with a stable common-mode state reads 0 MHz, which passes a maximum.
+     - serious
+     - Latches sized so that the common-mode state has no solution, runs from the symmetric state, and at least ten cycles for a frequency.
+     - ``vco_low`` and ``vco_high`` at every corner; ``test_flat_waveform_has_no_frequency``.
+   * - R8
+     - The offset budget left out the pump ratio's change over vctrl.
+     - moderate
+     - Weight drift held to 1% in all, total offset budget 83 ps.
+     - ``offset`` at every corner.
+   * - R9
+     - Trim searches that average asynchronous data take 20 to 40 minutes of simulation each.
+     - moderate
+     - Direct trims of a few tens of nanoseconds a code, and the loop bench's CPU time printed as a figure.
+     - The CI log's run times; ``loop`` prints ``cpu_s``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A part keeps the band chosen at 1.8 V and 27 C, but a bench that tries every band at each corner passes a VCO that drifts out of range at a held band.
+     - serious
+     - The ``vco`` bench and the trim of the ``loop`` bench choose the band at 1.8 V and 27 C of the same process corner, then hold it at the corner's supply and temperature.
+     - ``vco_low`` and ``vco_high`` at every corner.
+   * - S2
+     - A jitter and error window that opens at 600 ns leaves out the bits between the lock limit and 600 ns, where the specification asks for the 127 bits that follow lock.
+     - serious
+     - The window holds the 127 bits from 300 ns, the lock limit. Lock is still judged against the window's mean phase.
+     - ``jitter``, ``bit_errors`` and ``lock_time`` at every corner.
+   * - S3
+     - The production pump step with link-rate data gives a wrong code when a band runs below 500 MHz, because some bits are then never sampled.
+     - serious
+     - The datasheet's procedure must use asynchronous test data well below the lowest VCO frequency (near 200 Mb/s).
+     - Not built yet: the datasheet and its pin-level procedure run.
+   * - S4
+     - Nulling the mean current with asynchronous data sets the delay to the clock-to-Q plus the flip-flop's setup time, so a part trimmed by the datasheet samples late by the setup time.
+     - serious
+     - The datasheet's delay step must be corrected by the simulated setup offset, and the offset row taken at the code of the pin-level procedure.
+     - Not built yet: the datasheet and its pin-level procedure run.
+   * - S5
+     - The vctrl test pad adds several picofarads in parallel with C2, which cuts the phase margin and can push lock past 300 ns.
+     - serious
+     - A switch between vctrl and its pin, off in use, or a stated maximum pin capacitance included in the loop bench.
+     - Open, listed in ``signoff/pending``.
