@@ -39,12 +39,13 @@ foreach band 0 1 2 3
 end
 
 * band choice at 1.8 V and 27 C
-option temp=27
+* The temperature is set after each reset, because reset restores the corner's.
 alterparam use_trim = 1
 foreach band 0 1 2 3
   alterparam band = $band
   alterparam level = 0.9
   reset
+  option temp=27
   tran 4p 50n 0 20p
   wrdata trim_{$band}.txt v(clock_out)
 end

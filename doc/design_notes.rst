@@ -57,10 +57,16 @@ Benches
 Transients after ``alterparam`` and ``reset``
    A pump search that stepped the trim code with ``alterparam`` and ``reset`` inside one ngspice run failed on the second code. The operating point needed dynamic gmin stepping, and the transient then stopped at once with "timestep too small" at the previous run's end time. Each file written after that held the first code's waveform. The searches now run one ngspice process for each point, and the bench fails on any such message.
 
+Band chosen at the corner's temperature
+   The ``vco`` deck set 27 C with ``option temp`` once before its band runs, but each ``reset`` restored the corner's temperature, so at ss_cold the band was chosen at -40 C. It chose band 3 there, while the ``loop`` bench, whose trim decks set 27 C themselves, chose band 2. The deck now sets the temperature after every reset.
+
 Run time of the whole loop
    With a 4 ps limit on the time step, 60 ns of the whole loop took 4 minutes, which projects to 38 minutes for the 570 ns run. The limit is now 20 ps, and the time step is set by the edges themselves. On the VCO alone at 0.9 V the frequency moved by 0.03 MHz against the 4 ps run, and the spread of its periods was 0.24 ps.
 
-Bias
-----
+Loop gain and ring spread
+-------------------------
 
-The weak-inversion beta multiplier gives 5.0 uA at tt (``startup.sp``). Its current follows T/R, so it is 0.74 times nominal at ss_cold and 1.38 times at ff_hot. Kvco is 304, 250 and 324 MHz/V at tt, ss_cold and ff_hot (``vco_tune.sp``, band chosen at 1.8 V and 27 C), so the loop gain I·Kvco is about 0.61 and 1.47 times nominal at ss_cold and ff_hot, inside the plan's spread of 0.6 to 1.6 but at its low edge at ss_cold. The ring frequency at a fixed band and 0.9 V spreads from 0.92 to 1.12 times nominal over process (``vco_tune.sp``).
+The weak-inversion beta multiplier gives 5.0 uA at tt (``startup`` bench), and its current follows T/R. The source arms carry 24.8, 18.3 and 34.2 uA at tt, ss_cold and ff_hot (``weights`` bench, vctrl 0.9 V), which is 0.74 and 1.38 times nominal. Kvco at the held band is 304, 267 and 322 MHz/V (``vco`` bench, from 0.6 to 1.2 V). The loop gain I·Kvco is therefore 0.65 and 1.47 times nominal at ss_cold and ff_hot, inside the plan's spread of 0.6 to 1.6. At band 1, vctrl 0.9 V, 1.8 V and 27 C, the ring runs at 493, 439 and 572 MHz at the tt, ss and ff process corners (``vco`` bench), a spread of 0.89 to 1.16 times nominal against the budget of 0.75 to 1.3.
+
+Thin VCO margin at ss_cold
+   At ss_cold the band chosen at 1.8 V and 27 C is band 2 (492 MHz at 0.9 V). At -40 C and 1.71 V the held band reaches only 526.7 MHz at vctrl = 1.2 V, 1.7 MHz above the row's 525 MHz (``vco`` bench), and the loop locks at vctrl = 1.10 V. The cause is the bias current, which falls with temperature and slows the ring's fixed band currents. This is met, but a bias whose VCO output is flatter over temperature would widen the margin.
