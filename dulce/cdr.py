@@ -113,7 +113,7 @@ vforce vctrl 0 0.9
 {bits("band", band, 2)}
 {cdr_instance()}
 xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
-{transient('4p', '50n', '20p', 'band_' + str(band) + '.txt', ['v(clock_out)'])}"""
+""" + transient("4p", "50n", "20p", f"band_{band}.txt", ["v(clock_out)"])
         conditions.simulate(f"band_{band}", body, trim=True)
         table = read_table(conditions.folder / f"band_{band}.txt", ["v(clock_out)"])
         frequencies[band] = measure.frequency(table["time"], table["v(clock_out)"], TRIM_VDD / 2, after=8e-9)
@@ -181,8 +181,7 @@ def pump_currents(conditions, code, level, trim=True, name="pump"):
     label = f"{name}_{code}_{level}"
     clock, data = slow_clock_lines()
     body = core_deck(clock, data, level, bits("delay_trim", NOMINAL_CODE), bits("pump_trim", code))
-    body += f"""
-{transient('5p', '130n', '100p', f"{label}.txt", ['i(vforce)'])}"""
+    body += transient("5p", "130n", "100p", f"{label}.txt", ["i(vforce)"])
     conditions.simulate(label, body, trim=trim)
     currents = arm_currents(conditions.folder / f"{label}.txt")
     print(f"  pump code {code:2d} at {level} V: sink over sources {mean_ratio(currents):.4f}", flush=True)
@@ -234,8 +233,7 @@ def delay_search(conditions, pump_code):
     for attempt in range(2):
         body = core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, bits("delay_trim", NOMINAL_CODE),
                          bits("pump_trim", pump_code))
-        body += """
-{transient('2p', '40n', '20p', 'centre.txt', ['v(xcore.xdet.sample_clock)', 'v(xcore.xdet.sample_data)'])}"""
+        body += transient("2p", "40n", "20p", "centre.txt", ["v(xcore.xdet.sample_clock)", "v(xcore.xdet.sample_data)"])
         conditions.simulate(f"delay_centre_{attempt}", body, trim=True)
         table = read_table(conditions.folder / "centre.txt", ["v(xcore.xdet.sample_clock)", "v(xcore.xdet.sample_data)"])
         edges = [edge for edge in measure.crossings(table["time"], table["v(xcore.xdet.sample_clock)"], TRIM_VDD / 2)
@@ -248,8 +246,7 @@ def delay_search(conditions, pump_code):
     # bisect on the sign of the net charge, which falls as the delay grows
     def charge(label, delay, pump):
         body = core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, bits("delay_trim", delay), bits("pump_trim", pump))
-        body += f"""
-{transient('2p', '40n', '20p', f"delay_{label}.txt", ['i(vforce)'])}"""
+        body += transient("2p", "40n", "20p", f"delay_{label}.txt", ["i(vforce)"])
         conditions.simulate(f"delay_{label}", body, trim=True)
         value = charge_per_transition(conditions.folder / f"delay_{label}.txt", 12e-9, 36e-9)
         print(f"  delay code {label}: {value * 1e15:+.3f} fC a transition", flush=True)
@@ -287,7 +284,7 @@ xvco vdd 0 vctrl bias_vco band1 band0 clock clock_b clock_out dulce_vco
 cclock clock 0 50f
 cclock_b clock_b 0 50f
 cclock_out clock_out 0 20f
-{transient('4p', '50n', '20p', f"{label}.txt", ['v(clock_out)'])}"""
+""" + transient("4p", "50n", "20p", f"{label}.txt", ["v(clock_out)"])
         conditions.simulate(label, body)
         table = read_table(conditions.folder / f"{label}.txt", ["v(clock_out)"])
         found[level] = measure.frequency(table["time"], table["v(clock_out)"], conditions.vdd / 2, after=8e-9)
@@ -330,7 +327,7 @@ vload vdd_load 0 {{vdd}}
 {cdr_instance(top)}
 xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
 .ic v(vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}
-{transient("2p", f"{end * 1e9:.3f}n", "20p", "loop.txt", saved)}"""
+""" + transient("2p", f"{end * 1e9:.3f}n", "20p", "loop.txt", saved)
 
 
 def start_phase(conditions, codes, preset, top="dulce_cdr"):

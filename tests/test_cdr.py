@@ -195,3 +195,43 @@ def test_charge_per_transition(tmp_path):
         rows.append(f"{moment:.6e} {1e-6 if (moment % 4e-9) < 2e-9 else 0.0:.6e}")
     (tmp_path / "charge.txt").write_text("\n".join(rows) + "\n")
     assert cdr.charge_per_transition(tmp_path / "charge.txt", 12e-9, 36e-9) == pytest.approx(2e-15, rel=0.05)
+
+
+class Recorded(Exception):
+    pass
+
+
+class Recorder(cdr.Conditions):
+    """Conditions that keep the first deck body and stop there."""
+
+    def simulate(self, name, body, trim=False, folder=None):
+        self.body = body
+        raise Recorded
+
+
+def recorded_body(call):
+    conditions = Recorder(1.8, 27.0, Path("."))
+    with pytest.raises(Recorded):
+        call(conditions)
+    return conditions.body
+
+
+@pytest.mark.parametrize("call", [
+    lambda conditions: cdr.band_search(conditions),
+    lambda conditions: cdr.pump_currents(conditions, 8, 0.9),
+    lambda conditions: cdr.delay_search(conditions, 8),
+    lambda conditions: cdr.vco_frequencies(conditions, 1, (0.9,), "vco"),
+    lambda conditions: cdr.start_phase(conditions, cdr.Codes(), 0.9),
+], ids=["band", "pump", "delay", "vco", "start"])
+def test_every_trim_deck_runs_a_transient_and_writes_a_table(call):
+    body = recorded_body(call)
+    assert "{transient" not in body and "{{" not in body
+    assert "\ntran " in body and "\nwrdata " in body and body.rstrip().endswith(".endc")
+
+
+def test_loop_deck_presets_vctrl_and_the_integrator():
+    body = cdr.loop_deck(None, cdr.Codes(band=2, pump=9, delay=7), 0.91234, "vdata data_in 0 0", 570e-9, "dulce_cdr", ["v(vctrl)"])
+    assert ".ic v(vctrl)=0.91234 v(xcdr.xfilter.zero)=0.91234" in body
+    assert "tran 2p 570.000n 0 20p" in body
+    assert "vband1 band1 0 {vdd*1}" in body and "vband0 band0 0 {vdd*0}" in body
+    assert "vpump_trim3 pump_trim3 0 {vdd*1}" in body and "vpump_trim0 pump_trim0 0 {vdd*1}" in body
