@@ -3,13 +3,13 @@
 DULCE is a 500 Mb/s clock-and-data-recovery core for serial links on SKY130 1.8 V devices. It recovers a 500 MHz clock from NRZ data and retimes the data with it. A triwave phase detector (three TSPC flip-flops and three complementary XOR gates, with a 4-bit delay trim in the data path) drives a three-arm current-steering charge pump weighted +1, -2, +1. Each data transition therefore leaves a charge packet of zero average on the control voltage, so the recovered clock does not wander with the data pattern as it would with a Hogge detector. A second-order RC filter, a four-stage differential current-starved ring VCO with a 2-bit band, and a weak-inversion beta-multiplier bias complete the loop.
 
 ```
- data_in ─► input buffer ─┬──────────────► FF1 ─► Q1 ─┬─► FF2 (clock_b) ─► Q2 ─┬─► FF3 ─► Q3
-                          └─► delay trim ─► XOR1      │                      │
-                                            XOR2 ◄── Q1, Q2            XOR3 ◄── Q2, Q3
-      XOR1 ─► +I arm     XOR2 ─► -2I arm (sink, trimmed)     XOR3 ─► +I arm
-      pump ─► vctrl ─► filter (R + C1, C2) ─► VCO (band) ─► clock, clock_b ─► flip-flops, clock_out
-      Q1 ─► data_out
-      bias ─► pump, dump buffer, delay trim, VCO
+ data_in ─► input buffer ─┬────────────────► FF1 (clock) ─► Q1 ─► FF2 (clock_b) ─► Q2 ─► FF3 (clock) ─► Q3
+                          └─► delay trim ─► XOR1 ◄── Q1
+                                            XOR2 ◄── Q1, Q2
+                                            XOR3 ◄── Q2, Q3
+ XOR1 ─► arm +I        XOR2 ─► arm -2I (sink, trimmed)        XOR3 ─► arm +I
+ pump ─► vctrl ─► filter (R + C1, C2) ─► VCO (band) ─► clock, clock_b ─► flip-flops, clock_out
+ Q1 ─► data_out        bias ─► pump, dump buffer, delay trim, VCO
 ```
 
 This is a first cut. Every block is a transistor-level schematic, and no block is drawn yet. The figures below come from the schematic netlists of the blocks, simulated in ngspice with the kit's models.
@@ -36,7 +36,7 @@ Each figure is the worst of its run at the corner, from the bench named in the l
 | Locked vctrl, model against transistors (mV) | at most 25 | not built | | | `loop` |
 | Model acquisition from 0.5% off (ns) | 2000, printed | not built | | | `model` |
 
-The codes chosen were band 1, 2 and 0, pump 8 at every corner, and delay 9, 8 and 10 at tt, ss_cold and ff_hot. The runs were made with `signoff sim signoff/dulce.toml BENCH --corner CORNER` on the schematic netlists, one corner at a time.
+The codes chosen were band 1, 2 and 0, pump 8 at every corner, and delay 9, 8 and 10 at tt, ss_cold and ff_hot. The runs were made with `signoff sim signoff/dulce.toml BENCH --corner CORNER` on the schematic netlists, and `signoff run signoff/dulce.toml` gave the same figures. That whole run ended in SIGNOFF OPEN, because the model's row is not met yet.
 
 The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -53,6 +53,8 @@ It builds the netlists, chooses the trim codes and simulates the whole loop at t
 ```
 make check
 ```
+
+The whole sign-off took 25 minutes on 8 cores. CI runs `.ci/run`, which installs pytest, runs `make check` and prints `signoff/pending`.
 
 ## Tools
 
