@@ -123,7 +123,7 @@ xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_
 
 # Trim step 2: sink against sources, one arm at a time
 
-def core_deck(clock_lines, data_lines, vctrl, delay_code, pump_code, extra=""):
+def core_deck(clock_lines, data_lines, vctrl, delay_code, pump_code):
     return f"""
 vdd vdd 0 {{vdd}}
 vforce vctrl 0 {vctrl}
@@ -137,7 +137,6 @@ xcore vdd 0 data_in clock clock_b vctrl bias_pump bias_buffer bias_delay
 cdata_out data_out 0 5f
 vvco_load bias_vco vco_load 0
 xvco_load vco_load vco_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-{extra}
 """
 
 

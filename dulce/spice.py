@@ -1,6 +1,5 @@
 """ngspice runs for the command benches."""
 
-import math
 import os
 import re
 import subprocess
@@ -9,11 +8,10 @@ from pathlib import Path
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                     r"unable to open input file|undefined parameter|could not find a valid modelname|"
                     r"too (few|many) parameters for subcircuit", re.I)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 class SimulationError(Exception):
-    """ngspice failed, or printed no figure that was asked for."""
+    """ngspice failed or reported an error."""
 
 
 def environment(name):
@@ -43,18 +41,3 @@ def run(folder, name, body, header=None, netlist=None):
         raise SimulationError(f"{deck}: {reason}")
     return log
 
-
-def values(log, names):
-    """The last 'name = number' of each name asked for; a missing or failed one is an error."""
-    found = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                found[match[1].lower()] = math.nan
-    missing = [name for name in names if not math.isfinite(found.get(name.lower(), math.nan))]
-    if missing:
-        raise SimulationError(f"no value for {', '.join(missing)}")
-    return {name: found[name.lower()] for name in names}
