@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from dulce.cdr import nearest_band  # noqa: E402
 from dulce.measure import frequency  # noqa: E402
 from dulce.waveform import MeasureError, read_table  # noqa: E402
 
@@ -18,17 +19,12 @@ def clock_frequency(path, vdd):
     return frequency(table["time"], table["v(clock_out)"], vdd / 2, after=8e-9)
 
 
-def choose_band(frequencies):
-    """The band nearest 500 MHz at vctrl 0.9 V."""
-    return min(frequencies, key=lambda band: abs(frequencies[band] - 500e6))
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
         trim = {band: clock_frequency(folder / f"trim_{band}.txt", TRIM_VDD) for band in range(4)}
-        band = choose_band(trim)
+        band = nearest_band(trim)
         low = clock_frequency(folder / f"corner_{band}_0.6.txt", vdd)
         high = clock_frequency(folder / f"corner_{band}_1.2.txt", vdd)
     except (MeasureError, OSError) as error:

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while designing DULCE, its cause and the fix. Figures are from the schematic unless a note says otherwise, and each names the deck or bench that gave it.
+Each note records a failure met while designing DULCE, its cause and the fix. Figures are from the schematic unless a note says otherwise, and each names the deck or bench that gave it. The characterisation decks in ``benches/char`` feed each block's bias input from an ideal 5 uA source, while the sign-off benches use the bias block.
 
 Detector
 --------
@@ -59,6 +59,15 @@ Transients after ``alterparam`` and ``reset``
 
 Band chosen at the corner's temperature
    The ``vco`` deck set 27 C with ``option temp`` once before its band runs, but each ``reset`` restored the corner's temperature, so at ss_cold the band was chosen at -40 C. It chose band 3 there, while the ``loop`` bench, whose trim decks set 27 C themselves, chose band 2. The deck now sets the temperature after every reset.
+
+Too few VCO cycles at ss_cold
+   The ``vco`` bench ran 40 ns a point and counted edges after 10 ns. At ss_cold the ring starts later and runs near 370 MHz at 0.6 V, so only 10 rising edges fell in the window and the bench gave no value. The runs now last 50 ns and count from 8 ns, in the ``vco`` bench and in the trim searches alike.
+
+Unevaluated control lines in the delay search
+   When the trim decks were changed to share one function for their transient and ``wrdata`` lines, the centring deck of the delay search was left as a plain string. ngspice then read ``{transient(...)}`` as a parameter, and the ``loop`` and ``hogge`` benches failed in the first whole run. The deck text is now built by the function itself, and a unit test checks that every trim deck contains a transient and a ``wrdata`` line.
+
+Run time of the pump search
+   With a 20 ps limit on the time step, one 130 ns pump run took 55 s, so a search of 16 codes took 15 minutes. The limit is now 100 ps and the search bisects over the codes in four or five runs. The arm currents moved by 0.3% against the 20 ps run, within the 0.7% budget of the trim residual.
 
 Run time of the whole loop
    With a 4 ps limit on the time step, 60 ns of the whole loop took 4 minutes, which projects to 38 minutes for the 570 ns run. The limit is now 20 ps, and the time step is set by the edges themselves. On the VCO alone at 0.9 V the frequency moved by 0.03 MHz against the 4 ps run, and the spread of its periods was 0.24 ps.

@@ -98,6 +98,11 @@ def search_code(evaluate, rising, codes=16):
 
 # Trim step 1: band nearest 500 MHz at 0.9 V
 
+def nearest_band(frequencies):
+    """The band whose frequency is nearest 500 MHz."""
+    return min(frequencies, key=lambda band: abs(frequencies[band] - 500e6))
+
+
 def band_search(conditions):
     """The band whose clock_out is nearest 500 MHz with vctrl forced to 0.9 V, at 1.8 V and 27 C."""
     print("band search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
@@ -118,7 +123,7 @@ xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_
         table = read_table(conditions.folder / f"band_{band}.txt", ["v(clock_out)"])
         frequencies[band] = measure.frequency(table["time"], table["v(clock_out)"], TRIM_VDD / 2, after=8e-9)
         print(f"  band {band}: {frequencies[band] / 1e6:.1f} MHz", flush=True)
-    return min(frequencies, key=lambda band: abs(frequencies[band] - 500e6)), frequencies
+    return nearest_band(frequencies), frequencies
 
 
 # Trim step 2: sink against sources, one arm at a time
@@ -315,7 +320,7 @@ def cdr_instance(top="dulce_cdr"):
 + pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl {top}"""
 
 
-def loop_deck(conditions, codes, preset, data, end, top, saved, extra=""):
+def loop_deck(codes, preset, data, end, top, saved, extra=""):
     return f"""{extra}
 vdd vdd 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
@@ -332,7 +337,7 @@ xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_
 def start_phase(conditions, codes, preset, top="dulce_cdr"):
     """The phase of the sampling edges soon after start, with no data transition yet."""
     data = "vdata data_in 0 0"
-    body = loop_deck(conditions, codes, preset, data, 14e-9, top, [f"v({CLOCK_NODE})"])
+    body = loop_deck(codes, preset, data, 14e-9, top, [f"v({CLOCK_NODE})"])
     conditions.simulate("start_phase", body, folder=conditions.folder / "start")
     table = read_table(conditions.folder / "start" / "loop.txt", [f"v({CLOCK_NODE})"])
     edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 4e-9]
@@ -351,7 +356,7 @@ def data_source(conditions, phase, end):
 def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra=""):
     """Start a whole-loop run in its own folder and return the process."""
     saved = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(vctrl)", "i(vdd)"]
-    body = loop_deck(conditions, codes, preset, data_source(conditions, phase, RUN_END), RUN_END, top, saved, extra)
+    body = loop_deck(codes, preset, data_source(conditions, phase, RUN_END), RUN_END, top, saved, extra)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop.sp"
     includes = "".join(f'.include "{path}"\n' for path in (conditions.header, conditions.netlist, TOP))

@@ -1,6 +1,5 @@
 """Known-answer tests of the trim choices and the whole-loop figures."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -9,19 +8,11 @@ from dulce import cdr
 from dulce.prbs import prbs7
 from dulce.waveform import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = cdr.PERIOD
 
 
-def load_script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_band_nearest_500_mhz_in_either_order():
-    choose = load_script("vco_post").choose_band
+    choose = cdr.nearest_band
     assert choose({0: 430e6, 1: 490e6, 2: 515e6, 3: 600e6}) == 1
     assert choose({0: 600e6, 1: 515e6, 2: 490e6, 3: 430e6}) == 2
 
@@ -230,7 +221,7 @@ def test_every_trim_deck_runs_a_transient_and_writes_a_table(call):
 
 
 def test_loop_deck_presets_vctrl_and_the_integrator():
-    body = cdr.loop_deck(None, cdr.Codes(band=2, pump=9, delay=7), 0.91234, "vdata data_in 0 0", 570e-9, "dulce_cdr", ["v(vctrl)"])
+    body = cdr.loop_deck(cdr.Codes(band=2, pump=9, delay=7), 0.91234, "vdata data_in 0 0", 570e-9, "dulce_cdr", ["v(vctrl)"])
     assert ".ic v(vctrl)=0.91234 v(xcdr.xfilter.zero)=0.91234" in body
     assert "tran 2p 570.000n 0 20p" in body
     assert "vband1 band1 0 {vdd*1}" in body and "vband0 band0 0 {vdd*0}" in body

@@ -13,6 +13,10 @@ def run_post(name, folder):
     return done.returncode, done.stdout, done.stderr
 
 
+def write_expected(folder):
+    (folder / "run.log").write_text("".join(f"expected_{name} = 5e-06\n" for name in ("pump", "buffer", "delay", "vco")))
+
+
 def test_vco_post_without_waveforms_gives_no_value(tmp_path):
     code, out, err = run_post("vco_post", tmp_path)
     assert code != 0
@@ -29,7 +33,7 @@ def test_startup_post_without_expected_currents_gives_no_value(tmp_path):
 
 
 def test_startup_post_with_a_truncated_waveform_gives_no_value(tmp_path):
-    (tmp_path / "run.log").write_text("".join(f"expected_{name} = 5e-06\n" for name in ("pump", "buffer", "delay", "vco")))
+    write_expected(tmp_path)
     (tmp_path / "startup.txt").write_text("time v(vdd) i(vpump) i(vbuffer) i(vdelay) i(vvco)\n0 0 0 0 0 0\n1e-9 0.1 0 0\n")
     code, out, err = run_post("startup_post", tmp_path)
     assert code != 0
@@ -38,7 +42,7 @@ def test_startup_post_with_a_truncated_waveform_gives_no_value(tmp_path):
 
 
 def test_startup_post_of_a_clean_start(tmp_path):
-    (tmp_path / "run.log").write_text("".join(f"expected_{name} = 5e-06\n" for name in ("pump", "buffer", "delay", "vco")))
+    write_expected(tmp_path)
     rows = ["time v(vdd) i(vpump) i(vbuffer) i(vdelay) i(vvco)"]
     for index in range(150):
         moment = index * 10e-9

@@ -54,7 +54,7 @@ It builds the netlists, chooses the trim codes and simulates the whole loop at t
 make check
 ```
 
-The whole sign-off took 25 minutes on 8 cores. CI runs `.ci/run`, which installs pytest, runs `make check` and prints `signoff/pending`.
+The whole sign-off took 25 and 33 minutes in two runs of `.ci/run` on 8 cores. CI runs `.ci/run`, which installs pytest, runs `make check` and prints `signoff/pending`.
 
 ## Tools
 
@@ -69,12 +69,14 @@ The SKY130 kit is read from `$PDK_ROOT/sky130A`.
 
 ## Benches
 
+The times are the wall-clock times of `signoff sim signoff/dulce.toml BENCH --corner tt` on 8 cores, with other benches sharing the machine. The `vco` time is for its three corners run together.
+
 | Bench | What it runs | Rows | Time at tt |
 |---|---|---|---|
 | `loop` | Trim searches at 1.8 V and 27 C (band, pump code from the arm currents, delay code from the net charge with the clock at bit centre), the locked vctrl of the VCO alone, then 570 ns of the whole loop at the corner. It prints the codes and `cpu_s`, its own CPU time | lock_time, bit_errors, bit_errors_typical, jitter, offset, offset_untrimmed, power, model_vctrl | 14 min (760 s of CPU) |
 | `weights` | Pump trim search on the core, then the ratio of the sink to each source arm at vctrl 0.6, 0.9 and 1.2 V, each arm on alone under a 50 MHz clock | pump_ratio, pump_ratio_mismatch | 2 min a sample |
 | `vco` | Whole CDR with vctrl forced, every band at the corner, and the band chosen at 1.8 V and 27 C of the same process | vco_low, vco_high | 6.5 min |
-| `startup` | Bias with diode loads on a 1 us supply ramp, against a second bias on a steady supply | bias_start | 10 s |
+| `startup` | Bias with diode loads on a 1 us supply ramp, against a second bias on a steady supply | bias_start | 4 s |
 | `buffer` | Loop gain of the dump buffer broken at its input, vctrl 0.6 to 1.2 V in 50 mV steps | buffer_margin | 30 s |
 | `hogge` | The loop bench's trim, then the triwave loop and a Hogge connection of the same loop side by side | hogge_ratio | 15 min (1310 s of CPU) |
 
