@@ -7,7 +7,8 @@ DULCE VCO range with the band held from 1.8 V and 27 C
 * whole CDR with vctrl forced and idle data
 vdd vdd 0 {supply}
 vload vdd_load 0 {supply}
-vforce vctrl 0 {level}
+vforce vctrl_pin 0 {level}
+vtest vctrl_test 0 {supply}
 vdata data_in 0 0
 vdelay3 delay_trim3 0 {supply}
 vdelay2 delay_trim2 0 0
@@ -20,7 +21,7 @@ vpump0 pump_trim0 0 0
 vband1 band1 0 {supply*floor(band/2)}
 vband0 band0 0 {supply*(band - 2*floor(band/2))}
 xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
-+ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl dulce_cdr
++ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl_pin vctrl_test dulce_cdr
 xload clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
 
 .control

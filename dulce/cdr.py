@@ -17,6 +17,7 @@ WINDOW_START = 300e-9
 WINDOW_BITS = 127
 RUN_END = 570e-9
 PRESET_OFFSET = 0.010
+PAD_CAPACITANCE = "10p"
 
 TOP = Path(__file__).resolve().parents[1] / "spice" / "dulce_cdr.spice"
 CLOCK_NODE = "xcdr.xcore.xdet.sample_clock"
@@ -112,7 +113,8 @@ def band_search(conditions):
 vdd vdd 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
 vdata data_in 0 0
-vforce vctrl 0 0.9
+vforce vctrl_pin 0 0.9
+vtest vctrl_test 0 {{vdd}}
 {bits("delay_trim", NOMINAL_CODE)}
 {bits("pump_trim", NOMINAL_CODE)}
 {bits("band", band, 2)}
@@ -317,7 +319,7 @@ def locked_vctrl(conditions, band):
 
 def cdr_instance(top="dulce_cdr"):
     return f"""xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
-+ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl {top}"""
++ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl_pin vctrl_test {top}"""
 
 
 def loop_deck(codes, preset, data, end, top, saved, extra=""):
@@ -330,7 +332,9 @@ vload vdd_load 0 {{vdd}}
 {bits("band", codes.band, 2)}
 {cdr_instance(top)}
 xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
-.ic v(vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}
+vtest vctrl_test 0 0
+cpad vctrl_pin 0 {PAD_CAPACITANCE}
+.ic v(xcdr.vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}
 """ + transient("2p", f"{end * 1e9:.3f}n", "20p", "loop.txt", saved)
 
 
@@ -355,7 +359,7 @@ def data_source(conditions, phase, end):
 
 def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra=""):
     """Start a whole-loop run in its own folder and return the process."""
-    saved = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(vctrl)", "i(vdd)"]
+    saved = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
     body = loop_deck(codes, preset, data_source(conditions, phase, RUN_END), RUN_END, top, saved, extra)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop.sp"
@@ -376,7 +380,7 @@ def finish_loop(process, folder):
 
 def loop_figures(path, vdd):
     """Lock, errors, jitter, offset and power from a whole-loop waveform."""
-    names = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(vctrl)", "i(vdd)"]
+    names = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
     table = read_table(path, names)
     time = table["time"]
     edges = measure.crossings(time, table[f"v({CLOCK_NODE})"], vdd / 2)
@@ -392,7 +396,7 @@ def loop_figures(path, vdd):
         "ddj_ps": measure.peak_to_peak(window, PERIOD) * 1e12,
         "offset_ps": measure.bit_centre_offset(window, transitions, PERIOD) * 1e12,
         "power_mw": measure.mean_power(time, table["i(vdd)"], vdd, window[0], stop) * 1e3,
-        "vctrl_v": measure.mean(time, table["v(vctrl)"], window[0], stop),
+        "vctrl_v": measure.mean(time, table["v(xcdr.vctrl)"], window[0], stop),
     }
 
 

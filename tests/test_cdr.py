@@ -74,7 +74,7 @@ def synthetic_loop(path, offset=40e-12, ripple=0.0, settle=0.0, error_bit=None, 
     count = int(end / PERIOD) + 2
     sent = prbs7(count)
     data_phase = 0.37e-9
-    rows = ["time v({0}) v({1}) v(data_out) v(vctrl) i(vdd)".format(cdr.CLOCK_NODE, cdr.DATA_NODE)]
+    rows = ["time v({0}) v({1}) v(data_out) v(xcdr.vctrl) i(vdd)".format(cdr.CLOCK_NODE, cdr.DATA_NODE)]
 
     def edge_time(index):
         wobble = ripple if index % 2 else 0.0
@@ -154,7 +154,7 @@ def test_loop_figures_find_a_late_lock(tmp_path):
 
 
 def test_loop_figures_refuse_a_dead_clock(tmp_path):
-    rows = ["time v({0}) v({1}) v(data_out) v(vctrl) i(vdd)".format(cdr.CLOCK_NODE, cdr.DATA_NODE)]
+    rows = ["time v({0}) v({1}) v(data_out) v(xcdr.vctrl) i(vdd)".format(cdr.CLOCK_NODE, cdr.DATA_NODE)]
     rows += [f"{index * 1e-9:.6e} 0 0 0 0.9 0" for index in range(600)]
     (tmp_path / "loop.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError, match="sampling edges"):
@@ -222,7 +222,8 @@ def test_every_trim_deck_runs_a_transient_and_writes_a_table(call):
 
 def test_loop_deck_presets_vctrl_and_the_integrator():
     body = cdr.loop_deck(cdr.Codes(band=2, pump=9, delay=7), 0.91234, "vdata data_in 0 0", 570e-9, "dulce_cdr", ["v(vctrl)"])
-    assert ".ic v(vctrl)=0.91234 v(xcdr.xfilter.zero)=0.91234" in body
+    assert ".ic v(xcdr.vctrl)=0.91234 v(xcdr.xfilter.zero)=0.91234" in body
+    assert "vtest vctrl_test 0 0" in body and "cpad vctrl_pin 0 10p" in body
     assert "tran 2p 570.000n 0 20p" in body
     assert "vband1 band1 0 {vdd*1}" in body and "vband0 band0 0 {vdd*0}" in body
     assert "vpump_trim3 pump_trim3 0 {vdd*1}" in body and "vpump_trim0 pump_trim0 0 {vdd*1}" in body
