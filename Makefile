@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/leaves/%.leaf,build/xschem/%.spice,$(LEAVES))
 HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice ss_high.spice ff_low.spice stdcells.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists headers loop check test signoff clean
+.PHONY: all netlists headers loop check test signoff crossings clean
 .SECONDARY: $(SCHEMATICS)
 
 all: netlists
@@ -51,6 +51,19 @@ signoff: netlists
 	done; exit $$status
 
 check: test signoff
+
+# crossed corners, outside CI
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_plow ff_hot_phigh sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES ?= vco weights startup buffer
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		echo "crossing $$bench at $$corner"; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
+			|| echo "crossing $$bench at $$corner: the run failed"; \
+		grep -E "^[a-z_0-9]+ = " build/crossings/$${bench}_$$corner.log | sed "s/^/  /"; \
+	done; done
 
 clean:
 	rm -rf build
