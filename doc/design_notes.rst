@@ -72,6 +72,53 @@ Run time of the pump search
 Run time of the whole loop
    With a 4 ps limit on the time step, 60 ns of the whole loop took 4 minutes, which projects to 38 minutes for the 570 ns run. The limit is now 20 ps, and the time step is set by the edges themselves. On the VCO alone at 0.9 V the frequency moved by 0.03 MHz against the 4 ps run, and the spread of its periods was 0.24 ps.
 
+Loop dynamics
+-------------
+
+The first filter (R = 12 kohm, C1 = 10 pF, C2 = 1.5 pF) locked from one start, but from other starts that the specification allows the loop was still settling when the 127-bit window opened at 300 ns. The filter is now R = 16 kohm, C1 = 4 pF and C2 = 1.2 pF, while the pump (25 uA a source arm, 50 uA in the sink) and the VCO gain (300 MHz/V at tt) keep their values, so the change stays in the passives.
+
+With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 3.1e7 rad/s (4.9 MHz) and the damping (R/2)·sqrt(0.5·I·Kvco·C1) is 0.98. The zero lies at 2.5 MHz, the C2 pole at 10.8 MHz, and the continuous-time phase margin is 38 degrees at a 6.7 MHz crossover (48 degrees before). The smaller margin is taken on purpose, because the settling from a start half a UI away is what the window sees. The slowest mode of the first filter decayed at 1.1e7 per second, and the new one decays at about 3.0e7 per second. C2 at 0.3 times C1 keeps the first segment of each triwave packet small.
+
+The loop gain I·Kvco follows the bias, whose current goes as T/R. The first cut measured the source arms at 0.74 and 1.38 times nominal at ss_cold and ff_hot and Kvco at 0.88 and 1.06 times, so I·Kvco spans 0.65 to 1.47 times nominal. The filter is chosen for 0.6 to 1.6 times, with R 10% high and C 5% high at the slow end and the reverse at the fast end, where damping falls to 0.79 and rises to 1.2.
+
+The expected settling below comes from ``tools/ideal_loop.py``, an event-driven loop of ideal blocks (the filter solved exactly between events, flip-flops with 130 ps clock-to-Q and a matched data delay) measured with the loop bench's own functions. Each figure is the worst of 64 starts over one UI, each with the preset 10 mV above and below the locked value, in the 127 bits from 300 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop gain, passives
+     - Jitter, new filter (ps)
+     - Lock, new filter (ns)
+     - Jitter, first filter (ps)
+     - Lock, first filter (ns)
+   * - x0.6, R +10%, C +5%
+     - 18.3
+     - 177
+     - 67.7
+     - 215
+   * - x0.65, R +10%, C +5%
+     - 16.3
+     - 169
+     - 65.6
+     - 205
+   * - x1, nominal
+     - 11.1
+     - 129
+     - 48.4
+     - 167
+   * - x1.47, R -10%, C -5%
+     - 15.4
+     - 101
+     - 32.6
+     - 119
+   * - x1.6, R -10%, C -5%
+     - 17.1
+     - 97
+     - 32.2
+     - 109
+
+The worst starts put a bit boundary within 0.06 UI of a sampling edge, that is, half a UI from lock. The transistor loop adds the pump's switching mismatch, the clock skew and the supply coupling to these figures, so the design target on transistors is at most 20 ps from the worst start and lock within 200 ns. At the fast end the settled jitter itself is about 14 ps, so the loop gain must not grow beyond 1.6 times nominal, and at the slow end the tail grows quickly below 0.6 times.
+
 Loop gain and ring spread
 -------------------------
 
