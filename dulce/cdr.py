@@ -338,12 +338,13 @@ cpad vctrl_pin 0 {PAD_CAPACITANCE}
 """ + transient("2p", f"{end * 1e9:.3f}n", "20p", "loop.txt", saved)
 
 
-def start_phase(conditions, codes, preset, top="dulce_cdr"):
+def start_phase(conditions, codes, preset, top="dulce_cdr", folder=None):
     """The phase of the sampling edges soon after start, with no data transition yet."""
     data = "vdata data_in 0 0"
+    folder = folder or conditions.folder / "start"
     body = loop_deck(codes, preset, data, 14e-9, top, [f"v({CLOCK_NODE})"])
-    conditions.simulate("start_phase", body, folder=conditions.folder / "start")
-    table = read_table(conditions.folder / "start" / "loop.txt", [f"v({CLOCK_NODE})"])
+    conditions.simulate("start_phase", body, folder=folder)
+    table = read_table(folder / "loop.txt", [f"v({CLOCK_NODE})"])
     edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 4e-9]
     if len(edges) < 3:
         raise MeasureError(f"{len(edges)} sampling edges in the first 14 ns: the VCO does not start")
@@ -398,6 +399,17 @@ def loop_figures(path, vdd):
         "power_mw": measure.mean_power(time, table["i(vdd)"], vdd, window[0], stop) * 1e3,
         "vctrl_v": measure.mean(time, table["v(xcdr.vctrl)"], window[0], stop),
     }
+
+
+def worse(runs):
+    """The worse of each figure over several whole-loop runs: the largest, or the largest magnitude for the offset."""
+    if not runs:
+        raise MeasureError("no whole-loop run to combine")
+    combined = {}
+    for name in runs[0]:
+        values = [run[name] for run in runs]
+        combined[name] = max(values, key=abs) if name == "offset_ps" else max(values)
+    return combined
 
 
 def cpu_seconds():

@@ -227,3 +227,17 @@ def test_loop_deck_presets_vctrl_and_the_integrator():
     assert "tran 2p 570.000n 0 20p" in body
     assert "vband1 band1 0 {vdd*1}" in body and "vband0 band0 0 {vdd*0}" in body
     assert "vpump_trim3 pump_trim3 0 {vdd*1}" in body and "vpump_trim0 pump_trim0 0 {vdd*1}" in body
+
+
+def test_worse_takes_the_larger_figure_in_either_order():
+    early = {"lock_ns": 120.0, "bit_errors": 0, "ddj_ps": 18.0, "offset_ps": 12.0, "power_mw": 1.5, "vctrl_v": 0.90}
+    late = {"lock_ns": 180.0, "bit_errors": 1, "ddj_ps": 11.0, "offset_ps": -30.0, "power_mw": 1.4, "vctrl_v": 0.91}
+    for runs in ([early, late], [late, early]):
+        combined = cdr.worse(runs)
+        assert combined["lock_ns"] == 180.0 and combined["bit_errors"] == 1 and combined["ddj_ps"] == 18.0
+        assert combined["offset_ps"] == -30.0 and combined["power_mw"] == 1.5
+
+
+def test_worse_refuses_no_run():
+    with pytest.raises(MeasureError):
+        cdr.worse([])
