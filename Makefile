@@ -62,7 +62,7 @@ crossings: netlists
 		echo "crossing $$bench at $$corner"; \
 		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
 			|| echo "crossing $$bench at $$corner: the run failed"; \
-		grep -E "^[a-z_0-9]+ = " build/crossings/$${bench}_$$corner.log | sed "s/^/  /"; \
+		grep -E "^(row |$$bench $$corner:)" build/crossings/$${bench}_$$corner.log | sed "s/^/  /"; \
 	done; done
 
 clean:
