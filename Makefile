@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/leaves/%.leaf,build/xschem/%.spice,$(LEAVES))
 HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice ss_high.spice ff_low.spice stdcells.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists headers loop check test signoff crossings clean
+.PHONY: all netlists headers loop check test signoff crossings model-compare clean
 .SECONDARY: $(SCHEMATICS)
 
 all: netlists
@@ -64,6 +64,11 @@ crossings: netlists
 			|| echo "crossing $$bench at $$corner: the run failed"; \
 		grep -E "^(row |$$bench $$corner:)" build/crossings/$${bench}_$$corner.log | sed "s/^/  /"; \
 	done; done
+
+# transistor loop against the model at five starts, outside CI
+model-compare: netlists
+	@mkdir -p build/compare
+	signoff sim benches/crossings.toml compare --corner ss_cold | tee build/compare/ss_cold.log
 
 clean:
 	rm -rf build

@@ -11,6 +11,8 @@ from dulce import cdr  # noqa: E402
 from dulce.spice import SimulationError  # noqa: E402
 from dulce.waveform import MeasureError  # noqa: E402
 
+START = 0.5
+
 # Arm 3 follows XOR2, so the sink and arm 3 together weigh -1.
 HOGGE_TOP = """
 .subckt dulce_core_hogge vdd vss data_in clock clock_b vctrl bias_pump bias_buffer bias_delay
@@ -43,7 +45,9 @@ def main():
     try:
         codes = cdr.trim(conditions)
         preset = cdr.locked_vctrl(conditions, codes.band) + cdr.PRESET_OFFSET
-        phase = cdr.start_phase(conditions, codes, preset)
+
+        # start near lock, so that the window holds the pattern's jitter rather than the settling
+        phase = cdr.start_phase(conditions, codes, preset) + START * cdr.PERIOD
 
         # both connections side by side
         runs = {}

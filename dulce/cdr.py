@@ -332,6 +332,7 @@ vload vdd_load 0 {{vdd}}
 {bits("band", codes.band, 2)}
 {cdr_instance(top)}
 xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
+.options klu
 vtest vctrl_test 0 0
 cpad vctrl_pin 0 {PAD_CAPACITANCE}
 .ic v(xcdr.vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}
@@ -358,10 +359,10 @@ def data_source(conditions, phase, end):
     return f"vdata_source data_source 0 pwl({pwl_text(points)})\nrdata data_source data_in 50"
 
 
-def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra=""):
+def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra="", end=RUN_END):
     """Start a whole-loop run in its own folder and return the process."""
     saved = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
-    body = loop_deck(codes, preset, data_source(conditions, phase, RUN_END), RUN_END, top, saved, extra)
+    body = loop_deck(codes, preset, data_source(conditions, phase, end), end, top, saved, extra)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop.sp"
     includes = "".join(f'.include "{path}"\n' for path in (conditions.header, conditions.netlist, TOP))
@@ -379,13 +380,13 @@ def finish_loop(process, folder):
         raise spice.SimulationError(f"{folder / 'loop.sp'}: {bad[0] if bad else f'exit code {code}'}")
 
 
-def loop_figures(path, vdd):
+def loop_figures(path, vdd, window_start=WINDOW_START):
     """Lock, errors, jitter, offset and power from a whole-loop waveform."""
     names = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
     table = read_table(path, names)
     time = table["time"]
     edges = measure.crossings(time, table[f"v({CLOCK_NODE})"], vdd / 2)
-    window = measure.window_edges(edges, WINDOW_START, WINDOW_BITS, PERIOD)
+    window = measure.window_edges(edges, window_start, WINDOW_BITS, PERIOD)
     reference = measure.mean_phase(window, PERIOD)
     locked = measure.lock_time(edges, reference, window[-1], PERIOD)
     transitions = measure.crossings(time, table[f"v({DATA_NODE})"], vdd / 2, "both")
