@@ -1,0 +1,347 @@
+// DULCE real-number loop model
+
+`timescale 1s / 1fs
+
+module dulce_model_delay (
+    input  logic a,
+    input  real  rise,
+    input  real  fall,
+    output logic y = 1'b0
+);
+    always @(a) y <= #(a ? rise : fall) a;
+endmodule
+
+module dulce_model_flop (
+    input  logic clock,
+    input  logic d,
+    input  real  rise,
+    input  real  fall,
+    output logic q = 1'b0
+);
+    always @(posedge clock) q <= #(d ? rise : fall) d;
+endmodule
+
+module dulce_cdr_model #(
+    parameter bit HOGGE = 1'b0
+) (
+    input  logic data_in,
+    output logic data_out,
+    output logic clock_out,
+    input  logic delay_trim3,
+    input  logic delay_trim2,
+    input  logic delay_trim1,
+    input  logic delay_trim0,
+    input  logic pump_trim3,
+    input  logic pump_trim2,
+    input  logic pump_trim1,
+    input  logic pump_trim0,
+    input  logic band1,
+    input  logic band0,
+    input  logic vctrl_test,
+    input  real  vctrl_pin,
+    output real  vctrl
+);
+    localparam int POINTS = 16;
+    localparam real NOMINAL_FREQUENCY = 500e6;
+
+    // values from the block runs, in volts, amperes, hertz, seconds, ohms and farads
+    int  band_code, pump_code, delay_code;
+    int  vco_count = 0, pump_count = 0;
+    real vco_level[POINTS], vco_frequency[POINTS];
+    real pump_level[POINTS], arm1_current[POINTS], sink_current[POINTS], arm3_current[POINTS];
+    real input_rise, input_fall, delay_rise, delay_fall;
+    real ff1_rise, ff1_fall, ff2_rise, ff2_fall, ff3_rise, ff3_fall;
+    real resistance, c1, c2;
+    bit  loaded = 1'b0;
+
+    // detector
+    logic sample_data, data_delayed, q1, q2, q3;
+    logic sample_clock = 1'b1, sample_clock_b = 1'b0;
+    logic xor1, xor2, xor3;
+
+    dulce_model_delay input_buffer (.a(data_in), .rise(input_rise), .fall(input_fall), .y(sample_data));
+    dulce_model_delay data_delay (.a(sample_data), .rise(delay_rise), .fall(delay_fall), .y(data_delayed));
+
+    dulce_model_flop ff1 (.clock(sample_clock), .d(sample_data), .rise(ff1_rise), .fall(ff1_fall), .q(q1));
+    dulce_model_flop ff2 (.clock(sample_clock_b), .d(q1), .rise(ff2_rise), .fall(ff2_fall), .q(q2));
+    dulce_model_flop ff3 (.clock(sample_clock), .d(q2), .rise(ff3_rise), .fall(ff3_fall), .q(q3));
+
+    assign xor1 = data_delayed ^ q1;
+    assign xor2 = q1 ^ q2;
+    assign xor3 = q2 ^ q3;
+
+    assign data_out = q1;
+    assign clock_out = sample_clock;
+
+    // pump arms, with arm 3 on XOR2 in the Hogge connection
+    logic arm1_on, sink_on, arm3_on;
+
+    assign arm1_on = xor1;
+    assign sink_on = xor2;
+    assign arm3_on = HOGGE ? xor2 : xor3;
+
+    // read the parameter file
+    task automatic load(input string path);
+        int file, count, seen;
+        string line, key, extra;
+        real first, second, third, fourth;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "dulce_cdr_model: cannot open the parameter file %s", path);
+        seen = 0;
+        while ($fgets(line, file)) begin
+            if ($sscanf(line, "%s", key) < 1) continue;
+            count = $sscanf(line, "%s %f %f %f %f %s", key, first, second, third, fourth, extra) - 1;
+            if (key == "band") begin
+                require(key, count, 1);
+                band_code = $rtoi(first);
+                seen |= 1;
+            end else if (key == "pump_code") begin
+                require(key, count, 1);
+                pump_code = $rtoi(first);
+                seen |= 2;
+            end else if (key == "delay_code") begin
+                require(key, count, 1);
+                delay_code = $rtoi(first);
+                seen |= 4;
+            end else if (key == "vco") begin
+                require(key, count, 2);
+                if (vco_count == POINTS) $fatal(1, "dulce_cdr_model: more than %0d vco points", POINTS);
+                vco_level[vco_count] = first;
+                vco_frequency[vco_count] = second;
+                vco_count++;
+            end else if (key == "pump") begin
+                require(key, count, 4);
+                if (pump_count == POINTS) $fatal(1, "dulce_cdr_model: more than %0d pump points", POINTS);
+                pump_level[pump_count] = first;
+                arm1_current[pump_count] = second;
+                sink_current[pump_count] = third;
+                arm3_current[pump_count] = fourth;
+                pump_count++;
+            end else if (key == "input_delay") begin
+                require(key, count, 2);
+                input_rise = first;
+                input_fall = second;
+                seen |= 8;
+            end else if (key == "data_delay") begin
+                require(key, count, 2);
+                delay_rise = first;
+                delay_fall = second;
+                seen |= 16;
+            end else if (key == "ff1") begin
+                require(key, count, 2);
+                ff1_rise = first;
+                ff1_fall = second;
+                seen |= 32;
+            end else if (key == "ff2") begin
+                require(key, count, 2);
+                ff2_rise = first;
+                ff2_fall = second;
+                seen |= 64;
+            end else if (key == "ff3") begin
+                require(key, count, 2);
+                ff3_rise = first;
+                ff3_fall = second;
+                seen |= 128;
+            end else if (key == "filter") begin
+                require(key, count, 3);
+                resistance = first;
+                c1 = second;
+                c2 = third;
+                seen |= 256;
+            end else $fatal(1, "dulce_cdr_model: unknown parameter '%s' in %s", key, path);
+        end
+        $fclose(file);
+
+        // check the tables
+        if (seen != 511) $fatal(1, "dulce_cdr_model: %s lacks a parameter (found mask %0d of 511)", path, seen);
+        if (vco_count < 2) $fatal(1, "dulce_cdr_model: %s has %0d vco points, and two are needed", path, vco_count);
+        if (pump_count < 1) $fatal(1, "dulce_cdr_model: %s has no pump point", path);
+        for (int k = 1; k < vco_count; k++)
+            if (vco_level[k] <= vco_level[k - 1] || vco_frequency[k] <= vco_frequency[k - 1])
+                $fatal(1, "dulce_cdr_model: the vco points must rise in both level and frequency");
+        for (int k = 1; k < pump_count; k++)
+            if (pump_level[k] <= pump_level[k - 1]) $fatal(1, "dulce_cdr_model: the pump levels must rise");
+        if (resistance <= 0 || c1 <= 0 || c2 <= 0) $fatal(1, "dulce_cdr_model: the filter values must be positive");
+    endtask
+
+    task automatic require(input string key, input int count, input int wanted);
+        if (count != wanted) $fatal(1, "dulce_cdr_model: '%s' takes %0d numbers, and %0d were read", key, wanted, count);
+    endtask
+
+    // tuning curve, piecewise linear and extended past its end points
+    function automatic int segment(input real level);
+        int k = 0;
+        while (k < vco_count - 2 && level > vco_level[k + 1]) k++;
+        return k;
+    endfunction
+
+    function automatic real tuning_gain(input real level);
+        int k = segment(level);
+        return (vco_frequency[k + 1] - vco_frequency[k]) / (vco_level[k + 1] - vco_level[k]);
+    endfunction
+
+    function automatic real tuning(input real level);
+        int k = segment(level);
+        return vco_frequency[k] + tuning_gain(level) * (level - vco_level[k]);
+    endfunction
+
+    function automatic real level_at(input real frequency);
+        int k = 0;
+        while (k < vco_count - 2 && frequency > vco_frequency[k + 1]) k++;
+        return vco_level[k] + (frequency - vco_frequency[k]) * (vco_level[k + 1] - vco_level[k])
+            / (vco_frequency[k + 1] - vco_frequency[k]);
+    endfunction
+
+    // arm currents, piecewise linear and held past the end points
+    function automatic real arm_point(input int which, input int k);
+        case (which)
+            1: return arm1_current[k];
+            2: return sink_current[k];
+            default: return arm3_current[k];
+        endcase
+    endfunction
+
+    function automatic real arm(input int which, input real level);
+        int k = 0;
+        real share;
+        if (pump_count == 1) return arm_point(which, 0);
+        while (k < pump_count - 2 && level > pump_level[k + 1]) k++;
+        share = (level - pump_level[k]) / (pump_level[k + 1] - pump_level[k]);
+        if (share < 0.0) share = 0.0;
+        if (share > 1.0) share = 1.0;
+        return arm_point(which, k) + share * (arm_point(which, k + 1) - arm_point(which, k));
+    endfunction
+
+    // loop state at the last event
+    real last_event = 0.0;
+    real vctrl_node, zero_node, phase = 0.0, current = 0.0;
+    real intercept, gain;
+    bit  forced = 1'b0;
+    real forced_level;
+    real vctrl_area = 0.0;
+
+    function automatic real total();
+        return c1 + c2;
+    endfunction
+
+    function automatic real ripple_tau();
+        return resistance * c1 * c2 / (c1 + c2);
+    endfunction
+
+    // Between events the current is held, so the charge-weighted mean of the two nodes ramps and
+    // their difference settles exponentially towards I*R*C1/(C1+C2).
+    function automatic real split_after(input real dt);
+        real settled = current * resistance * c1 / total();
+        return settled + (vctrl_node - zero_node - settled) * $exp(-dt / ripple_tau());
+    endfunction
+
+    function automatic real vctrl_after(input real dt);
+        if (forced) return forced_level;
+        return (c1 * zero_node + c2 * vctrl_node + current * dt) / total() + split_after(dt) * c1 / total();
+    endfunction
+
+    function automatic real area_after(input real dt);
+        real start_mean, start_split, settled;
+        if (forced) return forced_level * dt;
+        start_mean = (c1 * zero_node + c2 * vctrl_node) / total();
+        start_split = vctrl_node - zero_node;
+        settled = current * resistance * c1 / total();
+        return start_mean * dt + current * dt * dt / (2.0 * total())
+            + c1 / total() * (settled * dt + (start_split - settled) * ripple_tau() * (1.0 - $exp(-dt / ripple_tau())));
+    endfunction
+
+    function automatic real phase_after(input real dt);
+        return phase + intercept * dt + gain * area_after(dt);
+    endfunction
+
+    // time to reach a phase, by Newton steps on the exact phase
+    function automatic real time_to(input real target);
+        real dt, step, rate;
+        rate = intercept + gain * vctrl_node;
+        if (rate <= 0) $fatal(1, "dulce_cdr_model: the VCO stops at vctrl = %f V", vctrl_node);
+        dt = (target - phase) / rate;
+        for (int k = 0; k < 40; k++) begin
+            rate = intercept + gain * vctrl_after(dt);
+            if (rate <= 0) $fatal(1, "dulce_cdr_model: the VCO stops at vctrl = %f V", vctrl_after(dt));
+            step = (phase_after(dt) - target) / rate;
+            dt -= step;
+            if (step < 1e-19 && step > -1e-19) return dt > 0 ? dt : 0.0;
+        end
+        $fatal(1, "dulce_cdr_model: no convergence to the next clock edge at %e s", $realtime);
+        return 0.0;
+    endfunction
+
+    // move the state to the present time
+    task automatic advance();
+        real dt, new_vctrl, new_zero;
+        dt = $realtime - last_event;
+        new_vctrl = vctrl_after(dt);
+        if (forced) new_zero = forced_level + (zero_node - forced_level) * $exp(-dt / (resistance * c1));
+        else new_zero = new_vctrl - split_after(dt);
+        phase = phase_after(dt);
+        vctrl_area += area_after(dt);
+        vctrl_node = new_vctrl;
+        zero_node = new_zero;
+        last_event = $realtime;
+    endtask
+
+    // pump current and VCO segment at the new state
+    task automatic update();
+        forced = vctrl_test === 1'b1;
+        forced_level = vctrl_pin;
+        if (forced) vctrl_node = forced_level;
+        current = (arm1_on ? arm(1, vctrl_node) : 0.0) + (sink_on ? arm(2, vctrl_node) : 0.0)
+            + (arm3_on ? arm(3, vctrl_node) : 0.0);
+        gain = tuning_gain(vctrl_node);
+        intercept = tuning(vctrl_node) - gain * vctrl_node;
+        vctrl = vctrl_node;
+    endtask
+
+    // load, then run the loop from its initial condition
+    initial begin : loop
+        string path;
+        real target, wait_time, initial_level;
+        bit edge_due;
+
+        if (!$value$plusargs("dulce_parameters=%s", path)) $fatal(1, "dulce_cdr_model: no +dulce_parameters=FILE");
+        load(path);
+        loaded = 1'b1;
+
+        // Preset both capacitors as .ic does. Without a plusarg the loop starts at the nominal rate.
+        if (!$value$plusargs("dulce_vctrl_initial=%f", initial_level)) initial_level = level_at(NOMINAL_FREQUENCY);
+        vctrl_node = initial_level;
+        zero_node = initial_level;
+        update();
+
+        // The clock starts high at phase zero, so the sampling edges lie on a grid through t = 0.
+        forever begin
+            target = ($floor(2.0 * phase + 1e-6) + 1.0) / 2.0;
+            wait_time = time_to(target);
+            edge_due = 1'b0;
+            fork : waiting
+                begin
+                    #(wait_time) edge_due = 1'b1;
+                    disable waiting;
+                end
+                begin
+                    @(arm1_on, sink_on, arm3_on, vctrl_test, vctrl_pin) disable waiting;
+                end
+            join
+            advance();
+            update();
+            if (edge_due) begin
+                sample_clock = ($rtoi(2.0 * target + 0.5) % 2) == 0;
+                sample_clock_b = !sample_clock;
+            end
+        end
+    end
+
+    // Check the static pins at each falling sampling edge, because a testbench may set them
+    // at time zero after the parameters are read.
+    always @(negedge sample_clock)
+        if (loaded && ({band1, band0} !== band_code[1:0] || {pump_trim3, pump_trim2, pump_trim1, pump_trim0} !== pump_code[3:0]
+                       || {delay_trim3, delay_trim2, delay_trim1, delay_trim0} !== delay_code[3:0]))
+            $fatal(1, "dulce_cdr_model: the trim pins differ from the codes of the parameters (band %0d, pump %0d, delay %0d)",
+                   band_code, pump_code, delay_code);
+endmodule
