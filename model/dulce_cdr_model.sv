@@ -89,7 +89,7 @@ module dulce_cdr_model #(
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "dulce_cdr_model: cannot open the parameter file %s", path);
         seen = 0;
-        while ($fgets(line, file)) begin
+        while ($fgets(line, file) != 0) begin
             if ($sscanf(line, "%s", key) < 1) continue;
             count = $sscanf(line, "%s %f %f %f %f %s", key, first, second, third, fourth, extra) - 1;
             if (key == "band") begin
@@ -215,6 +215,7 @@ module dulce_cdr_model #(
 
     // loop state at the last event
     real last_event = 0.0;
+    int  half_cycles = 0;
     real vctrl_node, zero_node, phase = 0.0, current = 0.0;
     real intercept, gain;
     bit  forced = 1'b0;
@@ -266,7 +267,7 @@ module dulce_cdr_model #(
             if (rate <= 0) $fatal(1, "dulce_cdr_model: the VCO stops at vctrl = %f V", vctrl_after(dt));
             step = (phase_after(dt) - target) / rate;
             dt -= step;
-            if (step < 1e-19 && step > -1e-19) return dt > 0 ? dt : 0.0;
+            if (step < 1e-18 && step > -1e-18) return dt > 0 ? dt : 0.0;
         end
         $fatal(1, "dulce_cdr_model: no convergence to the next clock edge at %e s", $realtime);
         return 0.0;
@@ -315,8 +316,10 @@ module dulce_cdr_model #(
         update();
 
         // The clock starts high at phase zero, so the sampling edges lie on a grid through t = 0.
+        // Count the half cycles rather than rounding the phase, so that a pump event a femtosecond
+        // before an edge cannot skip it.
         forever begin
-            target = ($floor(2.0 * phase + 1e-6) + 1.0) / 2.0;
+            target = (half_cycles + 1) / 2.0;
             wait_time = time_to(target);
             edge_due = 1'b0;
             fork : waiting
@@ -331,7 +334,8 @@ module dulce_cdr_model #(
             advance();
             update();
             if (edge_due) begin
-                sample_clock = ($rtoi(2.0 * target + 0.5) % 2) == 0;
+                half_cycles++;
+                sample_clock = half_cycles % 2 == 0;
                 sample_clock_b = !sample_clock;
             end
         end
