@@ -67,3 +67,8 @@ crossings: netlists
 
 clean:
 	rm -rf build
+
+# loop model with its block runs at the typical corner
+.PHONY: model
+model: netlists
+	signoff sim signoff/dulce.toml model --corner tt
