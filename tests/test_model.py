@@ -1,6 +1,8 @@
 """Known-answer tests of the real-number model and its measurements."""
 
+import importlib.util
 import math
+from pathlib import Path
 
 import pytest
 
@@ -137,6 +139,27 @@ def test_worst_in_either_order():
     assert math.isnan(value) and chosen.start == 0.25
     with pytest.raises(MeasureError):
         model.worst([], "ddj_ps")
+
+
+def test_bench_splits_the_worst_by_preset_sign():
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(bench)
+
+    def outcome(start, offset, ddj, lock):
+        return model.Outcome(start, offset, {"ddj_ps": ddj, "lock_ns": lock, "offset_ps": -ddj, "bit_errors": 0})
+
+    outcomes = [outcome(0.0, 0.01, 6.0, 90.0), outcome(0.5, 0.01, 8.0, 80.0),
+                outcome(0.0, -0.01, 9.0, 70.0), outcome(0.5, -0.01, 5.0, 120.0)]
+    for ordered in (outcomes, outcomes[::-1]):
+        found = bench.sweep_figures(ordered)
+        assert (found["worst_ddj_ps"], found["worst_ddj_start_ui"], found["worst_ddj_preset_mv"]) == (9.0, 0.0, -10.0)
+        assert (found["ddj_high_ps"], found["ddj_high_start_ui"]) == (8.0, 0.5)
+        assert (found["lock_high_ns"], found["lock_high_start_ui"]) == (90.0, 0.0)
+        assert (found["worst_lock_ns"], found["worst_lock_start_ui"], found["worst_lock_preset_mv"]) == (120.0, 0.5, -10.0)
+        assert found["worst_offset_ps"] == 9.0
+    assert set(found) <= set(bench.figure_names())
 
 
 def test_mean_from_running_integral():
