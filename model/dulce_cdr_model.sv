@@ -287,7 +287,8 @@ module dulce_cdr_model #(
         last_event = $realtime;
     endtask
 
-    // pump current and VCO segment at the new state
+    // Take the pump current and the tuning segment at each event. A breakpoint crossed between
+    // events, at most half a period apart, is therefore seen at the next event.
     task automatic update();
         forced = vctrl_test === 1'b1;
         forced_level = vctrl_pin;
