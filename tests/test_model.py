@@ -171,6 +171,15 @@ def test_mean_from_running_integral():
         model.mean_from_area(areas, 5e-9, 25e-9)
 
 
+def test_edge_rate_of_a_known_clock():
+    edges = [index / 503e6 for index in range(1, 40)]
+    assert model.edge_rate(edges) == pytest.approx(503e6)
+    assert model.edge_rate(edges[:5] + [edges[4] + index / 250e6 for index in range(1, 30)], after=edges[5]) == \
+        pytest.approx(250e6)
+    with pytest.raises(MeasureError, match="11 are needed"):
+        model.edge_rate(edges[:10])
+
+
 def test_level_at_a_moment():
     changes = [(1e-9, 1), (3e-9, 0)]
     assert [model.level_at(changes, moment) for moment in (1e-9, 2e-9, 4e-9)] == [1, 1, 0]
