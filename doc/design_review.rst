@@ -98,3 +98,48 @@ Second review
      - serious
      - A switch between vctrl and its pin, off in use, or a stated maximum pin capacitance included in the loop bench.
      - Open, listed in ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The first cut was run whole on a clean clone, and its loop decks were rerun by hand from other starts and read as waveforms. The cases C1 to C6 below came from that run. The reworked loop was then given, with the specification, to a reviewer who had no part in it and whose only task was to break it with worked cases. Those cases are L1 onward.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - From starts 0.05 UI either side of the bench's own, with the preset 10 mV above or below the locked value, ss_cold read 38.6 and 32.2 ps over the 127 bits from 300 ns, and ff_hot up to 29.1 ps. The last 64 bits read 9 to 14 ps, so the loop was still settling.
+     - serious
+     - The filter is now 16 kohm, 4 pF and 1.2 pF, with the pump and Kvco unchanged (see the loop dynamics in the design notes). The ``model`` bench sweeps 32 starts with both preset signs, and the ``loop`` bench runs the transistors from the model's worst start for each sign and prints the worse figures.
+     - ``loop`` at every corner from the model's worst starts; ``make model-compare``.
+   * - C2
+     - No wire capacitance inside the blocks. 2 fF on each ring node dropped the held band at ss_cold and 1.2 V from 526.8 to 395.5 MHz.
+     - serious
+     - Estimated wire loads on every longer net of the VCO and the core, and a ring sized so that its wiring moves the frequency little.
+     - ``vco_low``, ``vco_high`` and the ``loop`` rows with the loads in.
+   * - C3
+     - After trim the offset drifted from -11 ps at tt to +44 ps at ss_cold and -43 ps at ff_hot, and the trim range was off centre.
+     - moderate
+     - A replica of the flip-flop's clock-to-Q path ahead of a shorter starved trim, with code 1000 near the typical null.
+     - ``offset`` at every corner; the ``core_offset`` bench at the crossings; ``make offset-mismatch``.
+   * - C4
+     - The untrimmed offset was computed from the core at 1.8 V and 27 C, not at the corner.
+     - moderate
+     - The ``loop`` bench runs a third loop at codes 1000 and the corner's supply and temperature, and takes its offset as the offset row does.
+     - ``offset_untrimmed`` at every corner.
+   * - C5
+     - With an arm on, the dump node sat 47 to 64 mV from vctrl.
+     - moderate
+     - A slow integrating path in the dump buffer.
+     - ``buffer`` at every corner, which prints ``tracking_mv``.
+   * - C6
+     - CI took 118 CPU-minutes, and a later machine may have 2 cores with a 120-minute limit.
+     - serious
+     - Cheaper trim searches, KLU for the long loop transients, the start sweeps on the model, and the CPU time printed at the end of ``.ci/run``.
+     - The last line of ``.ci/run``.

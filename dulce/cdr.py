@@ -347,9 +347,18 @@ def start_phase(conditions, codes, preset, top="dulce_cdr", folder=None):
     conditions.simulate("start_phase", body, folder=folder)
     table = read_table(folder / "loop.txt", [f"v({CLOCK_NODE})"])
     edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 4e-9]
+    return grid_phase(edges)
+
+
+def grid_phase(edges):
+    """The phase at t = 0 of the grid through the edges, at their own mean period.
+
+    The preset puts the VCO up to 0.6% off 500 MHz, so the grid is folded at its own period to
+    place the data as the model does."""
     if len(edges) < 3:
         raise MeasureError(f"{len(edges)} sampling edges in the first 14 ns: the VCO does not start")
-    return edges[-1] % PERIOD
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    return edges[-1] % period
 
 
 def data_source(conditions, phase, end):

@@ -241,3 +241,15 @@ def test_worse_takes_the_larger_figure_in_either_order():
 def test_worse_refuses_no_run():
     with pytest.raises(MeasureError):
         cdr.worse([])
+
+
+def test_grid_phase_folds_at_the_edges_own_period():
+    edges = [1.3e-9 + index * 1.98e-9 for index in range(3, 7)]
+    assert cdr.grid_phase(edges) == pytest.approx(1.3e-9, abs=1e-15)
+    edges = [0.4e-9 + index * 2.02e-9 for index in range(2, 7)]
+    assert cdr.grid_phase(edges) == pytest.approx(0.4e-9, abs=1e-15)
+
+
+def test_grid_phase_needs_three_edges():
+    with pytest.raises(MeasureError):
+        cdr.grid_phase([5e-9, 7e-9])
