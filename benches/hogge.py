@@ -12,6 +12,8 @@ from dulce.spice import SimulationError  # noqa: E402
 from dulce.waveform import MeasureError  # noqa: E402
 
 START = 0.5
+WINDOW = 150e-9
+END = WINDOW + (cdr.WINDOW_BITS + 3) * cdr.PERIOD
 
 # Arm 3 follows XOR2, so the sink and arm 3 together weigh -1.
 HOGGE_TOP = """
@@ -44,20 +46,19 @@ def main():
     print(f"hogge bench: {conditions.vdd} V, {conditions.temp} C", flush=True)
     try:
         codes = cdr.trim(conditions)
-        preset = cdr.locked_vctrl(conditions, codes.band) + cdr.PRESET_OFFSET
-
-        # start near lock, so that the window holds the pattern's jitter rather than the settling
+        # start at the locked vctrl and phase, so that the window holds the pattern's jitter and not the settling
+        preset = cdr.locked_vctrl(conditions, codes.band)
         phase = cdr.start_phase(conditions, codes, preset) + START * cdr.PERIOD
 
         # both connections side by side
         runs = {}
         for name, top in (("triwave", "dulce_cdr"), ("hogge", "dulce_cdr_hogge")):
             folder = conditions.folder / name
-            runs[name] = (cdr.run_loop(conditions, codes, preset, phase, folder, top, HOGGE_TOP), folder)
+            runs[name] = (cdr.run_loop(conditions, codes, preset, phase, folder, top, HOGGE_TOP, END), folder)
         jitter = {}
         for name, (process, folder) in runs.items():
             cdr.finish_loop(process, folder)
-            jitter[name] = cdr.loop_figures(folder / "loop.txt", conditions.vdd)["ddj_ps"]
+            jitter[name] = cdr.loop_figures(folder / "loop.txt", conditions.vdd, WINDOW)["ddj_ps"]
             print(f"ddj_{name}_ps = {jitter[name]:.3f}")
     except SimulationError as error:
         print(f"hogge: {error}", file=sys.stderr)

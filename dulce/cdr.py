@@ -43,7 +43,7 @@ class Conditions:
     def simulate(self, name, body, trim=False, folder=None):
         """Run a deck at the corner, or at 1.8 V and 27 C of the same process for a trim search."""
         overrides = f".param vdd={TRIM_VDD}\n.temp {TRIM_TEMP}\n" if trim else ""
-        top = f'.include "{TOP}"\n'
+        top = f'.include "{TOP}"\n.options klu\n'
         return spice.run(folder or self.folder, name, overrides + top + body, self.header, self.netlist)
 
 
@@ -105,25 +105,14 @@ def nearest_band(frequencies):
 
 
 def band_search(conditions):
-    """The band whose clock_out is nearest 500 MHz with vctrl forced to 0.9 V, at 1.8 V and 27 C."""
+    """The band whose clock_out is nearest 500 MHz with vctrl forced to 0.9 V, at 1.8 V and 27 C.
+
+    The VCO runs with its bias and its clock loads alone, because the whole CDR costs ten times the
+    CPU for the same frequency: the core sees only the VCO's buffered outputs."""
     print("band search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
     frequencies = {}
     for band in range(4):
-        body = f"""
-vdd vdd 0 {{vdd}}
-vload vdd_load 0 {{vdd}}
-vdata data_in 0 0
-vforce vctrl_pin 0 0.9
-vtest vctrl_test 0 {{vdd}}
-{bits("delay_trim", NOMINAL_CODE)}
-{bits("pump_trim", NOMINAL_CODE)}
-{bits("band", band, 2)}
-{cdr_instance()}
-xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
-""" + transient("4p", "50n", "20p", f"band_{band}.txt", ["v(clock_out)"])
-        conditions.simulate(f"band_{band}", body, trim=True)
-        table = read_table(conditions.folder / f"band_{band}.txt", ["v(clock_out)"])
-        frequencies[band] = measure.frequency(table["time"], table["v(clock_out)"], TRIM_VDD / 2, after=8e-9)
+        frequencies[band] = vco_frequencies(conditions, band, (0.9,), f"band_{band}", trim=True)[0.9]
         print(f"  band {band}: {frequencies[band] / 1e6:.1f} MHz", flush=True)
     return nearest_band(frequencies), frequencies
 
@@ -277,7 +266,9 @@ def trim(conditions):
 
 # Locked control voltage from the VCO alone, at the corner
 
-def vco_frequencies(conditions, band, levels, name):
+def vco_frequencies(conditions, band, levels, name, trim=False):
+    """clock_out frequency of the VCO with its bias and clock loads at each forced vctrl."""
+    vdd = TRIM_VDD if trim else conditions.vdd
     found = {}
     for level in levels:
         label = f"{name}_{level}"
@@ -291,9 +282,9 @@ cclock clock 0 50f
 cclock_b clock_b 0 50f
 cclock_out clock_out 0 20f
 """ + transient("4p", "50n", "20p", f"{label}.txt", ["v(clock_out)"])
-        conditions.simulate(label, body)
+        conditions.simulate(label, body, trim=trim)
         table = read_table(conditions.folder / f"{label}.txt", ["v(clock_out)"])
-        found[level] = measure.frequency(table["time"], table["v(clock_out)"], conditions.vdd / 2, after=8e-9)
+        found[level] = measure.frequency(table["time"], table["v(clock_out)"], vdd / 2, after=8e-9)
     return found
 
 
