@@ -4,6 +4,8 @@
 import math
 import os
 import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -15,26 +17,61 @@ from dulce.waveform import MeasureError  # noqa: E402
 FIGURES = ("lock_ns", "bit_errors", "ddj_ps", "offset_ps", "power_mw", "vctrl_v")
 PRESETS = {"above": cdr.PRESET_OFFSET, "below": -cdr.PRESET_OFFSET}
 START_COUNT = 32
+REFINE = 8
+ROTATIONS = (0, 32, 64, 96)
 
-# The untrimmed run starts locked, so its window can open early.
-UNTRIMMED_START = 0.5
-UNTRIMMED_WINDOW = 150e-9
+Case = namedtuple("Case", "outcome rotation")
+
+# The untrimmed run starts where the model locks soonest, so its window can open early.
+UNTRIMMED_WINDOW = 200e-9
 UNTRIMMED_END = UNTRIMMED_WINDOW + (cdr.WINDOW_BITS + 3) * cdr.PERIOD
 
 
+def outcome(parameters, start, offset, rotation):
+    try:
+        figures = model.simulate(parameters, start, offset, rotation=rotation)
+    except MeasureError as error:
+        figures = model.unmeasured(error)
+    return Case(model.Outcome(start, offset, figures), rotation)
+
+
 def model_worst_starts(parameters):
-    """The start with the model's worst jitter for each preset sign."""
-    outcomes = model.start_sweep(parameters, count=START_COUNT)
+    """The start and rotation with the model's worst jitter for each preset sign, and the quickest lock.
+
+    The jitter rises toward the start at which the loop slips a cycle and falls past it, so the
+    coarse sweep's worst is refined at eight times its spacing."""
+    model.compile_model()
+    jobs = [(index / START_COUNT, offset, rotation)
+            for rotation in ROTATIONS for offset in PRESETS.values() for index in range(START_COUNT)]
+    with ThreadPoolExecutor(max_workers=model.PROCESSES) as pool:
+        cases = list(pool.map(lambda job: outcome(parameters, *job), jobs))
+    print(f"  model: {len(cases)} runs over {START_COUNT} starts, both presets and rotations {ROTATIONS}", flush=True)
     starts = {}
     for name, offset in PRESETS.items():
-        mine = [outcome for outcome in outcomes if outcome.preset_offset == offset]
-        value, outcome = model.worst(mine, "ddj_ps")
-        lock, _ = model.worst(mine, "lock_ns")
-        print(f"  model, preset {name}: worst jitter {value:.2f} ps from start {outcome.start:.4f} UI, "
-              f"worst lock {lock:.1f} ns", flush=True)
+        mine = [case for case in cases if case.outcome.preset_offset == offset]
+        _, coarse = worst_case(mine)
+        step = 1 / START_COUNT / REFINE
+        near = [((coarse.outcome.start + index * step) % 1, offset, coarse.rotation) for index in range(-REFINE + 1, REFINE)]
+        with ThreadPoolExecutor(max_workers=model.PROCESSES) as pool:
+            refined = list(pool.map(lambda job: outcome(parameters, *job), near))
+        value, chosen = worst_case(refined + [coarse])
+        lock, _ = model.worst([case.outcome for case in mine], "lock_ns")
+        print(f"  model, preset {name}: worst jitter {value:.2f} ps from start {chosen.outcome.start:.4f} UI, "
+              f"rotation {chosen.rotation}, worst lock {lock:.1f} ns", flush=True)
         print(f"model_ddj_{name}_ps = {value:.3f}")
-        starts[name] = outcome.start
+        print(f"model_lock_{name}_ns = {lock:.3f}")
+        starts[name] = (chosen.outcome.start, chosen.rotation)
+    quickest = min(cases, key=lambda case: case.outcome.figures["lock_ns"]
+                   if not math.isnan(case.outcome.figures["lock_ns"]) else math.inf)
+    starts["untrimmed"] = (quickest.outcome.start, quickest.rotation)
+    print(f"  model: quickest lock {quickest.outcome.figures['lock_ns']:.1f} ns from start {quickest.outcome.start:.4f} UI",
+          flush=True)
     return starts
+
+
+def worst_case(cases):
+    value, chosen = model.worst([case.outcome for case in cases], "ddj_ps")
+    return value, next(case for case in cases if case.outcome is chosen)
 
 
 def main():
@@ -52,6 +89,7 @@ def main():
 
         # model at the bench's own block parameters
         parameters = model.measure_parameters(conditions, codes)
+        parameters.write(conditions.folder / "model_parameters.txt")
         starts = model_worst_starts(parameters)
         model_vctrl = model.locked_vctrl(parameters)
         print(f"model_vctrl_v = {model_vctrl:.4f}")
@@ -63,15 +101,17 @@ def main():
             folder = conditions.folder / f"loop_{name}"
             preset = locked + offset
             phase = cdr.start_phase(conditions, codes, preset, folder=folder / "start")
-            process = cdr.run_loop(conditions, codes, preset, phase + starts[name] * cdr.PERIOD, folder)
+            start, rotation = starts[name]
+            process = cdr.run_loop(conditions, codes, preset, phase + start * cdr.PERIOD, folder, rotation=rotation)
             runs[name] = (process, folder, cdr.WINDOW_START)
 
-        # untrimmed codes beside them, started near lock
+        # untrimmed codes beside them, from the model's quickest start
         folder = conditions.folder / "loop_untrimmed"
         nominal = cdr.Codes(band=codes.band)
         phase = cdr.start_phase(conditions, nominal, locked, folder=folder / "start")
-        process = cdr.run_loop(conditions, nominal, locked, phase + UNTRIMMED_START * cdr.PERIOD, folder,
-                               end=UNTRIMMED_END)
+        start, rotation = starts["untrimmed"]
+        process = cdr.run_loop(conditions, nominal, locked, phase + start * cdr.PERIOD, folder, end=UNTRIMMED_END,
+                               rotation=rotation)
         runs["untrimmed"] = (process, folder, UNTRIMMED_WINDOW)
 
         # figures of each run, then the worse of the two trimmed runs

@@ -19,6 +19,9 @@ RUN_END = 570e-9
 PRESET_OFFSET = 0.010
 PAD_CAPACITANCE = "10p"
 
+# The data stays idle for LEAD after the start, so that the VCO starts up as in the start-phase run.
+LEAD = 16e-9
+
 TOP = Path(__file__).resolve().parents[1] / "spice" / "dulce_cdr.spice"
 CLOCK_NODE = "xcdr.xcore.xdet.sample_clock"
 DATA_NODE = "xcdr.xcore.xdet.sample_data"
@@ -324,7 +327,6 @@ vload vdd_load 0 {{vdd}}
 {cdr_instance(top)}
 xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
 .options klu
-vtest vctrl_test 0 0
 cpad vctrl_pin 0 {PAD_CAPACITANCE}
 .ic v(xcdr.vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}
 """ + transient("2p", f"{end * 1e9:.3f}n", "20p", "loop.txt", saved)
@@ -332,12 +334,12 @@ cpad vctrl_pin 0 {PAD_CAPACITANCE}
 
 def start_phase(conditions, codes, preset, top="dulce_cdr", folder=None):
     """The phase of the sampling edges soon after start, with no data transition yet."""
-    data = "vdata data_in 0 0"
+    data = "vdata_source data_source 0 0\nrdata data_source data_in 50"
     folder = folder or conditions.folder / "start"
-    body = loop_deck(codes, preset, data, 14e-9, top, [f"v({CLOCK_NODE})"])
+    body = loop_deck(codes, preset, data, LEAD - 2e-9, top, [f"v({CLOCK_NODE})"])
     conditions.simulate("start_phase", body, folder=folder)
     table = read_table(folder / "loop.txt", [f"v({CLOCK_NODE})"])
-    edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 4e-9]
+    edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 6e-9]
     return grid_phase(edges)
 
 
@@ -347,22 +349,24 @@ def grid_phase(edges):
     The preset puts the VCO up to 0.6% off 500 MHz, so the grid is folded at its own period to
     place the data as the model does."""
     if len(edges) < 3:
-        raise MeasureError(f"{len(edges)} sampling edges in the first 14 ns: the VCO does not start")
+        raise MeasureError(f"{len(edges)} sampling edges before the data starts: the VCO does not start")
     period = (edges[-1] - edges[0]) / (len(edges) - 1)
     return edges[-1] % period
 
 
-def data_source(conditions, phase, end):
-    """PRBS7 from a 50 ohm source with 100 ps edges, bit boundaries on the given phase."""
+def data_source(conditions, phase, end, rotation=0):
+    """PRBS7 from a 50 ohm source with 100 ps edges, bit boundaries on the given phase from LEAD.
+
+    rotation starts the sequence that many bits later."""
     count = int(end / PERIOD) + 2
-    points = pwl(prbs7(count), PERIOD, 100e-12, conditions.vdd, start=phase)
+    points = pwl(prbs7(rotation + count)[rotation:], PERIOD, 100e-12, conditions.vdd, start=phase + LEAD)
     return f"vdata_source data_source 0 pwl({pwl_text(points)})\nrdata data_source data_in 50"
 
 
-def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra="", end=RUN_END):
+def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra="", end=RUN_END, rotation=0):
     """Start a whole-loop run in its own folder and return the process."""
     saved = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
-    body = loop_deck(codes, preset, data_source(conditions, phase, end), end, top, saved, extra)
+    body = loop_deck(codes, preset, data_source(conditions, phase, end, rotation), end, top, saved, extra)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop.sp"
     includes = "".join(f'.include "{path}"\n' for path in (conditions.header, conditions.netlist, TOP))

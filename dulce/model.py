@@ -6,6 +6,7 @@ import math
 import shutil
 import subprocess
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -42,6 +43,10 @@ SOURCES = (ROOT / "model" / "dulce_cdr_model.sv", ROOT / "model" / "dulce_cdr_mo
 TESTBENCH = "dulce_cdr_model_tb"
 DETECTOR = "xcore.xdet"
 FIGURES = ("lock_ns", "bit_errors", "ddj_ps", "offset_ps", "vctrl_v")
+
+
+COMPILED = {}
+COMPILE_LOCK = threading.Lock()
 
 
 class ModelError(SimulationError):
@@ -299,13 +304,19 @@ def build_folder():
 
 @lru_cache(maxsize=None)
 def compile_model(hogge=False):
-    """The compiled testbench and model, once a process for each connection."""
-    image = build_folder() / ("dulce_model_hogge.vvp" if hogge else "dulce_model.vvp")
-    command = ["iverilog", "-g2012", f"-P{TESTBENCH}.HOGGE={int(hogge)}", "-o", str(image), *map(str, SOURCES)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0 or not image.is_file():
-        raise ModelError(f"iverilog failed: {(done.stderr or done.stdout).strip()}")
-    return image
+    """The compiled testbench and model, once a process for each connection.
+
+    Runs in a thread pool share the image, so it is compiled once, under a lock, and never rewritten."""
+    hogge = bool(hogge)
+    with COMPILE_LOCK:
+        if hogge not in COMPILED:
+            image = build_folder() / ("dulce_model_hogge.vvp" if hogge else "dulce_model.vvp")
+            command = ["iverilog", "-g2012", f"-P{TESTBENCH}.HOGGE={int(hogge)}", "-o", str(image), *map(str, SOURCES)]
+            done = subprocess.run(command, capture_output=True, text=True)
+            if done.returncode != 0 or not image.is_file():
+                raise ModelError(f"iverilog failed: {(done.stderr or done.stdout).strip()}")
+            COMPILED[hogge] = image
+        return COMPILED[hogge]
 
 
 @dataclass
@@ -355,11 +366,13 @@ def parse_events(text, source="model output"):
     return events
 
 
-def run(parameters, start, vctrl_initial, stop, hogge=False, force=None, step=None, folder=None):
+def run(parameters, start, vctrl_initial, stop, hogge=False, force=None, step=None, folder=None, lead=cdr.LEAD,
+        rotation=0):
     """One model run with PRBS7 data whose bit boundaries lie start UI after the sampling grid.
 
     force holds vctrl at a level through the test pin, and step = (time, UI) delays the data from a time."""
     settings = {"dulce_vctrl_initial": f"{vctrl_initial:.9f}", "start": f"{start:.9f}", "stop": f"{stop:.9e}",
+                "lead": f"{lead:.9e}", "rotation": rotation,
                 "band": parameters.band, "pump_code": parameters.pump_code, "delay_code": parameters.delay_code}
     if force is not None:
         settings["force"] = f"{force:.9f}"
@@ -432,9 +445,9 @@ def figures(events, window_start=WINDOW_START):
     return found
 
 
-def simulate(parameters, start, preset_offset, hogge=False, stop=RUN_END, window_start=WINDOW_START):
+def simulate(parameters, start, preset_offset, hogge=False, stop=RUN_END, window_start=WINDOW_START, rotation=0):
     """Figures of one run with vctrl and C1 preset off the nominal control voltage."""
-    events = run(parameters, start, nominal_vctrl(parameters) + preset_offset, stop, hogge)
+    events = run(parameters, start, nominal_vctrl(parameters) + preset_offset, stop, hogge, rotation=rotation)
     return figures(events, window_start)
 
 

@@ -22,15 +22,17 @@ module dulce_cdr_model_tb;
     );
 
     int    file = 0;
-    real   start, stop;
+    real   start, stop, lead;
     real   step_at = 0.0, step = 0.0;
-    int    band_code, pump_code, delay_code;
+    int    band_code, pump_code, delay_code, rotation;
     string output_path;
 
     // read the run settings and open the event file
     initial begin
         if (!$value$plusargs("start=%f", start)) $fatal(1, "testbench: no +start=UI");
         if (!$value$plusargs("stop=%f", stop)) $fatal(1, "testbench: no +stop=SECONDS");
+        if (!$value$plusargs("lead=%f", lead)) lead = 0.0;
+        if (!$value$plusargs("rotation=%d", rotation)) rotation = 0;
         if (!$value$plusargs("band=%d", band_code)) $fatal(1, "testbench: no +band=CODE");
         if (!$value$plusargs("pump_code=%d", pump_code)) $fatal(1, "testbench: no +pump_code=CODE");
         if (!$value$plusargs("delay_code=%d", delay_code)) $fatal(1, "testbench: no +delay_code=CODE");
@@ -47,18 +49,20 @@ module dulce_cdr_model_tb;
         $fdisplay(file, "dulce model run, start %.6f UI, hogge %0d", start, HOGGE);
     end
 
-    // PRBS7 (x^7 + x^6 + 1 from state 1111111), bit boundaries at start UI on the sampling grid and
-    // later by the phase step from step_at
+    // PRBS7 (x^7 + x^6 + 1 from state 1111111, rotated), idle until lead, bit boundaries at start UI
+    // on the sampling grid and later by the phase step from step_at
     initial begin : source
         logic [6:0] state;
         logic bit_value;
         real  boundary;
         state = 7'h7f;
         wait (file != 0);
-        for (int index = 0; (start + index) * PERIOD < stop; index++) begin
+        for (int index = 0; index < rotation; index++)
+            state = {state[5:0], state[6] ^ state[5]};
+        for (int index = 0; (start + index) * PERIOD + lead < stop; index++) begin
             bit_value = state[6] ^ state[5];
             state = {state[5:0], bit_value};
-            boundary = (start + index) * PERIOD;
+            boundary = (start + index) * PERIOD + lead;
             if (boundary >= step_at) boundary += step * PERIOD;
             if (index == 0) data_in = bit_value;
             else if (bit_value != data_in) begin

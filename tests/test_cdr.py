@@ -223,7 +223,7 @@ def test_every_trim_deck_runs_a_transient_and_writes_a_table(call):
 def test_loop_deck_presets_vctrl_and_the_integrator():
     body = cdr.loop_deck(cdr.Codes(band=2, pump=9, delay=7), 0.91234, "vdata data_in 0 0", 570e-9, "dulce_cdr", ["v(vctrl)"])
     assert ".ic v(xcdr.vctrl)=0.91234 v(xcdr.xfilter.zero)=0.91234" in body
-    assert "vtest vctrl_test 0 0" in body and "cpad vctrl_pin 0 10p" in body
+    assert "vctrl_test" not in body.split("dulce_cdr")[-1] and "cpad vctrl_pin 0 10p" in body
     assert "tran 2p 570.000n 0 20p" in body
     assert "vband1 band1 0 {vdd*1}" in body and "vband0 band0 0 {vdd*0}" in body
     assert "vpump_trim3 pump_trim3 0 {vdd*1}" in body and "vpump_trim0 pump_trim0 0 {vdd*1}" in body
@@ -253,3 +253,14 @@ def test_grid_phase_folds_at_the_edges_own_period():
 def test_grid_phase_needs_three_edges():
     with pytest.raises(MeasureError):
         cdr.grid_phase([5e-9, 7e-9])
+
+
+def test_data_source_rotates_and_waits_for_the_lead():
+    conditions = cdr.Conditions(1.8, 27.0, Path("."))
+    text = cdr.data_source(conditions, 0.4e-9, 40e-9, rotation=3)
+    values = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()]
+    times, levels = values[0::2], values[1::2]
+    bits = prbs7(40)[3:]
+    assert levels[0] == (1.8 if bits[0] else 0.0)
+    first = next(index for index in range(1, len(bits)) if bits[index] != bits[0])
+    assert times[1] == pytest.approx(cdr.LEAD + 0.4e-9 + first * PERIOD)

@@ -280,7 +280,7 @@ def test_filter_follows_the_hand_solution(tmp_path):
     # flat VCO, so the clock stays on a 2 ns grid and the pulses are known in advance
     made = parameters(vco=[(0.5, 500e6 - 0.5), (1.3, 500e6 + 0.5)])
     start = 0.25
-    events = model.run(made, start, 0.9, 23e-9, folder=tmp_path)
+    events = model.run(made, start, 0.9, 23e-9, folder=tmp_path, lead=0.0)
     boundaries = [(start + index) * PERIOD for index in (6, 7)]
     pulses = packets(boundaries, [index * PERIOD for index in range(20)], [(index + 0.5) * PERIOD for index in range(20)],
                      (100e-12, 130e-12, 130e-12))
@@ -298,7 +298,7 @@ def test_edges_follow_the_hand_solution():
     # 300 MHz/V from a 10 mV preset, with the pulses of the first two transitions
     made = parameters()
     start, preset, gain = 0.25, 0.01, 300e6
-    events = model.run(made, start, 0.9 + preset, 23e-9)
+    events = model.run(made, start, 0.9 + preset, 23e-9, lead=0.0)
     boundaries = [(start + index) * PERIOD for index in (6, 7)]
 
     # half-cycle edges one after another, each pulse ending after the edge that ends it
@@ -362,7 +362,16 @@ def test_acquisition_from_half_a_percent():
 
 def test_prbs_matches_the_bench_sequence(tmp_path):
     made = parameters()
-    events = model.run(made, 0.3, 0.9, 60e-9)
+    events = model.run(made, 0.3, 0.9, 60e-9, lead=0.0)
     bits = prbs7(30)
     expected = [(0.3 + index) * PERIOD + 100e-12 for index in range(1, 30) if bits[index] != bits[index - 1]]
     assert events.transitions[:len(expected)] == pytest.approx(expected, abs=1e-15)
+
+
+def test_rotation_and_lead_move_the_sequence_as_the_transistor_source_does():
+    made = parameters()
+    events = model.run(made, 0.3, 0.9, 80e-9, lead=16e-9, rotation=45)
+    bits = prbs7(45 + 40)[45:]
+    expected = [16e-9 + (0.3 + index) * PERIOD + 100e-12 for index in range(1, 30) if bits[index] != bits[index - 1]]
+    assert events.transitions[:len(expected)] == pytest.approx(expected, abs=1e-15)
+    assert events.transitions[0] > 16e-9

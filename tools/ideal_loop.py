@@ -47,9 +47,10 @@ class Loop:
             return self.current * ((delayed ^ q1) - (q1 ^ q2))
         return self.current * ((delayed ^ q1) - 2 * (q1 ^ q2) + (q2 ^ q3))
 
-    def run(self, start, preset, end=570e-9):
-        """Sampling edges and data transitions from a start (UI) and a preset (V off the locked value)."""
-        bits = prbs7(int(end / PERIOD) + 3)
+    def run(self, start, preset, end=570e-9, rotation=0):
+        """Sampling edges and data transitions from a start (UI), a preset (V off the locked value) and a
+        rotation of the sequence (bits)."""
+        bits = prbs7(rotation + int(end / PERIOD) + 3)[rotation:]
         events, transitions = [], []
         for index in range(1, len(bits)):
             if bits[index] != bits[index - 1]:
