@@ -126,3 +126,21 @@ The weak-inversion beta multiplier gives 5.0 uA at tt (``startup`` bench), and i
 
 Thin VCO margin at ss_cold
    At ss_cold the band chosen at 1.8 V and 27 C is band 2 (492 MHz at 0.9 V). At -40 C and 1.71 V the held band reaches only 526.7 MHz at vctrl = 1.2 V, 1.7 MHz above the row's 525 MHz (``vco`` bench), and the loop locks at vctrl = 1.10 V. The cause is the bias current, which falls with temperature and slows the ring's fixed band currents. This is met, but a bias whose VCO output is flatter over temperature would widen the margin.
+
+Model
+-----
+
+String case in Icarus
+   A ``case`` on the parameter name read from the parameter file gave "VVP ERROR: %cmp/u operand width mismatch" on every line, so no parameter was read. This was seen on the first run of the model on made-up parameters. The reader now uses an if and else chain.
+
+Complex vectors in wrdata
+   ngspice writes the real and imaginary parts of an AC vector as two columns of the same name, so a reader that takes columns by name gets the real part only (hand AC run of ``dulce_filter``). The filter run now prints the real and imaginary admittance as ``let`` vectors and reads them from the log. It solves for R·C1 from the admittance at 2.5 MHz and takes C1 + C2 from 1 kHz.
+
+Edge skipped after a late pump event
+   The next VCO edge was found by rounding the phase with a tolerance of 1e-6 cycles, so a pump event within about 1 fs of an edge could have skipped that edge. This was found by reading the code, not in a run. A half-cycle counter now replaces the rounding, and the worst figures of the tt start sweep did not change (9.721 ps, 123.05 ns, 5.630 ps).
+
+Model recompiled under a thread pool
+   Each run compiled the model again into one shared image, so runs in a thread pool read a file that another thread was rewriting, and vvp stopped with a syntax error in the image (the loop bench's sweep at ss_cold). The image is now compiled once a process under a lock.
+
+Start of the transistor runs
+   The first version of the ``loop`` bench placed the data on the phase of the VCO measured in a separate 14 ns run without data. The VCO starts from its symmetric state, and its start-up moved by up to 535 ps between that run and the loop run, because the data disturbed it. At ss_cold the model's worst start then landed 0.24 UI away on the transistors (``loop`` bench, ss_cold). The data now stays idle for the first 16 ns in both runs, so the two runs are the same until the data starts, and the model holds its data idle for the same time.
