@@ -143,3 +143,33 @@ The first cut was run whole on a clean clone, and its loop decks were rerun by h
      - serious
      - Cheaper trim searches, KLU for the long loop transients, the start sweeps on the model, and the CPU time printed at the end of ``.ci/run``.
      - The last line of ``.ci/run``.
+   * - L1
+     - The worst window jitter of the ideal loop does not change smoothly with the loop gain. On a grid of 0.02 in gain, with the kit's slow passives (R 9% and C 12% high), it peaks at 31 ps near 0.76 times nominal, between the gains that the design table used. The excess is settling that remains at 300 ns.
+     - serious
+     - The filter is chosen on the real-number model with the block parameters of each corner, over starts, both presets and four rotations of the sequence, and C2 was lowered from 1.2 to 1 pF for damping. The VCO's gain is flatter over corners, which narrows the loop-gain spread. The smooth grid itself is not run in CI, and the design target of 20 ps stays a target.
+     - ``loop`` at every corner from the model's worst start and rotation.
+   * - L2
+     - The sequence always started from the same PRBS7 state. Over all 127 rotations at ss_cold the ideal loop reached 32.3 ps and locked as late as 245 ns.
+     - serious
+     - The data source takes a rotation. The ``loop`` bench sweeps 32 starts, both presets and the rotations 0, 32, 64 and 96 on the model, refines the worst start, and runs the transistors there.
+     - ``loop`` at every corner; ``test_data_source_rotates_and_waits_for_the_lead``; ``test_rotation_and_lead_move_the_sequence_as_the_transistor_source_does``.
+   * - L3
+     - The design table assumed R 10% and C 5% off at the corners, while the kit gives R x1.089 and C x1.124 at ss_cold and R x0.906 and C x0.882 at ff_hot, and the notes quoted the damping at the wrong pairings.
+     - moderate
+     - The model takes R, C1 and C2 from a run of the filter at each corner, and the notes give the kit's values.
+     - The model's parameter runs in the ``loop`` and ``model`` benches.
+   * - L4
+     - Errors in the packet's shape add jitter that no trim removes. With clock_b 15 ps early the settled jitter at ff_hot rises from 15.0 to 23.0 ps, and a sink ratio of 1.93 gives 24.1 ps.
+     - serious
+     - The skew between clock and clock_b is brought toward 5 ps at every corner, and the sink ratio is trimmed to within one step (about 1.3%) of 2.00. These terms are measured on the transistors in the ``loop`` bench, not budgeted separately.
+     - ``jitter`` at every corner; the ``skew`` bench and ``make skew-mismatch``; ``pump_ratio``.
+   * - L5
+     - vctrl_test drove the switch gate with nothing to hold it, so a pin left open could float on and put the 10 pF pad beside C2, where the ideal loop no longer locks.
+     - moderate
+     - A weak pull-down holds vctrl_test low inside ``dulce_filter``, and the ``loop`` bench leaves the pin open with the pad on vctrl_pin.
+     - ``loop`` at every corner with the pin open; a DC run at ff_hot with the pin open gave 0 V on the gate.
+   * - L6
+     - The notes said that C2 keeps the packet's first segment small, while a smaller C2 makes the ripple larger, and the C1 to C2 ratio caps the phase margin near 39 degrees.
+     - minor
+     - The notes are corrected.
+     - None needed.
