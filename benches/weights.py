@@ -29,6 +29,7 @@ def main():
                   f"sink {-currents['sink'] * 1e6:.3f} uA", flush=True)
             for arm, ratio in cdr.ratios(currents).items():
                 print(f"ratio = {ratio:.5f}")
+        print(f"cpu_s = {cdr.cpu_seconds():.1f}")
     except SimulationError as error:
         print(f"weights: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Trim searches and whole-loop runs of the CDR."""
 
+import math
 import os
 import subprocess
 from dataclasses import dataclass, field
@@ -66,11 +67,12 @@ def transient(step, stop, limit, name, vectors):
             f"wrdata {name} {' '.join(vectors)}\n.endc\n")
 
 
-def search_code(evaluate, rising, codes=16):
+def search_code(evaluate, rising, codes=16, known=None):
     """The code nearest the zero of a monotonic figure, by bisection. Returns (code, {code: figure}).
 
-    Where the zero lies outside the range, the end code nearest it is returned."""
-    found = {}
+    Figures already measured can be passed in known. Where the zero lies outside the range, the end code
+    nearest it is returned."""
+    found = dict(known or {})
 
     def figure(code):
         if code not in found:
@@ -147,21 +149,24 @@ xvco_load vco_load vco_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 
 """
 
 
-def slow_clock_lines():
+def slow_clock_lines(transition):
     """50 MHz clock, and one data transition at a falling clock edge, so each arm is on alone for 10 ns."""
     clock = "vclock_source clock_source 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)\nrclock clock_source clock 50\n"
     clock += "vclock_b_source clock_b_source 0 pulse({vdd} 0 0 50p 50p 9.95n 20n)\nrclock_b clock_b_source clock_b 50"
-    data = "vdata_source data_source 0 pwl(0 0 50n 0 50.1n {vdd} 90n {vdd} 90.1n 0)\nrdata data_source data_in 50"
+    data = f"vdata_source data_source 0 pwl(0 0 {transition * 1e9:g}n 0 {transition * 1e9 + 0.1:g}n {{vdd}})\nrdata data_source data_in 50"
     return clock, data
 
 
-ARM_WINDOWS = {"arm1": (92e-9, 98e-9), "sink": (102e-9, 108e-9), "arm3": (112e-9, 118e-9), "idle": (122e-9, 128e-9)}
+# The transition comes at the first falling clock edge. The operating point has already settled the bias
+# and the dump node, and a later start gave the same currents within 0.01%.
+TRANSITION = 10e-9
+ARM_WINDOWS = {"idle": (-8e-9, -2e-9), "arm1": (2e-9, 8e-9), "sink": (12e-9, 18e-9), "arm3": (22e-9, 28e-9)}
+PUMP_RUN = 40e-9
 
 
-def arm_currents(path):
-    """Mean current into vctrl while each arm is on alone, less the idle current."""
-    table = read_table(path, ["i(vforce)"])
-    means = {name: measure.mean(table["time"], table["i(vforce)"], start, stop)
+def arm_currents(table):
+    """Mean current into vctrl while each arm is on alone, less the idle current before the transition."""
+    means = {name: measure.mean(table["time"], table["i(vforce)"], TRANSITION + start, TRANSITION + stop)
              for name, (start, stop) in ARM_WINDOWS.items()}
     idle = means.pop("idle")
     return {name: value - idle for name, value in means.items()}
@@ -182,32 +187,67 @@ def mean_ratio(currents):
     return -currents["sink"] / ((currents["arm1"] + currents["arm3"]) / 2)
 
 
+MEASURED = {}
+
+
 def pump_currents(conditions, code, level, trim=True, name="pump"):
-    """Arm currents at one pump code and vctrl level."""
+    """Arm currents at one pump code and vctrl level.
+
+    At 1.8 V and 27 C a corner run is the same deck as a trim run, so a point already measured is reused."""
+    supply, temperature = (TRIM_VDD, TRIM_TEMP) if trim else (conditions.vdd, conditions.temp)
+    key = (str(conditions.folder), code, level, supply, temperature)
+    if key in MEASURED:
+        label, currents = MEASURED[key]
+        print(f"  pump code {code:2d} at {level} V: the same deck as {label}", flush=True)
+        return currents
+
     label = f"{name}_{code}_{level}"
-    clock, data = slow_clock_lines()
+    clock, data = slow_clock_lines(TRANSITION)
     body = core_deck(clock, data, level, bits("delay_trim", NOMINAL_CODE), bits("pump_trim", code))
-    body += transient("5p", "130n", "100p", f"{label}.txt", ["i(vforce)"])
+    body += transient("5p", f"{PUMP_RUN * 1e9:g}n", "100p", f"{label}.txt", ["i(vforce)"])
     conditions.simulate(label, body, trim=trim)
-    currents = arm_currents(conditions.folder / f"{label}.txt")
+    currents = arm_currents(read_table(conditions.folder / f"{label}.txt", ["i(vforce)"]))
     print(f"  pump code {code:2d} at {level} V: sink over sources {mean_ratio(currents):.4f}", flush=True)
+    MEASURED[key] = (label, currents)
     return currents
 
 
+def interpolated_code(ratios, target=2.0, codes=16):
+    """The code nearest the target ratio, interpolated between two measured codes, and the ratio step a code.
+
+    The line holds because every trim unit is the same device."""
+    (low, low_ratio), (high, high_ratio) = sorted(ratios.items())
+    step = (high_ratio - low_ratio) / (high - low)
+    if step <= 0:
+        raise MeasureError(f"the sink does not grow with the code (ratio {low_ratio:.4f} at code {low}, "
+                           f"{high_ratio:.4f} at code {high})")
+    return min(codes - 1, max(0, round(low + (target - low_ratio) / step))), step
+
+
 def pump_search(conditions):
-    """The pump code whose sink is nearest twice the mean source, at 1.8 V, 27 C and vctrl 0.9 V."""
+    """The pump code whose sink is nearest twice the mean source, at 1.8 V, 27 C and vctrl 0.9 V.
+
+    Codes 1000 and 0000 give the ratio step, the code is interpolated, and a code not yet run is checked."""
     print("pump search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
-    measured = {}
-
-    def error(code):
+    measured = {code: pump_currents(conditions, code, 0.9) for code in (NOMINAL_CODE, 0)}
+    code, step = interpolated_code({found: mean_ratio(currents) for found, currents in measured.items()})
+    if code not in measured:
         measured[code] = pump_currents(conditions, code, 0.9)
-        return mean_ratio(measured[code]) - 2.0
 
-    code, _ = search_code(error, rising=True)
+    # step once where the check lies nearer the next code than this one
+    error = mean_ratio(measured[code]) - 2.0
+    neighbour = code - 1 if error > 0 else code + 1
+    if abs(error) > 0.5 * step and 0 <= neighbour <= 15 and neighbour not in measured:
+        measured[neighbour] = pump_currents(conditions, neighbour, 0.9)
+    code = min((found for found in measured if abs(found - code) <= 1), key=lambda found: abs(mean_ratio(measured[found]) - 2.0))
     return code, measured[code]
 
 
 # Trim step 3: delay code that nulls the net charge with the clock at bit centre
+
+CORE_VECTORS = ["v(xcore.xdet.sample_clock)", "v(xcore.xdet.sample_data)", "i(vforce)"]
+CHARGE_WINDOW = (12e-9, 36e-9)
+
 
 def fast_clock_lines(phase):
     clock = f"vclock_source clock_source 0 pulse(0 {{vdd}} {phase:.6e} 50p 50p 0.95n 2n)\nrclock clock_source clock 50\n"
@@ -215,52 +255,77 @@ def fast_clock_lines(phase):
     return clock
 
 
-def pattern_lines(cycles=12):
+def pattern_lines(cycles=12, supply=TRIM_VDD):
     """Data 1100 repeated from 4 ns, with 100 ps edges from a 50 ohm source."""
     pattern = [1, 1, 0, 0] * cycles
-    text = pwl_text(pwl(pattern, PERIOD, 100e-12, TRIM_VDD, start=4e-9))
+    text = pwl_text(pwl(pattern, PERIOD, 100e-12, supply, start=4e-9))
     return f"vdata_source data_source 0 pwl({text})\nrdata data_source data_in 50"
 
 
-def charge_per_transition(path, start, stop):
-    table = read_table(path, ["i(vforce)"])
+def charge_per_transition(table, start, stop):
     transitions = (stop - start) / (2 * PERIOD)
     return measure.mean(table["time"], table["i(vforce)"], start, stop) * (stop - start) / transitions
+
+
+def sampling_offset(table, supply):
+    """Mean sampling edge from the centre of sample_data, after the first 8 ns."""
+    edges = [edge for edge in measure.crossings(table["time"], table[CORE_VECTORS[0]], supply / 2) if edge > 8e-9]
+    transitions = measure.crossings(table["time"], table[CORE_VECTORS[1]], supply / 2, "both")
+    return measure.bit_centre_offset(edges, transitions, PERIOD)
+
+
+def core_point(conditions, label, phase, delay, pump, trim):
+    """Sampling offset and net pump charge a transition with the 500 MHz clock at one phase."""
+    supply = TRIM_VDD if trim else conditions.vdd
+    body = core_deck(fast_clock_lines(phase), pattern_lines(supply=supply), 0.9, bits("delay_trim", delay),
+                     bits("pump_trim", pump))
+    body += transient("2p", "40n", "20p", f"{label}.txt", CORE_VECTORS)
+    conditions.simulate(label, body, trim=trim)
+    table = read_table(conditions.folder / f"{label}.txt", CORE_VECTORS)
+    offset, charge = sampling_offset(table, supply), charge_per_transition(table, *CHARGE_WINDOW)
+    print(f"  {label}: edge {offset * 1e12:+.1f} ps from bit centre, {charge * 1e15:+.3f} fC a transition", flush=True)
+    return offset, charge
 
 
 def delay_search(conditions, pump_code):
     """The delay code that nulls the net pump charge with the clock at the centre of sample_data.
 
-    Returns the code and the charge a transition at the untrimmed codes."""
+    Returns the code, the charge a transition at the untrimmed codes, and the clock phase used."""
     print("delay search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
 
-    # centre the sampling edge
+    # centre the sampling edge at code 1000
     phase = 0.5e-9
     for attempt in range(2):
-        body = core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, bits("delay_trim", NOMINAL_CODE),
-                         bits("pump_trim", pump_code))
-        body += transient("2p", "40n", "20p", "centre.txt", ["v(xcore.xdet.sample_clock)", "v(xcore.xdet.sample_data)"])
-        conditions.simulate(f"delay_centre_{attempt}", body, trim=True)
-        table = read_table(conditions.folder / "centre.txt", ["v(xcore.xdet.sample_clock)", "v(xcore.xdet.sample_data)"])
-        edges = [edge for edge in measure.crossings(table["time"], table["v(xcore.xdet.sample_clock)"], TRIM_VDD / 2)
-                 if edge > 8e-9]
-        transitions = measure.crossings(table["time"], table["v(xcore.xdet.sample_data)"], TRIM_VDD / 2, "both")
-        offset = measure.bit_centre_offset(edges, transitions, PERIOD)
-        print(f"  clock phase {phase * 1e12:.1f} ps: edge {offset * 1e12:+.1f} ps from bit centre", flush=True)
+        offset, charge = core_point(conditions, f"delay_centre_{attempt}", phase, NOMINAL_CODE, pump_code, True)
         phase = (phase - offset) % PERIOD
 
     # bisect on the sign of the net charge, which falls as the delay grows
-    def charge(label, delay, pump):
-        body = core_deck(fast_clock_lines(phase), pattern_lines(), 0.9, bits("delay_trim", delay), bits("pump_trim", pump))
-        body += transient("2p", "40n", "20p", f"delay_{label}.txt", ["i(vforce)"])
-        conditions.simulate(f"delay_{label}", body, trim=True)
-        value = charge_per_transition(conditions.folder / f"delay_{label}.txt", 12e-9, 36e-9)
-        print(f"  delay code {label}: {value * 1e15:+.3f} fC a transition", flush=True)
-        return value
+    def evaluate(code):
+        return core_point(conditions, f"delay_{code}", phase, code, pump_code, True)[1]
 
-    code, _ = search_code(lambda code: charge(str(code), code, pump_code), rising=False)
-    untrimmed = charge("untrimmed", NOMINAL_CODE, NOMINAL_CODE)
-    return code, untrimmed
+    code, _ = search_code(evaluate, rising=False, known={NOMINAL_CODE: charge})
+    if pump_code != NOMINAL_CODE:
+        charge = core_point(conditions, "delay_untrimmed", phase, NOMINAL_CODE, NOMINAL_CODE, True)[1]
+    return code, charge, phase
+
+
+def null_offset(conditions, delay, pump, phase, name, slope=25e-6):
+    """Sampling offset at which the net pump charge a transition is zero, at the corner.
+
+    Two runs give the slope of charge against offset, and a third checks the zero found from them."""
+    print(f"{name}: zero net charge at delay code {delay}, pump code {pump}", flush=True)
+    first = core_point(conditions, f"{name}_0", phase, delay, pump, False)
+    shift = -first[1] / slope
+    shift = shift if abs(shift) > 20e-12 else math.copysign(30e-12, shift)
+    second = core_point(conditions, f"{name}_1", phase + shift, delay, pump, False)
+    slope = (second[1] - first[1]) / (second[0] - first[0])
+    if slope <= 0:
+        raise MeasureError(f"the net charge does not grow with the sampling offset ({slope * 1e6:.3g} uA)")
+    estimate = second[0] - second[1] / slope
+    check = core_point(conditions, f"{name}_2", phase + shift + estimate - second[0], delay, pump, False)
+    found = check[0] - check[1] / slope
+    print(f"  zero at {found * 1e12:+.1f} ps, {(found - estimate) * 1e12:+.1f} ps from the first estimate", flush=True)
+    return found
 
 
 def trim(conditions):
@@ -269,7 +334,7 @@ def trim(conditions):
     codes.band, codes.notes["band_mhz"] = band_search(conditions)
     codes.pump, chosen = pump_search(conditions)
     codes.notes["arm_ua"] = (chosen["arm1"] + chosen["arm3"]) / 2 * 1e6
-    codes.delay, untrimmed = delay_search(conditions, codes.pump)
+    codes.delay, untrimmed, codes.notes["phase"] = delay_search(conditions, codes.pump)
     codes.notes["untrimmed_fc"] = untrimmed * 1e15
     print(f"codes: band {codes.band}, pump {codes.pump}, delay {codes.delay}", flush=True)
     return codes

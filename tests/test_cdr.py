@@ -161,31 +161,127 @@ def test_loop_figures_refuse_a_dead_clock(tmp_path):
         cdr.loop_figures(tmp_path / "loop.txt", 1.8)
 
 
-def current_table(path, levels):
-    rows = ["time i(vforce)"]
-    for index in range(1301):
+def current_table(levels, stop=cdr.PUMP_RUN):
+    """A vctrl current table, 0.2 uA idle, with given currents over given times."""
+    table = {"time": [], "i(vforce)": []}
+    for index in range(int(round(stop / 0.1e-9)) + 1):
         moment = index * 0.1e-9
-        value = next((level for (start, stop), level in levels if start <= moment < stop), 0.2e-6)
-        rows.append(f"{moment:.6e} {value:.6e}")
-    path.write_text("\n".join(rows) + "\n")
+        table["time"].append(moment)
+        table["i(vforce)"].append(next((level for (start, end), level in levels if start <= moment < end), 0.2e-6))
+    return table
 
 
-def test_arm_currents_less_idle(tmp_path):
-    current_table(tmp_path / "arms.txt", [((90e-9, 100e-9), 25.2e-6), ((100e-9, 110e-9), -49.8e-6), ((110e-9, 120e-9), 24.2e-6)])
-    found = cdr.arm_currents(tmp_path / "arms.txt")
-    assert found["arm1"] == pytest.approx(25e-6)
-    assert found["sink"] == pytest.approx(-50e-6)
-    assert found["arm3"] == pytest.approx(24e-6)
+def arm_levels(arm1, sink, arm3):
+    moment = cdr.TRANSITION
+    return [((moment, moment + 10e-9), arm1), ((moment + 10e-9, moment + 20e-9), sink), ((moment + 20e-9, moment + 30e-9), arm3)]
 
 
-def test_charge_per_transition(tmp_path):
+def test_arm_currents_less_idle():
+    found = cdr.arm_currents(current_table(arm_levels(25.2e-6, -49.8e-6, 24.2e-6)))
+    assert found == {"arm1": pytest.approx(25e-6), "sink": pytest.approx(-50e-6), "arm3": pytest.approx(24e-6)}
+    found = cdr.arm_currents(current_table(arm_levels(20.2e-6, -40.2e-6, 30.2e-6)))
+    assert found == {"arm1": pytest.approx(20e-6), "sink": pytest.approx(-40.4e-6), "arm3": pytest.approx(30e-6)}
+
+
+def test_arm_currents_refuse_a_short_run():
+    with pytest.raises(MeasureError, match="outside the run"):
+        cdr.arm_currents(current_table(arm_levels(25e-6, -50e-6, 25e-6), stop=35e-9))
+
+
+def test_pump_deck_puts_the_transition_at_a_falling_clock_edge():
+    clock, data = cdr.slow_clock_lines(cdr.TRANSITION)
+    assert "pulse(0 {vdd} 0 50p 50p 9.95n 20n)" in clock
+    assert "pwl(0 0 10n 0 10.1n {vdd})" in data
+    assert min(start for start, _ in cdr.ARM_WINDOWS.values()) + cdr.TRANSITION > 0
+    assert max(stop for _, stop in cdr.ARM_WINDOWS.values()) + cdr.TRANSITION < cdr.PUMP_RUN
+
+
+def test_interpolated_code_in_either_direction():
+    assert cdr.interpolated_code({0: 1.8, 15: 2.175}) == (8, pytest.approx(0.025))
+    assert cdr.interpolated_code({15: 2.175, 0: 1.8}) == (8, pytest.approx(0.025))
+    assert cdr.interpolated_code({8: 1.9, 0: 1.7})[0] == 12
+    assert cdr.interpolated_code({0: 1.95, 8: 2.15})[0] == 2
+
+
+def test_interpolated_code_stops_at_the_ends_and_refuses_a_flat_trim():
+    assert cdr.interpolated_code({0: 2.05, 8: 2.25})[0] == 0
+    assert cdr.interpolated_code({0: 1.5, 8: 1.7})[0] == 15
+    with pytest.raises(MeasureError, match="does not grow"):
+        cdr.interpolated_code({0: 2.0, 8: 2.0})
+    with pytest.raises(MeasureError, match="does not grow"):
+        cdr.interpolated_code({0: 2.2, 8: 1.8})
+
+
+class Pump(cdr.Conditions):
+    """Conditions whose pump runs return a ratio that grows by a given step a code."""
+
+    def __init__(self, zero, step, bent=None):
+        super().__init__(1.8, 27.0, Path("."))
+        self.zero, self.step, self.bent, self.runs = zero, step, bent or {}, []
+
+    def simulate(self, name, body, trim=False, folder=None):
+        self.runs.append(name)
+
+
+def fake_pump(monkeypatch, zero, step, bent=None):
+    conditions = Pump(zero, step, bent)
+    monkeypatch.setattr(cdr, "MEASURED", {})
+
+    def read(path, names):
+        code = int(Path(path).stem.split("_")[-2])
+        return {"code": code}
+
+    def currents(table):
+        ratio = conditions.bent.get(table["code"], conditions.zero + conditions.step * table["code"])
+        return {"arm1": 25e-6, "arm3": 25e-6, "sink": -25e-6 * ratio}
+
+    monkeypatch.setattr(cdr, "read_table", read)
+    monkeypatch.setattr(cdr, "arm_currents", currents)
+    return conditions
+
+
+def test_pump_search_takes_two_runs_at_the_nominal_code(monkeypatch):
+    conditions = fake_pump(monkeypatch, 1.8, 0.025)
+    code, chosen = cdr.pump_search(conditions)
+    assert code == 8 and len(conditions.runs) == 2
+    assert cdr.mean_ratio(chosen) == pytest.approx(2.0)
+
+
+def test_pump_search_checks_a_code_away_from_nominal(monkeypatch):
+    conditions = fake_pump(monkeypatch, 1.7, 0.025)
+    assert cdr.pump_search(conditions)[0] == 12
+    assert len(conditions.runs) == 3
+    conditions = fake_pump(monkeypatch, 1.92, 0.025)
+    assert cdr.pump_search(conditions)[0] == 3
+
+
+def test_pump_search_steps_to_a_nearer_neighbour(monkeypatch):
+    conditions = fake_pump(monkeypatch, 1.7, 0.025, bent={12: 2.02, 11: 1.995})
+    assert cdr.pump_search(conditions)[0] == 11
+    conditions = fake_pump(monkeypatch, 1.7, 0.025, bent={12: 1.98, 13: 2.004})
+    assert cdr.pump_search(conditions)[0] == 13
+    assert len(conditions.runs) == 4
+
+
+def test_pump_search_reuses_the_trim_run_at_typical(monkeypatch):
+    conditions = fake_pump(monkeypatch, 1.8, 0.025)
+    cdr.pump_search(conditions)
+    cdr.pump_currents(conditions, 8, 0.9, trim=False, name="corner")
+    assert len(conditions.runs) == 2
+    cdr.pump_currents(conditions, 8, 0.6, trim=False, name="corner")
+    assert len(conditions.runs) == 3
+
+
+def test_charge_per_transition():
     # 2 fC a transition: 1 uA for 2 ns in every 4 ns
-    rows = ["time i(vforce)"]
+    table = {"time": [], "i(vforce)": []}
     for index in range(401):
         moment = index * 0.1e-9
-        rows.append(f"{moment:.6e} {1e-6 if (moment % 4e-9) < 2e-9 else 0.0:.6e}")
-    (tmp_path / "charge.txt").write_text("\n".join(rows) + "\n")
-    assert cdr.charge_per_transition(tmp_path / "charge.txt", 12e-9, 36e-9) == pytest.approx(2e-15, rel=0.05)
+        table["time"].append(moment)
+        table["i(vforce)"].append(1e-6 if (moment % 4e-9) < 2e-9 else 0.0)
+    assert cdr.charge_per_transition(table, 12e-9, 36e-9) == pytest.approx(2e-15, rel=0.05)
+    table["i(vforce)"] = [-value for value in table["i(vforce)"]]
+    assert cdr.charge_per_transition(table, 12e-9, 36e-9) == pytest.approx(-2e-15, rel=0.05)
 
 
 class Recorded(Exception):
