@@ -72,6 +72,8 @@ foreach state 0 1 2
     let loop_phase = cph(loop)*180/pi
     let dc_gain = loop_db[0]
     let margin = -1000
+    let unity_mhz = 0
+    let hertz = real(frequency)
     let points = length(loop_db)
     let k = 1
     while k < points
@@ -79,11 +81,12 @@ foreach state 0 1 2
         let a = loop_db[k-1]
         let b = loop_db[k]
         let margin = 180 + loop_phase[k-1] + (loop_phase[k] - loop_phase[k-1])*a/(a - b)
+        let unity_mhz = hertz[k-1]*(hertz[k]/hertz[k-1])^(a/(a - b))/1e6
         let k = points
       end
       let k = k + 1
     end
-    echo "state $state vctrl $level dc_gain_db $&dc_gain margin_deg $&margin tracking_mv $tracking"
+    echo "state $state vctrl $level dc_gain_db $&dc_gain margin_deg $&margin unity_mhz $&unity_mhz tracking_mv $tracking"
     if dc_gain < 40
       set valid = 0
     end
