@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/leaves/%.leaf,build/xschem/%.spice,$(LEAVES))
 HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice ss_high.spice ff_low.spice stdcells.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists headers loop check test signoff crossings clean
+.PHONY: all netlists headers loop check test signoff crossings clean offset-mismatch
 .SECONDARY: $(SCHEMATICS)
 
 all: netlists
@@ -67,3 +67,7 @@ crossings: netlists
 
 clean:
 	rm -rf build
+
+# sampling offset of the core in 20 mismatch samples at tt, outside CI
+offset-mismatch: netlists
+	signoff sim benches/crossings.toml core_offset --corner tt --samples 20 -j 2 --out build/signoff/offset_mismatch

@@ -323,3 +323,58 @@ def test_loop_deck_presets_vctrl_and_the_integrator():
     assert "tran 2p 570.000n 0 20p" in body
     assert "vband1 band1 0 {vdd*1}" in body and "vband0 band0 0 {vdd*0}" in body
     assert "vpump_trim3 pump_trim3 0 {vdd*1}" in body and "vpump_trim0 pump_trim0 0 {vdd*1}" in body
+
+
+def core_table(offset, supply=1.8, end=40e-9, step=10e-12):
+    """Clock and data of the delay deck, the clock edges a given time from the centre of each bit."""
+    table = {"time": [], cdr.CORE_VECTORS[0]: [], cdr.CORE_VECTORS[1]: [], "i(vforce)": []}
+    data_start = 4e-9
+    pattern = [1, 1, 0, 0] * 12
+    for index in range(int(end / step) + 1):
+        moment = index * step
+        since = (moment - data_start - PERIOD / 2 - offset) % PERIOD
+        table["time"].append(moment)
+        table[cdr.CORE_VECTORS[0]].append(supply if since < PERIOD / 2 else 0.0)
+        bit = int((moment - data_start) // PERIOD)
+        table[cdr.CORE_VECTORS[1]].append(supply * pattern[bit] if 0 <= bit < len(pattern) else 0.0)
+        table["i(vforce)"].append(0.0)
+    return table
+
+
+@pytest.mark.parametrize("offset", [-70e-12, 35e-12])
+def test_sampling_offset_sign_and_size(offset):
+    assert cdr.sampling_offset(core_table(offset), 1.8) == pytest.approx(offset, abs=6e-12)
+
+
+def test_sampling_offset_needs_data():
+    table = core_table(0.0)
+    table[cdr.CORE_VECTORS[1]] = [0.0] * len(table["time"])
+    with pytest.raises(MeasureError, match="no transition"):
+        cdr.sampling_offset(table, 1.8)
+
+
+def linear_core(monkeypatch, zero, slope):
+    """core_point replaced by a net charge that grows linearly with the sampling offset."""
+    runs = []
+
+    def point(conditions, label, phase, delay, pump, trim):
+        offset = phase - 1e-9
+        runs.append(offset)
+        return offset, slope * (offset - zero)
+
+    monkeypatch.setattr(cdr, "core_point", point)
+    return runs
+
+
+@pytest.mark.parametrize("zero", [-40e-12, 25e-12, 1e-12])
+def test_null_offset_finds_the_zero_in_three_runs(monkeypatch, zero):
+    runs = linear_core(monkeypatch, zero, 18e-6)
+    found = cdr.null_offset(cdr.Conditions(1.8, 27.0, Path(".")), 8, 8, 1e-9, "test", slope=25e-6)
+    assert found == pytest.approx(zero, abs=0.1e-12)
+    assert len(runs) == 3
+
+
+def test_null_offset_refuses_a_charge_that_falls_with_offset(monkeypatch):
+    linear_core(monkeypatch, 10e-12, -20e-6)
+    with pytest.raises(MeasureError, match="does not grow"):
+        cdr.null_offset(cdr.Conditions(1.8, 27.0, Path(".")), 8, 8, 1e-9, "test")
