@@ -67,3 +67,9 @@ crossings: netlists
 
 clean:
 	rm -rf build
+
+# clock skew over 20 mismatch samples at tt, outside CI
+.PHONY: skew-mismatch
+skew-mismatch: netlists
+	signoff sim benches/crossings.toml skew --corner tt --samples 20
+	$(PYTHON) benches/skew_spread.py build/signoff/dulce.sim.skew/spec/skew
