@@ -81,3 +81,9 @@ model: netlists
 # sampling offset of the core in 20 mismatch samples at tt, outside CI
 offset-mismatch: netlists
 	signoff sim benches/crossings.toml core_offset --corner tt --samples 20 -j 2 --out build/signoff/offset_mismatch
+
+# clock skew over 20 mismatch samples at tt, outside CI
+.PHONY: skew-mismatch
+skew-mismatch: netlists
+	signoff sim benches/crossings.toml skew --corner tt --samples 20
+	$(PYTHON) benches/skew_spread.py build/signoff/dulce.sim.skew/spec/skew
