@@ -75,49 +75,20 @@ Run time of the whole loop
 Loop dynamics
 -------------
 
-The first filter (R = 12 kohm, C1 = 10 pF, C2 = 1.5 pF) locked from one start, but from other starts that the specification allows the loop was still settling when the 127-bit window opened at 300 ns. The filter is now R = 16 kohm, C1 = 4 pF and C2 = 1.2 pF, while the pump (25 uA a source arm, 50 uA in the sink) and the VCO gain (300 MHz/V at tt) keep their values, so the change stays in the passives.
+The first filter (R = 12 kohm, C1 = 10 pF, C2 = 1.5 pF) locked from one start, but from other starts that the specification allows the loop was still settling when the 127-bit window opened at 300 ns. The filter is now R = 16 kohm, C1 = 4 pF and C2 = 1 pF, while the pump (25 uA a source arm, 50 uA in the sink) and the VCO gain (about 300 MHz/V) keep their values, so the change stays in the passives.
 
-With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 3.1e7 rad/s (4.9 MHz) and the damping (R/2)·sqrt(0.5·I·Kvco·C1) is 0.98. The zero lies at 2.5 MHz, the C2 pole at 10.8 MHz, and the continuous-time phase margin is 38 degrees at a 6.7 MHz crossover (48 degrees before). The smaller margin is taken on purpose, because the settling from a start half a UI away is what the window sees. The slowest mode of the first filter decayed at 1.1e7 per second, and the new one decays at about 3.0e7 per second. C2 at 0.3 times C1 keeps the first segment of each triwave packet small.
+With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 3.1e7 rad/s (4.9 MHz) and the damping (R/2)·sqrt(0.5·I·Kvco·C1) is 0.98. The zero lies at 2.5 MHz and the C2 pole at 12.4 MHz, and the continuous-time phase margin is 41 degrees at a 7.1 MHz crossover, close to the ceiling of 42 degrees that a C1 to C2 ratio of 4 allows. The first filter's slowest mode decayed at 1.1e7 per second, and the new one decays at about 3.0e7 per second.
 
-The loop gain I·Kvco follows the bias, whose current goes as T/R. The first cut measured the source arms at 0.74 and 1.38 times nominal at ss_cold and ff_hot and Kvco at 0.88 and 1.06 times, so I·Kvco spans 0.65 to 1.47 times nominal. The filter is chosen for 0.6 to 1.6 times, with R 10% high and C 5% high at the slow end and the reverse at the fast end, where damping falls to 0.79 and rises to 1.2.
+C2 sets two things against each other. Each packet's first segment moves vctrl by I·(T/2)/C2 (25 mV with 1 pF), so a smaller C2 gives more jitter once the loop has settled, which matters at the fast corner. A larger C2 lowers the phase margin and leaves a ringing tail at 300 ns, which matters at the slow corner.
 
-The expected settling below comes from ``tools/ideal_loop.py``, an event-driven loop of ideal blocks (the filter solved exactly between events, flip-flops with 130 ps clock-to-Q and a matched data delay) measured with the loop bench's own functions. Each figure is the worst of 64 starts over one UI, each with the preset 10 mV above and below the locked value, in the 127 bits from 300 ns.
+The loop gain I·Kvco follows the bias, whose current goes as T/R. The source arms carry 0.74 and 1.38 times nominal at ss_cold and ff_hot, and the kit's passives sit at R x1.089 and C x1.124 at ss_cold and at R x0.906 and C x0.882 at ff_hot.
 
-.. list-table::
-   :header-rows: 1
+Attempts
+   1. First filter, 12 kohm, 10 pF and 1.5 pF. From other starts the transistors read up to 38.6 ps at ss_cold in the window from 300 ns, and the ideal loop 63 to 68 ps at its worst start.
+   2. 16 kohm, 4 pF and 1.2 pF, chosen on ``tools/ideal_loop.py`` (an event-driven loop of ideal blocks, measured with the loop bench's own functions) over 64 starts and both presets with the sequence from its seed: 11 to 18 ps for loop gains of 0.6 to 1.6 times nominal, lock within 177 ns. A reviewer then showed that the worst figure peaks between those gains and over rotations of the sequence (31 and 32 ps), and the real-number model with the block parameters of ss_cold, over 32 starts, both presets and four rotations, read 36 ps and locked at 241 ns. The transistors at ss_cold from a start near a cycle slip read 41.9 ps.
+   3. 16 kohm, 4 pF and 1 pF, chosen on the model with the block parameters of ss_cold and ff_hot over the same sweep, with the arm currents scaled for the new VCO's gain. The model read 20 to 24 ps at ss_cold and 20 to 23 ps at ff_hot. A C2 of 0.8 pF gave 13.5 ps at ss_cold but 29 ps at ff_hot, and 1.2 pF gave 16.5 ps at ff_hot but 42 ps at ss_cold, so no value of C2 alone meets the design target of 20 ps at both ends with this spread of loop gain.
 
-   * - Loop gain, passives
-     - Jitter, new filter (ps)
-     - Lock, new filter (ns)
-     - Jitter, first filter (ps)
-     - Lock, first filter (ns)
-   * - x0.6, R +10%, C +5%
-     - 18.3
-     - 177
-     - 67.7
-     - 215
-   * - x0.65, R +10%, C +5%
-     - 16.3
-     - 169
-     - 65.6
-     - 205
-   * - x1, nominal
-     - 11.1
-     - 129
-     - 48.4
-     - 167
-   * - x1.47, R -10%, C -5%
-     - 15.4
-     - 101
-     - 32.6
-     - 119
-   * - x1.6, R -10%, C -5%
-     - 17.1
-     - 97
-     - 32.2
-     - 109
-
-The worst starts put a bit boundary within 0.06 UI of a sampling edge, that is, half a UI from lock. The transistor loop adds the pump's switching mismatch, the clock skew and the supply coupling to these figures, so the design target on transistors is at most 20 ps from the worst start and lock within 200 ns. At the fast end the settled jitter itself is about 14 ps, so the loop gain must not grow beyond 1.6 times nominal, and at the slow end the tail grows quickly below 0.6 times.
+The rows on the transistors are in the README. A loop that meets the target at every corner needs a narrower spread of I·Kvco (a pump reference that does not follow T/R) or a wider bandwidth during acquisition.
 
 Loop gain and ring spread
 -------------------------
@@ -126,6 +97,12 @@ The weak-inversion beta multiplier gives 5.0 uA at tt (``startup`` bench), and i
 
 Thin VCO margin at ss_cold
    At ss_cold the band chosen at 1.8 V and 27 C is band 2 (492 MHz at 0.9 V). At -40 C and 1.71 V the held band reaches only 526.7 MHz at vctrl = 1.2 V, 1.7 MHz above the row's 525 MHz (``vco`` bench), and the loop locks at vctrl = 1.10 V. The cause is the bias current, which falls with temperature and slows the ring's fixed band currents. This is met, but a bias whose VCO output is flatter over temperature would widen the margin.
+
+Filter and test switch
+----------------------
+
+Pull-down that stopped the operating point
+   The first pull-down on vctrl_test, an NMOS of W = 0.42 um and L = 20 um, made every operating point of the filter fail at ss_cold with "timestep too small" (the model's filter run in the ``loop`` bench). The same deck ran with L = 8, 4 or 2 um, so the fault lies in the kit's model of that long device at -40 C. The pull-down is now L = 8 um.
 
 Model
 -----
