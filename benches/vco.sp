@@ -43,7 +43,7 @@ foreach code 0 1 2 3
   alterparam band = $code
   reset
   option temp=27
-  tran 4p 34n 0 40p
+  tran 4p 38n 0 40p
   wrdata trim_{$code}.txt v(clock_out)
   meas tran t_first when v(clock_out)=0.9 rise=1 td=5n
   meas tran t_last when v(clock_out)=0.9 rise=11 td=5n
