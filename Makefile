@@ -54,7 +54,7 @@ check: test signoff
 
 # crossed corners, outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_plow ff_hot_phigh sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES ?= vco weights startup buffer
+CROSSING_BENCHES ?= vco vco_latch weights startup buffer
 
 crossings: netlists
 	@mkdir -p build/crossings
