@@ -36,6 +36,9 @@ Buffer phase margin at ff_hot
 VCO
 ---
 
+Ring latched in its common mode
+   For the common mode, each single-ended ring of the VCO is an even loop of four inverters, so it has a static state (ring_a1 and ring_b1 high, ring_a2 and ring_b2 low, and so on) that only the cross-coupled latches can make unstable. After the ring was resized for its wire loads, with the latches at 0.3 of the switch width, the whole loop at ff_hot fell into that state 2 ns after start (ring_a1 = ring_b1 = 1.44 V, ring_a2 = ring_b2 = 0.35 V), no clock ran, and vctrl rose to the rail (``loop`` bench, ff_hot, both trimmed runs). The ``vco`` bench had passed at ff_hot, because its runs from the symmetric operating point happened to leave that point differentially. Runs of the VCO alone at ff_hot, started from the latched state with a 10 mV differential kick, stayed latched at vctrl 1.0 and 1.3 V with latches at 0.3 and 0.35 of the switch, and escaped with 0.4 and 0.5, but 0.5 slowed the ring so far that no band reached 500 MHz.
+
 Ring frozen by its latches
    Latches on vdd and vss overpowered the starved inverters, and the ring stopped after one transition. Their sources now sit on the starved rails.
 

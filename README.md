@@ -12,7 +12,7 @@ DULCE is a 500 Mb/s clock-and-data-recovery core for serial links on SKY130 1.8 
  Q1 ─► data_out        bias ─► pump, dump buffer, delay trim, VCO
 ```
 
-This is a first cut. Every block is a transistor-level schematic, and no block is drawn yet. The figures below come from the schematic netlists of the blocks, simulated in ngspice with the kit's models.
+Every block is a transistor-level schematic with estimated wire loads on its longer nets, and no block is drawn yet. A real-number SystemVerilog model of the whole loop (`model/`) takes its parameters from block simulations at each corner and sweeps the start conditions that the transistors cannot afford, and the `loop` bench then runs the transistors from the model's worst start.
 
 ## Results
 
@@ -63,6 +63,7 @@ The whole sign-off took 25 and 33 minutes in two runs of `.ci/run` on 8 cores. C
 | `signoff` | The project's sign-off command. `signoff run signoff/dulce.toml` runs every bench at every corner and judges the specification's rows. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice | Every simulation |
 | xschem | Netlists of the leaf cells |
+| Icarus Verilog | The real-number model of the loop |
 | Python 3 with pytest | Bench scripts, measurements and their tests |
 
 The SKY130 kit is read from `$PDK_ROOT/sky130A`.
@@ -89,7 +90,9 @@ The times are the wall-clock times of `signoff sim signoff/dulce.toml BENCH --co
 | `spice/` | Hand-written levels above the leaves: detector, pump, core, VCO, bias and the top `dulce_cdr` |
 | `benches/` | Sign-off benches (decks and bench scripts) |
 | `benches/char/` | Characterisation decks of the blocks |
-| `dulce/` | Measurements and trim searches used by the benches |
+| `dulce/` | Measurements, trim searches and the Python side of the model used by the benches |
+| `model/` | Real-number SystemVerilog model of the loop and its testbench |
+| `tools/` | Model headers for hand runs, and the ideal loop used to choose the filter |
 | `tests/` | Unit tests of the measurements |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design notes and the design review |
@@ -105,4 +108,5 @@ The times are the wall-clock times of `signoff sim signoff/dulce.toml BENCH --co
 | `delay_trim3` to `delay_trim0` | static input | data-path delay code, 1000 untrimmed |
 | `pump_trim3` to `pump_trim0` | static input | sink current code, 1000 untrimmed |
 | `band1`, `band0` | static input | VCO band |
-| `vctrl` | analog | loop filter node, for test, left open in use |
+| `vctrl_pin` | analog | loop filter node through a test switch, for a tester to force or read vctrl |
+| `vctrl_test` | static input | closes the test switch when high, held low inside by a weak pull-down and left open in use |
