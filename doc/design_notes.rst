@@ -36,9 +36,6 @@ Buffer phase margin at ff_hot
 VCO
 ---
 
-Ring latched in its common mode
-   For the common mode, each single-ended ring of the VCO is an even loop of four inverters, so it has a static state (ring_a1 and ring_b1 high, ring_a2 and ring_b2 low, and so on) that only the cross-coupled latches can make unstable. After the ring was resized for its wire loads, with the latches at 0.3 of the switch width, the whole loop at ff_hot fell into that state 2 ns after start (ring_a1 = ring_b1 = 1.44 V, ring_a2 = ring_b2 = 0.35 V), no clock ran, and vctrl rose to the rail (``loop`` bench, ff_hot, both trimmed runs). The ``vco`` bench had passed at ff_hot, because its runs from the symmetric operating point happened to leave that point differentially. Runs of the VCO alone at ff_hot, started from the latched state with a 10 mV differential kick, stayed latched at vctrl 1.0 and 1.3 V with latches at 0.3 and 0.35 of the switch, and escaped with 0.4 and 0.5, but 0.5 slowed the ring so far that no band reached 500 MHz.
-
 Ring frozen by its latches
    Latches on vdd and vss overpowered the starved inverters, and the ring stopped after one transition. Their sources now sit on the starved rails.
 
@@ -53,6 +50,11 @@ Supply pushing
 
 Clock skew
    ``clock`` and ``clock_b`` were 53 ps apart, and the first buffer inverter moved the skew by 64 ps for 0.4 um of PMOS width. A cross-coupled pair between the buffers' middle nodes now holds the phases together. At tt the skew is 2.6 ps, and at ss_cold and ff_hot it is 15 and 13 ps, which is still above the 5 ps of the budget.
+
+Ring latched in its common mode
+   For the common mode, each single-ended ring of the VCO is an even loop of four inverters, so it has a static state (ring_a1 and ring_b1 high, ring_a2 and ring_b2 low, and so on) that only the cross-coupled latches can make unstable. After the ring was resized for its wire loads, with the latches at 0.3 of the switch width, the whole loop at ff_hot fell into that state 2 ns after start (ring_a1 = ring_b1 = 1.44 V, ring_a2 = ring_b2 = 0.35 V), no clock ran, and vctrl rose to the rail (``loop`` bench, ff_hot, both trimmed runs). The ``vco`` bench had passed at ff_hot, because its runs from the symmetric operating point happened to leave that point differentially. Runs of the VCO alone at ff_hot, started from the latched state with a 10 mV differential kick, stayed latched at vctrl 1.0 and 1.3 V with latches at 0.3 and 0.35 of the switch, and escaped with 0.4 and 0.5, but 0.5 slowed the ring so far that no band reached 500 MHz.
+   The latches are now half the switch width (MLP W = 7 um, MLN W = 3.5 um). That alone cost 22 to 29% of every band's frequency, so the bias_p and bias_n diodes were made 1.5 times smaller, and the starve devices now mirror 15 to 1. The ``vco_latch`` bench starts the VCO from the latched state with a small differential kick at vctrl 1.4 V in band 3 and gives the time to ten clock edges. It read no value at tt and ff_hot with the old latches, and 13.9, 15.3 and 15.1 ns at tt, ss_cold and ff_hot with the new ones (limit of the project's own row 20 ns). Hand runs of the VCO with its bias and clock loads at the three corners and eight crossings, every band and vctrl 0.5, 0.8, 1.1 and 1.4 V, escaped in all 176 cases with the new sizes.
+
 
 Benches
 -------
@@ -124,3 +126,77 @@ Model recompiled under a thread pool
 
 Start of the transistor runs
    The first version of the ``loop`` bench placed the data on the phase of the VCO measured in a separate 14 ns run without data. The VCO starts from its symmetric state, and its start-up moved by up to 535 ps between that run and the loop run, because the data disturbed it. At ss_cold the model's worst start then landed 0.24 UI away on the transistors (``loop`` bench, ss_cold). The data now stays idle for the first 16 ns in both runs, so the two runs are the same until the data starts, and the model holds its data idle for the same time.
+
+Crossed corners
+---------------
+
+The crossed corners are in ``benches/crossings.toml`` and run by ``make crossings`` outside CI: ss at -40 C and 1.89 V with passives high (ss_cold_hv), ff at 105 C and 1.71 V with passives low (ff_hot_lv), ss_cold with passives low (ss_cold_plow), ff_hot with passives high (ff_hot_phigh), and sf and fs at -40 C and 1.71 V and at 105 C and 1.89 V. Each figure below is from one ``signoff sim benches/crossings.toml BENCH --corner NAME`` run on the schematic, with the band held from 1.8 V and 27 C of the same process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band
+     - VCO at 0.6 V (MHz)
+     - VCO at 1.2 V (MHz)
+     - Kvco (MHz/V)
+     - vco_latch escape (ns)
+     - Bias start (ns)
+   * - ss_cold_hv
+     - 2
+     - 406.6
+     - 605.8
+     - 331.9
+     - 13.61
+     - 173.0
+   * - ff_hot_lv
+     - 1
+     - 399.6
+     - 555.4
+     - 259.7
+     - 16.11
+     - 0
+   * - ss_cold_plow
+     - 0
+     - 404.2
+     - 574.6
+     - 284.1
+     - 13.77
+     - 0
+   * - ff_hot_phigh
+     - 3
+     - 394.2
+     - 551.3
+     - 261.8
+     - 17.50
+     - 0
+   * - sf_cold
+     - 3
+     - 365.4
+     - 538.3
+     - 288.2
+     - 16.93
+     - 0
+   * - sf_hot
+     - 3
+     - 394.5
+     - 563.1
+     - 280.9
+     - 17.70
+     - 0
+   * - fs_cold
+     - 1
+     - 452.3
+     - 639.7
+     - 312.4
+     - 12.31
+     - 0
+   * - fs_hot
+     - 1
+     - 417.1
+     - 560.3
+     - 238.7
+     - 15.59
+     - 0
+
+Every locked VCO limit (475 and 525 MHz) holds at every crossing, and so does the design target of at most 465 MHz at 0.6 V and at least 535 MHz at 1.2 V, with the thinnest margins at sf_cold (538.3 MHz) and fs_cold (452.3 MHz). At sf and at ff_hot_phigh even band 3 trims below 500 MHz, so the band range has no room left at the slow crossings. Kvco falls to 238.7 MHz/V at fs_hot, below the 250 MHz/V that the loop design assumes, and stays open. The bias takes 173 ns to settle at ss_cold_hv (limit 200 ns), because its start-up device is slow at -40 C while the supply is still ramping to 1.89 V.

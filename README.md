@@ -70,16 +70,27 @@ The SKY130 kit is read from `$PDK_ROOT/sky130A`.
 
 ## Benches
 
-The times are the wall-clock times of `signoff sim signoff/dulce.toml BENCH --corner tt` on 8 cores, with other benches sharing the machine. The `vco` time is for its three corners run together.
+Every bench runs at tt, ss_cold and ff_hot. The CPU time of each is printed by the command benches as `cpu_s` and is listed in the results below.
 
-| Bench | What it runs | Rows | Time at tt |
-|---|---|---|---|
-| `loop` | Trim searches at 1.8 V and 27 C (band, pump code from the arm currents, delay code from the net charge with the clock at bit centre), the locked vctrl of the VCO alone, then 570 ns of the whole loop at the corner. It prints the codes and `cpu_s`, its own CPU time | lock_time, bit_errors, bit_errors_typical, jitter, offset, offset_untrimmed, power, model_vctrl | 14 min (760 s of CPU) |
-| `weights` | Pump trim search on the core, then the ratio of the sink to each source arm at vctrl 0.6, 0.9 and 1.2 V, each arm on alone under a 50 MHz clock | pump_ratio, pump_ratio_mismatch | 2 min a sample |
-| `vco` | Whole CDR with vctrl forced, every band at the corner, and the band chosen at 1.8 V and 27 C of the same process | vco_low, vco_high | 6.5 min |
-| `startup` | Bias with diode loads on a 1 us supply ramp, against a second bias on a steady supply | bias_start | 4 s |
-| `buffer` | Loop gain of the dump buffer broken at its input, vctrl 0.6 to 1.2 V in 50 mV steps | buffer_margin | 30 s |
-| `hogge` | The loop bench's trim, then the triwave loop and a Hogge connection of the same loop side by side | hogge_ratio | 15 min (1310 s of CPU) |
+| Bench | What it runs | Rows |
+|---|---|---|
+| `loop` | Trim at 1.8 V and 27 C (band on the VCO alone, pump code from the arm currents, delay code from the net charge with the clock at bit centre), the model's parameters from block runs at the corner, a model sweep of 32 starts, both presets and four rotations of the sequence, refined near the worst start, then three transistor loops side by side: the model's worst start for each preset sign, and the untrimmed codes from the model's quickest start | lock_time, bit_errors, bit_errors_typical, jitter, offset, offset_untrimmed, power, model_vctrl |
+| `model` | The same trim and block runs, then the model alone: its VCO range at the held band, a sweep of 32 starts with both presets, and acquisition from 0.5% off 500 MHz | model_acquisition, model_vco_low, model_vco_high |
+| `weights` | Pump code from two or three short runs of the core, then the ratio of the sink to each source arm at vctrl 0.6, 0.9 and 1.2 V, each arm on alone under a 50 MHz clock | pump_ratio, pump_ratio_mismatch |
+| `vco` | Whole CDR with vctrl forced through its test pin, the band chosen at 1.8 V and 27 C of the same process and held at the corner | vco_low, vco_high |
+| `vco_latch` | VCO started from its common-mode latched state with a small differential kick | vco_latch_escape |
+| `startup` | Bias with diode loads on a 1 us supply ramp, against a second bias on a steady supply | bias_start |
+| `buffer` | Loop gain of the dump buffer broken at its input, vctrl 0.6 to 1.2 V in 50 mV steps, with the dump node's tracking error | buffer_margin |
+| `hogge` | The loop bench's trim, then the triwave loop and a Hogge connection of the same loop side by side, both started locked | hogge_ratio |
+
+Benches run outside CI are declared in `benches/crossings.toml`, which adds the crossed corners:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | The short benches (`vco`, `weights`, `startup`, `buffer`, `vco_latch`) at the eight crossed corners |
+| `make model-compare` | The transistor loop at ss_cold from five starts, each beside the model at the same start |
+| `make offset-mismatch` | The core's sampling offset in 20 fixed-seed mismatch samples at tt |
+| `make skew-mismatch` | The skew between `clock` and `clock_b` in 20 fixed-seed mismatch samples at tt |
 
 ## Repository
 
