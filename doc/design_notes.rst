@@ -93,7 +93,9 @@ Attempts
    2. 16 kohm, 4 pF and 1.2 pF, chosen on ``tools/ideal_loop.py`` (an event-driven loop of ideal blocks, measured with the loop bench's own functions) over 64 starts and both presets with the sequence from its seed: 11 to 18 ps for loop gains of 0.6 to 1.6 times nominal, lock within 177 ns. A reviewer then showed that the worst figure peaks between those gains and over rotations of the sequence (31 and 32 ps), and the real-number model with the block parameters of ss_cold, over 32 starts, both presets and four rotations, read 36 ps and locked at 241 ns. The transistors at ss_cold from a start near a cycle slip read 41.9 ps.
    3. 16 kohm, 4 pF and 1 pF, chosen on the model with the block parameters of ss_cold and ff_hot over the same sweep, with the arm currents scaled for the new VCO's gain. The model read 20 to 24 ps at ss_cold and 20 to 23 ps at ff_hot. A C2 of 0.8 pF gave 13.5 ps at ss_cold but 29 ps at ff_hot, and 1.2 pF gave 16.5 ps at ff_hot but 42 ps at ss_cold, so no value of C2 alone meets the design target of 20 ps at both ends with this spread of loop gain.
 
-The rows on the transistors are in the README. A loop that meets the target at every corner needs a narrower spread of I·Kvco (a pump reference that does not follow T/R) or a wider bandwidth during acquisition.
+On the transistors, with the final VCO (latches at half the switch) and the ``loop`` bench at each corner from the model's worst start and rotation, the jitter read 41.2 and 47.5 ps at tt, 58.4 and 72.0 ps at ss_cold and 20.6 and 20.8 ps at ff_hot for the presets above and below, against the model's 16.6, 26.5 and 17.8 ps at the same block parameters. Lock came within 249 ns at every corner, with no bit error. The jitter row is therefore unmet at tt and ss_cold and stays in ``signoff/pending``.
+
+The transistor loop rings longer than the model. At tt from the worst start, the phase error's swings after the first overshoot fell by about 0.4 a half cycle on the transistors and by about 0.2 in the model (edge deviations read every 20 ns from both waveforms). The VCO's response to a 50 mV step of vctrl settles with a time constant of 2.7 ns at tt (VCO with its bias and clock loads, band 2), which costs about 6 degrees at the crossover and does not explain the difference alone. The cause is open. A loop that meets the jitter target at every corner needs the model to reproduce the transistors' damping first, and then a narrower spread of I·Kvco (a pump reference that does not follow T/R) or a wider bandwidth during acquisition.
 
 Loop gain and ring spread
 -------------------------
@@ -200,3 +202,49 @@ The crossed corners are in ``benches/crossings.toml`` and run by ``make crossing
      - 0
 
 Every locked VCO limit (475 and 525 MHz) holds at every crossing, and so does the design target of at most 465 MHz at 0.6 V and at least 535 MHz at 1.2 V, with the thinnest margins at sf_cold (538.3 MHz) and fs_cold (452.3 MHz). At sf and at ff_hot_phigh even band 3 trims below 500 MHz, so the band range has no room left at the slow crossings. Kvco falls to 238.7 MHz/V at fs_hot, below the 250 MHz/V that the loop design assumes, and stays open. The bias takes 173 ns to settle at ss_cold_hv (limit 200 ns), because its start-up device is slow at -40 C while the supply is still ramping to 1.89 V.
+
+Model against transistors
+-------------------------
+
+The ``loop`` bench runs the transistors and the model at the same block parameters, start and rotation, so each of its runs is a comparison. The table gives the six runs of ``signoff sim signoff/dulce.toml loop`` on the final circuits (schematic), with the model run again at each run's start from the parameters that the bench wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, preset
+     - Start (UI), rotation
+     - Lock, model / transistors (ns)
+     - Jitter, model / transistors (ps)
+     - Offset, model / transistors (ps)
+   * - tt, +10 mV
+     - 0.8555, 32
+     - 115.0 / 246.9
+     - 16.1 / 41.2
+     - 77.5 / 20.5
+   * - tt, -10 mV
+     - 0.9961, 32
+     - 117.3 / 249.1
+     - 16.6 / 47.5
+     - 77.4 / 14.2
+   * - ss_cold, +10 mV
+     - 0.8359, 0
+     - 176.9 / 178.3
+     - 22.4 / 58.4
+     - 127.8 / 38.2
+   * - ss_cold, -10 mV
+     - 0.9961, 0
+     - 179.4 / 183.2
+     - 26.5 / 72.0
+     - 132.9 / 48.6
+   * - ff_hot, +10 mV
+     - 0.7773, 96
+     - 126.8 / 175.3
+     - 17.8 / 20.6
+     - 59.8 / 13.6
+   * - ff_hot, -10 mV
+     - 0.8359, 96
+     - 128.9 / 125.5
+     - 17.8 / 20.8
+     - 59.8 / 13.2
+
+The locked vctrl agrees within 1.7 mV at every corner (``vctrl_error_mv``), because it depends on the VCO's tuning curve alone. The jitter and the offset do not agree. The model's offset is 46 to 94 ps later than the transistors', and the XORs' delays, which differ between their two inputs and are not in the model, are the first suspect. The transistors ring longer after a cycle slip (see the loop dynamics above). The make target ``model-compare``, which runs five starts at ss_cold outside CI, was not run in this session, so these six runs stand in for it.
