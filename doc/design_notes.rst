@@ -248,3 +248,10 @@ The ``loop`` bench runs the transistors and the model at the same block paramete
      - 59.8 / 13.2
 
 The locked vctrl agrees within 1.7 mV at every corner (``vctrl_error_mv``), because it depends on the VCO's tuning curve alone. The jitter and the offset do not agree. The model's offset is 46 to 94 ps later than the transistors', and the XORs' delays, which differ between their two inputs and are not in the model, are the first suspect. The transistors ring longer after a cycle slip (see the loop dynamics above). The make target ``model-compare``, which runs five starts at ss_cold outside CI, was not run in this session, so these six runs stand in for it.
+
+Mismatch
+--------
+
+Two make targets run fixed-seed mismatch samples at tt outside CI. ``make offset-mismatch`` runs the ``core_offset`` bench, which chooses the pump and delay codes at 1.8 V and 27 C and converts the net-charge null of the core to picoseconds from bit centre. Of its 20 samples, 18 gave a value, from -11.6 to +14.7 ps (mean -1.2 ps, standard deviation 5.6 ps), and the two others were stopped before they finished. ``make skew-mismatch`` runs the ``skew`` bench on the VCO with its bias and loads. Of its 20 samples, 16 finished on the VCO as it was before its latches were enlarged, with a skew between clock and clock_b from 0.2 to 10.6 ps in magnitude, and the run was not repeated on the final VCO.
+
+The skew counts three times in the triwave, so the two spreads add up to about ±47 ps in the worst case. With the corner drift of the loop's offset (+13 to +49 ps from bit centre at the three corners, ``loop`` bench) this stays inside the 100 ps limit, by about 4 ps at ss_cold in the worst case.
