@@ -60,7 +60,7 @@ crossings: netlists
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 		echo "crossing $$bench at $$corner"; \
-		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$${bench}_$$corner.log 2>&1 \
 			|| echo "crossing $$bench at $$corner: the run failed"; \
 		grep -E "^(row |$$bench $$corner:)" build/crossings/$${bench}_$$corner.log | sed "s/^/  /"; \
 	done; done

@@ -18,6 +18,12 @@ Unequal flip-flop edges
 Trim range below code 1000
    The shortest delay of the line is about 100 ps, so with code 1000 set near the flip-flop clock-to-Q (136 ps at tt) only 29 to 43 ps of range is left below it, and the LSB is 4 to 7 ps near code 1000. The range above is 111 to 128 ps. This is open: a longer clock-to-Q or matched delay copies in front of the XORs would centre the range.
 
+Offset drift over corners
+   After trim at 1.8 V and 27 C the core's sampling offset moved to +69.9 ps at ss_cold and -25.9 ps at ff_hot (``core_offset`` bench). The delay line against the flip-flop's clock-to-Q accounted for only -7.4 to +7.2 ps of it (detector alone with its bias over process, supply and temperature). About 45 ps came from the XORs, whose inverted output leads the true one by 27 ps at 1.8 V and 27 C and by 74 to 80 ps at ss_cold when the b input switches, so both switches of a source arm were briefly open. XOR1 and XOR3 now take their inputs the other way round, so the leading output makes both switches conduct for that moment. The other 25 ps came from the sink trim units (next section). After both fixes the core's offset lies within 25 ps of bit centre at the three corners and the eight crossings (``core_offset``, from -5.2 ps at tt to +24.4 ps at fs_cold).
+
+Replica of the flip-flop output stage
+   A copy of the flip-flop's output stage ahead of the trim added 66 to 79 ps to the data path (delay-trim deck, tt, ideal bias), more than the trim can take back, so it was not used. The delay line keeps its current-starved trim, with five fixed current units so that the null at tt sits at code 1001. Delay goes as one over the starving current, so the steps above code 1010 are coarse (27 ps at code 1100) and only 38.6 ps of range lies below code 1000. This stays open.
+
 Charge pump
 -----------
 
@@ -32,6 +38,15 @@ Dump buffer loop gain below 40 dB
 
 Buffer phase margin at ff_hot
    After that change the margin fell to 50 degrees at ff_hot. The dump node capacitor was enlarged from 30 by 30 um to 40 by 40 um, which gives 65 degrees.
+
+Sink trim units drifting with temperature
+   The trim units of W = 1.4 um and L = 6 um gained 7.3% of current relative to the fixed units from 27 C to -40 C, so the ratio rose 1.3% at ss_cold. Each unit is now four W = 2.5 um, L = 2 um segments in series, which move +0.9% at -40 C and -0.1% at 105 C against a fixed unit (DC check at tt).
+
+Dump node 47 mV off vctrl
+   A single class-A output stage needs 42 to 47 mV of input error to carry the sink's 50 uA (``buffer`` bench, tt). An eighth-size copy of the output now feeds a hold node on a 28 by 28 um capacitor, which drives an NMOS sink against a 35 uA source, and the dump capacitor grew to 44 by 44 um. The dump node now tracks vctrl within 1.9, 2.4 and 3.4 mV at tt, ss_cold and ff_hot with at least 66 degrees of margin and 63 dB of loop gain (``buffer``). A first sizing of the slow path left its output device in triode at 0.6 V (41.3 dB at fs_hot), and larger copy devices cut the margin at ff_hot to 59.2 degrees, so the output is W = 8 um at 35 uA with copies of W = 1 um, L = 2 um. The hold node takes about 300 ns to settle, so in the 40 ns trim runs the dump node sits 18 mV above vctrl, which moves the core's null by about 18 ps against a settled loop. It is also the first suspect for the transistor loop's long settling (see the loop dynamics), and a preset of the hold node in the trim decks and the loop deck has not been tried yet.
+
+Trim code stepped inside one transient
+   A pump search that stepped the code within one transient read the source arms at 30.2 uA against 24.8 uA, because the sink's bias node had not recovered 21 ns after the step. The search now runs one 40 ns transient a point, at codes 0000 and 1000 with a check where needed, and a ``weights`` sample takes 27 CPU-seconds instead of 64.
 
 VCO
 ---
@@ -202,6 +217,59 @@ The crossed corners are in ``benches/crossings.toml`` and run by ``make crossing
      - 0
 
 Every locked VCO limit (475 and 525 MHz) holds at every crossing, and so does the design target of at most 465 MHz at 0.6 V and at least 535 MHz at 1.2 V, with the thinnest margins at sf_cold (538.3 MHz) and fs_cold (452.3 MHz). At sf and at ff_hot_phigh even band 3 trims below 500 MHz, so the band range has no room left at the slow crossings. Kvco falls to 238.7 MHz/V at fs_hot, below the 250 MHz/V that the loop design assumes, and stays open. The bias takes 173 ns to settle at ss_cold_hv (limit 200 ns), because its start-up device is slow at -40 C while the supply is still ramping to 1.89 V.
+
+The core's benches at the crossings gave the figures below (``core_offset`` with the codes chosen at 1.8 V and 27 C, and ``weights`` over vctrl 0.6 to 1.2 V, each run once with ``--samples 0``). The dump buffer tracked vctrl within 1.3 to 3.7 mV with 66.5 to 72.4 degrees of margin and at least 52.6 dB of loop gain at every crossing (``buffer``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Offset after trim (ps)
+     - Offset untrimmed (ps)
+     - Pump code
+     - Sink over each source arm
+   * - ss_cold_hv
+     - +10.2
+     - -2.0
+     - 8
+     - 1.9947 to 2.0036
+   * - ff_hot_lv
+     - +1.0
+     - -16.9
+     - 8
+     - 1.9923 to 1.9968
+   * - ss_cold_plow
+     - +13.6
+     - +4.8
+     - 9
+     - 2.0173 to 2.0267
+   * - ff_hot_phigh
+     - -3.7
+     - -12.7
+     - 8
+     - 1.9947 to 2.0048
+   * - sf_cold
+     - +16.6
+     - -42.5
+     - 8
+     - 1.9983 to 2.0077
+   * - sf_hot
+     - +0.8
+     - -33.3
+     - 8
+     - 1.9790 to 1.9868
+   * - fs_cold
+     - +24.4
+     - +24.4
+     - 8
+     - 2.0216 to 2.0295
+   * - fs_hot
+     - -3.3
+     - -3.3
+     - 8
+     - 1.9920 to 2.0011
+
+No block missed a locked row at a crossing. The whole loop was not run at the crossings.
 
 Model against transistors
 -------------------------

@@ -126,7 +126,7 @@ The first cut was run whole on a clean clone, and its loop decks were rerun by h
    * - C3
      - After trim the offset drifted from -11 ps at tt to +44 ps at ss_cold and -43 ps at ff_hot, and the trim range was off centre.
      - moderate
-     - A replica of the flip-flop's clock-to-Q path ahead of a shorter starved trim, with code 1000 near the typical null.
+     - The drift came mostly from the XORs' output skew (about 45 ps) and the sink trim units' temperature drift (about 25 ps), not from the delay line, which tracked the clock-to-Q within 7.4 ps. XOR1 and XOR3 take their inputs the other way round, the trim units are L = 2 um segments, and the null at tt sits at code 1001. A replica of the flip-flop's output stage added 66 to 79 ps and was not used. The loop's offset after trim is 20.5, 48.6 and 13.6 ps at tt, ss_cold and ff_hot.
      - ``offset`` at every corner; the ``core_offset`` bench at the crossings; ``make offset-mismatch``.
    * - C4
      - The untrimmed offset was computed from the core at 1.8 V and 27 C, not at the corner.
@@ -136,7 +136,7 @@ The first cut was run whole on a clean clone, and its loop decks were rerun by h
    * - C5
      - With an arm on, the dump node sat 47 to 64 mV from vctrl.
      - moderate
-     - A slow integrating path in the dump buffer.
+     - A slow integrating path in the dump buffer. The dump node now sits within 1.9, 2.4 and 3.4 mV of vctrl at tt, ss_cold and ff_hot with at least 66 degrees of margin.
      - ``buffer`` at every corner, which prints ``tracking_mv``.
    * - C6
      - CI took 118 CPU-minutes, and a later machine may have 2 cores with a 120-minute limit.

@@ -16,29 +16,32 @@ Every block is a transistor-level schematic with estimated wire loads on its lon
 
 ## Results
 
-Each figure is the worst of its run at the corner, from the bench named in the last column, on the schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held.
+Each figure comes from `signoff run signoff/dulce.toml` in a clean clone (the last `.ci/run` before this version), on the schematic netlists with estimated wire loads, and is the worst of its run at the corner, from the bench named in the last column. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Lock time from a 10 mV preset, start at 0.5 UI (ns) | at most 300 | 75.7 | 159.0 | 110.4 | `loop` |
+| Lock time from a 10 mV preset, worst start (ns) | at most 300 | 249.1 | 183.2 | 175.3 | `loop` |
 | Bit errors in the 127 bits from 300 ns | 0 | 0 | 0 | 0 | `loop` |
-| Data-dependent jitter over those bits (ps peak to peak) | at most 30 | 10.1 | 13.3 | 28.4 | `loop` |
-| Sampling edge from bit centre after trim (ps) | -100 to 100 | -11.0 | 43.9 | -42.9 | `loop` |
-| Offset at the untrimmed codes, from the core (ps) | printed | -9.3 | -1.2 | -14.9 | `loop` |
-| Locked supply power (mW) | at most 5 at tt | 1.41 | 1.00 | 1.97 | `loop` |
-| Sink over each source arm after trim, vctrl 0.6 to 1.2 V | 1.90 to 2.10 | 1.995 to 2.009 | 2.007 to 2.025 | 1.976 to 1.993 | `weights` |
-| The same in 20 mismatch samples | 1.90 to 2.10 | 1.974 to 2.026 | | | `weights` |
-| VCO at vctrl 0.6 V, band held (MHz) | at most 475 | 404.6 | 366.5 | 403.9 | `vco` |
-| VCO at vctrl 1.2 V, band held (MHz) | at least 525 | 586.8 | 526.7 | 597.4 | `vco` |
+| Data-dependent jitter over those bits (ps peak to peak) | at most 30 | **47.5** | **72.0** | 20.8 | `loop` |
+| Sampling edge from bit centre after trim (ps) | -100 to 100 | 20.5 | 48.6 | 13.6 | `loop` |
+| Offset at the untrimmed codes, from a third loop run (ps) | printed | -7.4 | 5.6 | -7.2 | `loop` |
+| Locked supply power (mW) | at most 5 at tt | 3.03 | 2.25 | 4.25 | `loop` |
+| Locked vctrl, model against transistors (mV) | at most 25 | 0.6 | 1.4 | 1.7 | `loop` |
+| Sink over each source arm after trim, vctrl 0.6 to 1.2 V | 1.90 to 2.10 | 1.993 to 2.003 | 2.002 to 2.011 | 1.989 to 1.997 | `weights` |
+| The same in 20 mismatch samples | 1.90 to 2.10 | 1.974 to 2.021 | | | `weights` |
+| VCO at vctrl 0.6 V, band held (MHz) | at most 475 | 419.4 | 395.7 | 401.6 | `vco` |
+| VCO at vctrl 1.2 V, band held (MHz) | at least 525 | 605.2 | 562.3 | 570.1 | `vco` |
+| Kvco over 0.6 to 1.2 V (MHz/V) | | 309.6 | 277.6 | 280.9 | `vco` |
+| Ring escape from its common-mode latch (ns) | at most 20, own row | 13.8 | 15.3 | 15.1 | `vco_latch` |
 | Bias start after the supply passes 1.71 V (ns) | at most 200 | 0 | 0 | 0 | `startup` |
-| Dump buffer phase margin (degrees) | at least 60 | 69.1 | 71.6 | 65.2 | `buffer` |
-| Triwave over Hogge jitter, same loop | 0.5, printed | 0.19 (10.1 against 52.4 ps) | | | `hogge` |
-| Locked vctrl, model against transistors (mV) | at most 25 | not built | | | `loop` |
-| Model acquisition from 0.5% off (ns) | 2000, printed | not built | | | `model` |
+| Dump buffer phase margin (degrees) | at least 60 | 69.8 | 72.2 | 66.3 | `buffer` |
+| Dump node against vctrl with an arm on (mV) | | 1.9 | 2.4 | 3.4 | `buffer` |
+| Model's VCO at 0.6 and 1.2 V, band held (MHz) | own rows, as the VCO's | 420.3, 605.6 | 394.9, 562.0 | 402.6, 571.3 | `model` |
+| Model acquisition from 0.5% off (ns) | 2000, printed | 127.3 | 179.3 | 117.2 | `model` |
+| Model's worst jitter over 32 starts and both presets (ps) | | 16.0 | 25.7 | 17.8 | `model` |
+| Triwave over Hogge jitter, same loop started locked | 0.5, printed | 0.43 (31.1 against 73.1 ps) | | | `hogge` |
 
-The codes chosen were band 1, 2 and 0, pump 8 at every corner, and delay 9, 8 and 10 at tt, ss_cold and ff_hot. The runs were made with `signoff sim signoff/dulce.toml BENCH --corner CORNER` on the schematic netlists, and `signoff run signoff/dulce.toml` gave the same figures. That whole run ended in SIGNOFF OPEN, because the model's row is not met yet.
-
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The codes chosen were band 2, 2 and 1, pump 8 at every corner, and delay 9, 9 and 10 at tt, ss_cold and ff_hot. The jitter row is not met at tt and ss_cold (bold), and it stands in `signoff/pending` with the rest of what is not built yet. The design notes give the loop's design, its three filter attempts, the comparison of the model with the transistors, the crossed corners and the mismatch spreads.
 
 ## Getting started
 
@@ -54,7 +57,7 @@ It builds the netlists, chooses the trim codes and simulates the whole loop at t
 make check
 ```
 
-The whole sign-off took 25 and 33 minutes in two runs of `.ci/run` on 8 cores. CI runs `.ci/run`, which installs pytest, runs `make check` and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run.
 
 ## Tools
 
