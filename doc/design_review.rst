@@ -141,7 +141,7 @@ The first cut was run whole on a clean clone, and its loop decks were rerun by h
    * - C6
      - CI took 118 CPU-minutes, and a later machine may have 2 cores with a 120-minute limit.
      - serious
-     - Cheaper trim searches, KLU for the long loop transients, the start sweeps on the model, and the CPU time printed at the end of ``.ci/run``.
+     - Cheaper trim searches, the band chosen on the VCO alone, KLU in every bench deck, the start sweeps on the model, and the CPU time printed at the end of ``.ci/run``. The bench's own work grew as well (two worst-start loops and an untrimmed loop at each corner, the model and its faults), and the last run took 162.5 CPU-minutes in 36 minutes on a loaded 8-core machine, over the budget of 150, so this stays open in ``signoff/pending``.
      - The last line of ``.ci/run``.
    * - L1
      - The worst window jitter of the ideal loop does not change smoothly with the loop gain. On a grid of 0.02 in gain, with the kit's slow passives (R 9% and C 12% high), it peaks at 31 ps near 0.76 times nominal, between the gains that the design table used. The excess is settling that remains at 300 ns.
