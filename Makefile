@@ -2,24 +2,18 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := $(wildcard xschem/leaves/*.leaf)
-SCHEMATICS := $(patsubst xschem/leaves/%.leaf,xschem/%.sch,$(LEAVES))
-NETLISTS := $(patsubst xschem/leaves/%.leaf,build/xschem/%.spice,$(LEAVES))
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice ss_high.spice ff_low.spice stdcells.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists headers loop check test signoff crossings model-compare offset-mismatch clean
-.SECONDARY: $(SCHEMATICS)
 
 all: netlists
 
 netlists: $(NETLISTS)
 
 headers: $(HEADERS)
-
-# schematics from their device lists
-xschem/%.sch: xschem/leaves/%.leaf xschem/leafgen.py
-	$(PYTHON) xschem/leafgen.py $< $@
 
 # netlists of the leaf cells
 build/xschem/%.spice: xschem/%.sch
