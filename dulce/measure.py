@@ -147,3 +147,33 @@ def settle_time(time, supply, threshold, outputs, tolerance=0.1):
         if last is not None:
             latest = max(latest, time[last + 1])
     return latest - passed[0]
+
+
+def line_fit(points):
+    """Least-squares intercept and slope of (x, y) points."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def response_lag(edges, step, before, after, minimum=8):
+    """Equivalent lag of an oscillator's frequency step, from its rising edges.
+
+    Lines through the edges before the step and well after it give the two periods. A first-order
+    lag of tau, or a pure delay of tau, leaves the later edges behind an instant step by
+    (f_after - f_before) * tau cycles, so tau is that deficit over the frequency change."""
+    early = [(index, edge) for index, edge in enumerate(edges) if before <= edge < step]
+    late = [(index, edge) for index, edge in enumerate(edges) if edge >= after]
+    if len(early) < minimum or len(late) < minimum:
+        raise MeasureError(f"{len(early)} edges before the step and {len(late)} after it, and {minimum} of each are needed")
+    start_early, period_early = line_fit(early)
+    start_late, period_late = line_fit(late)
+    change = 1 / period_late - 1 / period_early
+    if abs(change) * period_early < 1e-4:
+        raise MeasureError(f"the step moved the frequency by {change:.4g} Hz only")
+    cycles_at_step = (step - start_early) / period_early
+    deficit = cycles_at_step - (step - start_late) / period_late
+    return deficit / change

@@ -32,6 +32,8 @@ VCO_LEVELS = (0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.3)
 PUMP_LEVELS = (0.6, 0.9, 1.2)
 CORE_LEVEL = 0.9
 FILTER_LEVEL = 0.9
+LAG_STEP = 0.02
+LAG_AT = 30e-9
 FILTER_LOW_HZ = 1e3
 FILTER_MID_HZ = 2.5e6
 PATTERN_START = 4e-9
@@ -66,6 +68,7 @@ class Parameters:
     data_delay: tuple
     flops: dict
     filter: tuple
+    vco_lag: float
 
     def text(self):
         lines = [f"band {self.band}", f"pump_code {self.pump_code}", f"delay_code {self.delay_code}"]
@@ -75,6 +78,7 @@ class Parameters:
         lines.append(f"data_delay {self.data_delay[0]:.9e} {self.data_delay[1]:.9e}")
         lines += [f"{name} {self.flops[name][0]:.9e} {self.flops[name][1]:.9e}" for name in ("ff1", "ff2", "ff3")]
         lines.append("filter " + " ".join(f"{value:.9e}" for value in self.filter))
+        lines.append(f"vco_lag {self.vco_lag:.9e}")
         return "\n".join(lines) + "\n"
 
     def write(self, path):
@@ -84,7 +88,7 @@ class Parameters:
     def parse(cls, text, source="parameters"):
         """Parameters from the text that text() writes. Anything missing, unknown or malformed fails."""
         counts = {"band": 1, "pump_code": 1, "delay_code": 1, "vco": 2, "pump": 4, "input_delay": 2,
-                  "data_delay": 2, "ff1": 2, "ff2": 2, "ff3": 2, "filter": 3}
+                  "data_delay": 2, "ff1": 2, "ff2": 2, "ff3": 2, "filter": 3, "vco_lag": 1}
         found = {"vco": [], "pump": []}
         for number, line in enumerate(text.splitlines(), 1):
             words = line.split()
@@ -112,7 +116,7 @@ class Parameters:
             raise ModelError(f"{source}: two vco points and one pump point at least are needed")
         return cls(int(found["band"][0]), int(found["pump_code"][0]), int(found["delay_code"][0]), found["vco"],
                    found["pump"], found["input_delay"], found["data_delay"],
-                   {name: found[name] for name in ("ff1", "ff2", "ff3")}, found["filter"])
+                   {name: found[name] for name in ("ff1", "ff2", "ff3")}, found["filter"], found["vco_lag"][0])
 
     @classmethod
     def read(cls, path):
@@ -134,7 +138,10 @@ def frequency_at(parameters, level):
 
 def vctrl_at(parameters, frequency):
     """Control voltage at which the VCO runs at a frequency, the inverse of frequency_at."""
-    points = parameters.vco
+    return level_for(parameters.vco, frequency)
+
+
+def level_for(points, frequency):
     index = min(max(bisect.bisect_left([point[1] for point in points], frequency) - 1, 0), len(points) - 2)
     (v0, f0), (v1, f1) = points[index], points[index + 1]
     return v0 + (frequency - f0) * (v1 - v0) / (f1 - f0)
@@ -273,6 +280,26 @@ xfilter vctrl vctrl_pin vctrl_test vdd 0 dulce_filter
                            FILTER_MID_HZ, complex(values["mid_real"], values["mid_imag"]))
 
 
+def vco_lag(conditions, band, level):
+    """Equivalent lag of the VCO's frequency behind a small step of vctrl about a level."""
+    label = "model_vco_step"
+    low, high = level - LAG_STEP / 2, level + LAG_STEP / 2
+    body = f"""
+vdd vdd 0 {{vdd}}
+vforce vctrl 0 pwl(0 {low:.5f} {LAG_AT:.4e} {low:.5f} {LAG_AT + 1e-10:.4e} {high:.5f})
+{cdr.bits("band", band, 2)}
+xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
+xvco vdd 0 vctrl bias_vco band1 band0 clock clock_b clock_out dulce_vco
+cclock clock 0 50f
+cclock_b clock_b 0 50f
+cclock_out clock_out 0 20f
+""" + cdr.transient("4p", "80n", "20p", f"{label}.txt", ["v(clock_out)"])
+    conditions.simulate(label, body)
+    table = read_table(conditions.folder / f"{label}.txt", ["v(clock_out)"])
+    edges = measure.crossings(table["time"], table["v(clock_out)"], conditions.vdd / 2)
+    return measure.response_lag(edges, LAG_AT + 5e-11, 8e-9, LAG_AT + 20e-9)
+
+
 def measure_parameters(conditions, codes):
     """Every model parameter from block runs at the corner, at the given trim codes."""
     print(f"VCO tuning curve in band {codes.band}", flush=True)
@@ -286,11 +313,16 @@ def measure_parameters(conditions, codes):
         currents = cdr.pump_currents(conditions, codes.pump, level, trim=False, name="model_pump")
         pump.append((level, currents["arm1"], currents["sink"], currents["arm3"]))
 
+    points = [(level, tuning[level]) for level in VCO_LEVELS]
+    centre = min(max(level_for(points, NOMINAL_RATE), VCO_LEVELS[0]), VCO_LEVELS[-1])
+    lag = vco_lag(conditions, codes.band, centre)
+    print(f"  VCO lag {lag * 1e9:.3f} ns about {centre:.3f} V", flush=True)
+
     delays = core_delays(conditions, codes)
     resistance, c1, c2 = filter_values(conditions)
     return Parameters(codes.band, codes.pump, codes.delay, [(level, tuning[level]) for level in VCO_LEVELS], pump,
                       delays["input_delay"], delays["data_delay"], {name: delays[name] for name in ("ff1", "ff2", "ff3")},
-                      (resistance, c1, c2))
+                      (resistance, c1, c2), lag)
 
 
 # Icarus runs

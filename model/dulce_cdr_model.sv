@@ -52,6 +52,7 @@ module dulce_cdr_model #(
     real input_rise, input_fall, delay_rise, delay_fall;
     real ff1_rise, ff1_fall, ff2_rise, ff2_fall, ff3_rise, ff3_fall;
     real resistance, c1, c2;
+    real vco_lag;
     bit  loaded = 1'b0;
 
     // detector
@@ -149,12 +150,16 @@ module dulce_cdr_model #(
                 c1 = second;
                 c2 = third;
                 seen |= 256;
+            end else if (key == "vco_lag") begin
+                require(key, count, 1);
+                vco_lag = first;
+                seen |= 512;
             end else $fatal(1, "dulce_cdr_model: unknown parameter '%s' in %s", key, path);
         end
         $fclose(file);
 
         // check the tables
-        if (seen != 511) $fatal(1, "dulce_cdr_model: %s lacks a parameter (found mask %0d of 511)", path, seen);
+        if (seen != 1023) $fatal(1, "dulce_cdr_model: %s lacks a parameter (found mask %0d of 1023)", path, seen);
         if (vco_count < 2) $fatal(1, "dulce_cdr_model: %s has %0d vco points, and two are needed", path, vco_count);
         if (pump_count < 1) $fatal(1, "dulce_cdr_model: %s has no pump point", path);
         for (int k = 1; k < vco_count; k++)
@@ -163,6 +168,7 @@ module dulce_cdr_model #(
         for (int k = 1; k < pump_count; k++)
             if (pump_level[k] <= pump_level[k - 1]) $fatal(1, "dulce_cdr_model: the pump levels must rise");
         if (resistance <= 0 || c1 <= 0 || c2 <= 0) $fatal(1, "dulce_cdr_model: the filter values must be positive");
+        if (vco_lag < 0) $fatal(1, "dulce_cdr_model: the VCO lag must not be negative");
     endtask
 
     task automatic require(input string key, input int count, input int wanted);
@@ -216,7 +222,7 @@ module dulce_cdr_model #(
     // loop state at the last event
     real last_event = 0.0;
     int  half_cycles = 0;
-    real vctrl_node, zero_node, phase = 0.0, current = 0.0;
+    real vctrl_node, zero_node, tune_node, phase = 0.0, current = 0.0;
     real intercept, gain;
     bit  forced = 1'b0;
     real forced_level;
@@ -252,19 +258,66 @@ module dulce_cdr_model #(
             + c1 / total() * (settled * dt + (start_split - settled) * ripple_tau() * (1.0 - $exp(-dt / ripple_tau())));
     endfunction
 
+    // The VCO follows vctrl through a first-order lag. Between events vctrl is a ramp plus one
+    // exponential, so the lagged level and its area have closed forms too.
+    function automatic real lag_used();
+        real tau = ripple_tau();
+        if (vco_lag > 0.999 * tau && vco_lag < 1.001 * tau) return 1.002 * tau;
+        return vco_lag;
+    endfunction
+
+    function automatic real ramp_level();
+        if (forced) return forced_level;
+        return (c1 * zero_node + c2 * vctrl_node) / total() + current * resistance * c1 * c1 / (total() * total());
+    endfunction
+
+    function automatic real ramp_slope();
+        return forced ? 0.0 : current / total();
+    endfunction
+
+    function automatic real ramp_decaying();
+        if (forced) return 0.0;
+        return (vctrl_node - zero_node - current * resistance * c1 / total()) * c1 / total();
+    endfunction
+
+    function automatic real tune_after(input real dt);
+        real level, slope, decaying, lag, follow, tail;
+        if (vco_lag == 0.0) return vctrl_after(dt);
+        level = ramp_level();
+        slope = ramp_slope();
+        decaying = ramp_decaying();
+        lag = lag_used();
+        follow = decaying * ripple_tau() / (ripple_tau() - lag);
+        tail = tune_node - (level - slope * lag + follow);
+        return level - slope * lag + slope * dt + follow * $exp(-dt / ripple_tau()) + tail * $exp(-dt / lag);
+    endfunction
+
+    function automatic real tune_area_after(input real dt);
+        real level, slope, decaying, lag, follow, tail;
+        if (vco_lag == 0.0) return area_after(dt);
+        level = ramp_level();
+        slope = ramp_slope();
+        decaying = ramp_decaying();
+        lag = lag_used();
+        follow = decaying * ripple_tau() / (ripple_tau() - lag);
+        tail = tune_node - (level - slope * lag + follow);
+        return (level - slope * lag) * dt + slope * dt * dt / 2.0 + follow * ripple_tau() * (1.0 - $exp(-dt / ripple_tau()))
+            + tail * lag * (1.0 - $exp(-dt / lag));
+    endfunction
+
     function automatic real phase_after(input real dt);
-        return phase + intercept * dt + gain * area_after(dt);
+        return phase + intercept * dt + gain * tune_area_after(dt);
     endfunction
 
     // time to reach a phase, by Newton steps on the exact phase
     function automatic real time_to(input real target);
         real dt, step, rate;
-        rate = intercept + gain * vctrl_node;
-        if (rate <= 0) $fatal(1, "dulce_cdr_model: the VCO stops at vctrl = %f V", vctrl_node);
+        rate = intercept + gain * tune_node;
+        if (rate <= 0) $fatal(1, "dulce_cdr_model: the VCO stops at vctrl = %f V", tune_node);
         dt = (target - phase) / rate;
         for (int k = 0; k < 40; k++) begin
-            rate = intercept + gain * vctrl_after(dt);
-            if (rate <= 0) $fatal(1, "dulce_cdr_model: the VCO stops at vctrl = %f V", vctrl_after(dt));
+            rate = intercept + gain * tune_after(dt);
+            if (rate <= 0) $fatal(1, "dulce_cdr_model: the VCO stops at vctrl = %f V", tune_after(dt));
             step = (phase_after(dt) - target) / rate;
             dt -= step;
             if (step < 1e-18 && step > -1e-18) return dt > 0 ? dt : 0.0;
@@ -275,15 +328,17 @@ module dulce_cdr_model #(
 
     // move the state to the present time
     task automatic advance();
-        real dt, new_vctrl, new_zero;
+        real dt, new_vctrl, new_zero, new_tune;
         dt = $realtime - last_event;
         new_vctrl = vctrl_after(dt);
+        new_tune = tune_after(dt);
         if (forced) new_zero = forced_level + (zero_node - forced_level) * $exp(-dt / (resistance * c1));
         else new_zero = new_vctrl - split_after(dt);
         phase = phase_after(dt);
         vctrl_area += area_after(dt);
         vctrl_node = new_vctrl;
         zero_node = new_zero;
+        tune_node = new_tune;
         last_event = $realtime;
     endtask
 
@@ -295,8 +350,8 @@ module dulce_cdr_model #(
         if (forced) vctrl_node = forced_level;
         current = (arm1_on ? arm(1, vctrl_node) : 0.0) + (sink_on ? arm(2, vctrl_node) : 0.0)
             + (arm3_on ? arm(3, vctrl_node) : 0.0);
-        gain = tuning_gain(vctrl_node);
-        intercept = tuning(vctrl_node) - gain * vctrl_node;
+        gain = tuning_gain(tune_node);
+        intercept = tuning(tune_node) - gain * tune_node;
         vctrl = vctrl_node;
     endtask
 
@@ -314,6 +369,7 @@ module dulce_cdr_model #(
         if (!$value$plusargs("dulce_vctrl_initial=%f", initial_level)) initial_level = level_at(NOMINAL_FREQUENCY);
         vctrl_node = initial_level;
         zero_node = initial_level;
+        tune_node = initial_level;
         update();
 
         // The clock starts high at phase zero, so the sampling edges lie on a grid through t = 0.

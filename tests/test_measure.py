@@ -5,7 +5,7 @@ import math
 import pytest
 
 from dulce.measure import (bit_centre_offset, bit_errors, crossings, frequency, lock_time, mean_phase, mean_power,
-                           peak_to_peak, sample, settle_time, window_edges)
+                           peak_to_peak, response_lag, sample, settle_time, window_edges)
 from dulce.prbs import prbs7, pwl
 from dulce.waveform import MeasureError, read_table
 
@@ -232,3 +232,38 @@ def test_table_missing_column(tmp_path):
     path = write(tmp_path / "wave.txt", "time v(a)\n0 0\n1e-9 1\n2e-9 1\n")
     with pytest.raises(MeasureError, match="no column v\\(b\\)"):
         read_table(path, ["v(b)"])
+
+
+def lagged_edges(lag, delay=0.0, low=500e6, high=510e6, step=30e-9, stop=90e-9):
+    """Rising edges of an oscillator whose frequency follows a step through a delay and a first-order lag."""
+    edges, phase, moment, dt = [], 0.0, 0.0, 1e-12
+    while moment < stop:
+        since = moment - step - delay
+        rate = low if since < 0 else high - (high - low) * (math.exp(-since / lag) if lag > 0 else 0.0)
+        new_phase = phase + rate * dt
+        if math.floor(new_phase) > math.floor(phase):
+            edges.append(moment + (math.floor(new_phase) - phase) / rate)
+        phase, moment = new_phase, moment + dt
+    return edges
+
+
+def test_response_lag_of_a_first_order_lag():
+    edges = lagged_edges(3e-9)
+    assert response_lag(edges, 30e-9, 8e-9, 60e-9) == pytest.approx(3e-9, rel=0.02)
+
+
+def test_response_lag_tells_a_longer_lag_and_a_delay():
+    assert response_lag(lagged_edges(6e-9), 30e-9, 8e-9, 75e-9) == pytest.approx(6e-9, rel=0.02)
+    assert response_lag(lagged_edges(0.0, delay=2e-9), 30e-9, 8e-9, 50e-9) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_response_lag_of_a_downward_step():
+    edges = lagged_edges(3e-9, low=510e6, high=500e6)
+    assert response_lag(edges, 30e-9, 8e-9, 60e-9) == pytest.approx(3e-9, rel=0.02)
+
+
+def test_response_lag_needs_edges_on_both_sides():
+    with pytest.raises(MeasureError):
+        response_lag(lagged_edges(3e-9, stop=40e-9), 30e-9, 8e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        response_lag(lagged_edges(3e-9, high=500e6), 30e-9, 8e-9, 60e-9)

@@ -14,13 +14,13 @@ PERIOD = model.PERIOD
 R, C1, C2 = 16e3, 4e-12, 1.2e-12
 
 
-def parameters(vco=None, pump=None, delays=(100e-12, 130e-12, 130e-12), filter=(R, C1, C2)):
+def parameters(vco=None, pump=None, delays=(100e-12, 130e-12, 130e-12), filter=(R, C1, C2), lag=0.0):
     """Made-up block values: 300 MHz/V through 500 MHz at 0.9 V unless a curve is given."""
     vco = vco or [(0.5, 380e6), (0.9, 500e6), (1.3, 620e6)]
     pump = pump or [(0.6, 25e-6, -50e-6, 25e-6), (1.2, 25e-6, -50e-6, 25e-6)]
     buffer, delay, clock_to_q = delays
     return model.Parameters(1, 8, 9, vco, pump, (buffer, buffer), (delay, delay),
-                            {name: (clock_to_q, clock_to_q) for name in ("ff1", "ff2", "ff3")}, filter)
+                            {name: (clock_to_q, clock_to_q) for name in ("ff1", "ff2", "ff3")}, filter, lag)
 
 
 # Parameter text
@@ -34,6 +34,7 @@ def test_parameters_survive_their_text():
     (lambda text: text.replace("filter", "filtre"), "unknown"),
     (lambda text: text.replace("ff2 1.3", "ff2 x1.3"), "not a number"),
     (lambda text: text.replace("band 1", "band 1 2"), "takes 1"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vco_lag")), "no vco_lag"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ff3")), "no ff3"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vco 0.9")).replace("vco 1.3", "x"), "unknown"),
 ])
@@ -232,6 +233,27 @@ def test_forced_vco_follows_the_tuning_curve():
     made = parameters(vco=[(0.5, 400e6), (0.8, 460e6), (1.0, 540e6), (1.3, 600e6)])
     for level in (0.6, 0.9, 1.2):
         assert model.vco_frequency(made, level) == pytest.approx(model.frequency_at(made, level), rel=1e-7)
+
+
+def late_intercept(made, stop=110e-9):
+    """Intercept of a line through the late rising edges of a VCO forced to 0.9 V from a 0.88 V start."""
+    events = model.run(made, 0.5, 0.88, stop, force=0.9, lead=0.0)
+    late = [(index, edge) for index, edge in enumerate(events.rising, 1) if edge > 80e-9]
+    return measure.line_fit(late)
+
+
+@pytest.mark.parametrize("lag", [3e-9, 6e-9])
+def test_vco_lag_leaves_the_expected_phase_behind(lag):
+    made = parameters(lag=lag)
+    start, period = late_intercept(made)
+    assert 1 / period == pytest.approx(500e6, rel=1e-6)
+    change = 500e6 - model.frequency_at(made, 0.88)
+    assert start * 500e6 / change == pytest.approx(lag, rel=0.01)
+
+
+def test_no_vco_lag_leaves_no_phase_behind():
+    start, _ = late_intercept(parameters())
+    assert abs(start) < 1e-15
 
 
 def test_locked_vctrl_is_the_inverse_of_the_tuning_curve():

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Loop filter, second order, with its test switch} -320 -200 0 0 0.6 0.6 {}
-T {16 kohm, damping near 1 at the
-nominal loop gain} 110 50 0 0 0.2 0.2 {layer=4}
-T {four 1 pF units, loop
-bandwidth near 5 MHz} 110 200 0 0 0.2 0.2 {layer=4}
-T {1 pF, a quarter of C1, the damping
-that settles the slow corner in
-time} 410 130 0 0 0.2 0.2 {layer=4}
+T {12 kohm, crossover kept low
+against the VCO's lag} 110 50 0 0 0.2 0.2 {layer=4}
+T {six 1 pF units, loop
+bandwidth near 4 MHz} 110 200 0 0 0.2 0.2 {layer=4}
+T {1 pF, a sixth of C1, holds the
+first step of each packet to
+25 mV} 410 130 0 0 0.2 0.2 {layer=4}
 T {off in use, long channel for
 low leakage at 105 C} 740 270 0 0 0.2 0.2 {layer=4}
 T {passes the top of the range
@@ -64,8 +64,8 @@ C {iopin.sym} 1260 240 0 0 {name=p2 lab=vctrl_pin}
 C {ipin.sym} -320 720 0 0 {name=p3 lab=vctrl_test}
 C {iopin.sym} -320 520 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -320 360 0 1 {name=p5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=R1 W=0.69 L=32.9 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=C1 W=22.2 L=22.2 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=R1 W=0.69 L=24.7 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=C1 W=22.2 L=22.2 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 160 0 0 {name=C2 W=22.2 L=22.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 500 640 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -99,8 +99,7 @@ Benches run outside CI are declared in `benches/crossings.toml`, which adds the 
 
 | Path | Contents |
 |---|---|
-| `xschem/leaves/*.leaf` | Leaf cells as device lists, with the reason for each size |
-| `xschem/*.sch` | Leaf schematics, generated from the device lists by `xschem/leafgen.py` |
+| `xschem/*.sch` | Leaf schematics, drawn by hand, with the reason for each size beside its device |
 | `spice/` | Hand-written levels above the leaves: detector, pump, core, VCO, bias and the top `dulce_cdr` |
 | `benches/` | Sign-off benches (decks and bench scripts) |
 | `benches/char/` | Characterisation decks of the blocks |
