@@ -100,16 +100,16 @@ def main():
         for name, offset in PRESETS.items():
             folder = conditions.folder / f"loop_{name}"
             preset = locked + offset
-            phase = cdr.start_phase(conditions, codes, preset, folder=folder / "start")
             start, rotation = starts[name]
+            phase = cdr.start_phase(conditions, codes, preset, folder=folder / "start", rotation=rotation)
             process = cdr.run_loop(conditions, codes, preset, phase + start * cdr.PERIOD, folder, rotation=rotation)
             runs[name] = (process, folder, cdr.WINDOW_START)
 
         # untrimmed codes beside them, from the model's quickest start
         folder = conditions.folder / "loop_untrimmed"
         nominal = cdr.Codes(band=codes.band)
-        phase = cdr.start_phase(conditions, nominal, locked, folder=folder / "start")
         start, rotation = starts["untrimmed"]
+        phase = cdr.start_phase(conditions, nominal, locked, folder=folder / "start", rotation=rotation)
         process = cdr.run_loop(conditions, nominal, locked, phase + start * cdr.PERIOD, folder, end=UNTRIMMED_END,
                                rotation=rotation)
         runs["untrimmed"] = (process, folder, UNTRIMMED_WINDOW)

@@ -397,9 +397,13 @@ cpad vctrl_pin 0 {PAD_CAPACITANCE}
 """ + transient("2p", f"{end * 1e9:.3f}n", "20p", "loop.txt", saved)
 
 
-def start_phase(conditions, codes, preset, top="dulce_cdr", folder=None):
-    """The phase of the sampling edges soon after start, with no data transition yet."""
-    data = "vdata_source data_source 0 0\nrdata data_source data_in 50"
+def start_phase(conditions, codes, preset, top="dulce_cdr", folder=None, rotation=0):
+    """The phase of the sampling edges soon after start, with no data transition yet.
+
+    The data idles at the level of the sequence's first bit, as in the whole-loop run, because the
+    detector's idle state steers the pump and so moves the VCO's start."""
+    level = prbs7(rotation + 1)[rotation] * conditions.vdd
+    data = f"vdata_source data_source 0 {level:g}\nrdata data_source data_in 50"
     folder = folder or conditions.folder / "start"
     body = loop_deck(codes, preset, data, LEAD - 2e-9, top, [f"v({CLOCK_NODE})"])
     conditions.simulate("start_phase", body, folder=folder)

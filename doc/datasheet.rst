@@ -1,0 +1,66 @@
+DULCE datasheet
+===============
+
+DULCE is a clock-and-data-recovery core for 500 Mb/s NRZ serial data on SKY130 1.8 V devices. It recovers a 500 MHz clock from the data, retimes the data with that clock and brings both out as CMOS signals. Its phase detector is a triwave detector. Three TSPC flip-flops and three XOR gates drive a current-steering charge pump whose arms are weighted +1, -2 and +1, so every data transition leaves a packet of charge of zero average on the control voltage. The recovered clock therefore does not wander with the data pattern as it does with a Hogge detector. A second-order RC filter, a four-stage differential ring VCO with a 2-bit band and a beta-multiplier bias complete the loop. The detector and the pump are drawn as one layout, and the other blocks are transistor-level schematics.
+
+Block diagram
+-------------
+
+::
+
+   data_in ─► input buffer ─┬──────────────► FF1 (clock) ─► q1 ─► FF2 (clock_b) ─► q2 ─► FF3 (clock) ─► q3
+                            └─► delay trim ─► XOR1 ◄── q1
+                                              XOR2 ◄── q1, q2
+                                              XOR3 ◄── q2, q3
+   XOR1 ─► source arm +I      XOR2 ─► sink arm -2I (trimmed)      XOR3 ─► source arm +I
+   pump ─► vctrl ─► filter (R + C1, C2) ─► VCO (band) ─► clock, clock_b ─► flip-flops, clock_out
+   vctrl ─► test switch ─► vctrl_pin      q1 ─► data_out      bias ─► pump, dump buffer, delay trim, VCO
+
+Pins
+----
+
+=====================  =========  ==========================================================================
+Pin                    Direction  Function
+=====================  =========  ==========================================================================
+``vdd``, ``vss``       supply     1.8 V supply and ground
+``data_in``            input      NRZ data at 500 Mb/s, rail to rail
+``data_out``           output     Retimed data, changes after the rising edge of the recovered clock
+``clock_out``          output     Recovered clock, 500 MHz, from its own buffer on the ring
+``band1``, ``band0``   input      VCO band code, static
+``pump_trim3..0``      input      Sink arm trim code, static, binary weighted, about 1.3% of the sink a step
+``delay_trim3..0``     input      Data delay trim code, static, later data for a higher code
+``vctrl_test``         input      Connects vctrl to ``vctrl_pin`` when high. A weak pull-down holds it low when open
+``vctrl_pin``          analog     Control voltage for test and trim, isolated from vctrl in normal use
+=====================  =========  ==========================================================================
+
+Operating conditions
+--------------------
+
+======================================  =================================================
+Supply                                  1.71 to 1.89 V
+Temperature                             -40 to 105 C
+Data rate                               500 Mb/s
+Data source                             rail to rail, 50 ohm, 100 ps edges, PRBS7 in test
+Control voltage range                   0.6 to 1.2 V
+Trim codes                              chosen once at 1.8 V and 27 C, then held
+======================================  =================================================
+
+Performance
+-----------
+
+RESULTS
+
+Curves
+------
+
+CURVES
+
+The vctrl pin
+-------------
+
+The control voltage is brought out through a transmission gate (NMOS W = 1 um, PMOS W = 2 um, both L = 0.5 um) that is off in use. ``vctrl_test`` turns it on, and a long NMOS pulls ``vctrl_test`` low when the pin is left open. With the gate off, the loop meets its rows with 10 pF on ``vctrl_pin``, which stands for a tester pad and its wiring. Force the control voltage through ``vctrl_pin`` only with ``vctrl_test`` high, and keep the force within 0.5 to 1.3 V.
+
+Trim procedure
+--------------
+
+TRIM
