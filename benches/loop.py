@@ -23,7 +23,7 @@ ROTATIONS = (0, 32, 64, 96)
 Case = namedtuple("Case", "outcome rotation")
 
 # The untrimmed run starts where the model locks soonest, so its window can open early.
-UNTRIMMED_WINDOW = 150e-9
+UNTRIMMED_WINDOW = 80e-9
 UNTRIMMED_END = UNTRIMMED_WINDOW + (cdr.WINDOW_BITS + 3) * cdr.PERIOD
 
 
