@@ -99,7 +99,7 @@ The loop filter is R = 12 kohm, C1 = 6 pF and C2 = 1 pF. The pump (25 uA a sourc
 
 With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 2.5e7 rad/s (4.0 MHz) and the damping (R/2)·sqrt(0.5·I·Kvco·C1) is 0.9. The zero lies at 2.2 MHz and the C2 pole at 15.5 MHz. With the VCO's lag the crossover lies at 4.7, 6.4 and 7.5 MHz at ss_cold, tt and ff_hot, with 42.5, 41.3 and 41.8 degrees of phase margin, against 32 to 34 degrees for the filter of 16 kohm, 4 pF and 1 pF. The slowest closed-loop mode of the continuous-time loop with the lag decays at 2.3e7 per second or faster at every corner, with a damping of at least 0.61, so a 1 ns excursion shrinks below 5 ps within the 250 ns that lock allows (figures from the loop's characteristic polynomial at each corner's arm current, Kvco, lag and passives).
 
-C2 sets two things against each other. Each packet's first segment moves vctrl by I·(T/2)/C2 (25 mV with 1 pF), and the sampling edge inside the packet moves with it, so a smaller C2 gives more jitter once the loop has settled. In the model, settled and at a benign start, this jitter reads about 17, 11 and 23 ps at tt, ss_cold and ff_hot with C2 = 1 pF, and 31, 20 and 43 ps with 0.5 pF. A larger C2 lowers the phase margin. For a given natural frequency and ratio of C1 to C2 the ripple is fixed, so the remaining freedom is the zero, and a lower R keeps the crossover away from the VCO's lag.
+C2 sets two things against each other. Each packet's first segment moves vctrl by I·(T/2)/C2 (25 mV with 1 pF), and the sampling edge inside the packet moves with it, so a smaller C2 gives more jitter once the loop has settled. In the model, settled and at a benign start, this jitter reads 14.3, 10.0 and 18.2 ps at tt, ss_cold and ff_hot with this filter, and 31, 20 and 43 ps with 18 kohm, 3 pF and 0.5 pF. A larger C2 lowers the phase margin. For a given natural frequency and ratio of C1 to C2 the ripple is fixed, so the remaining freedom is the zero, and a lower R keeps the crossover away from the VCO's lag.
 
 The loop gain I·Kvco follows the bias, whose current goes as T/R. The source arms carry 0.74 and 1.38 times nominal at ss_cold and ff_hot, and the kit's passives sit at R x1.089 and C x1.124 at ss_cold and at R x0.906 and C x0.882 at ff_hot.
 
