@@ -40,10 +40,10 @@ gate_track $m4b bottom $mid_y
 track $mid_y [dict get $m1 right_stub] 3.3
 
 # Pins
-via1 0.9 3.3
-pin a metal2 0.6 3.17 1.1 3.43 1
-via1 [dict get $m3 right_stub] 3.3
-pin y metal2 2.27 3.17 2.77 3.43 2
+via1 0.9 3.5
+pin a metal2 0.6 3.37 1.1 3.63 1
+via1 [dict get $m3 right_stub] 3.5
+pin y metal2 2.27 3.37 2.77 3.63 2
 pin vdd metal1 0 [expr {$height - $::rail_width}] $width $height 3
 pin vss metal1 0 0 $width $::rail_width 4
 
