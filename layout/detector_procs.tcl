@@ -122,6 +122,16 @@ proc gate_track {device end y} {
     return [dict get $device x]
 }
 
+# Join an nmos contact or gate to the pmos one above it.
+proc straight {nmos pmos side} {
+    set x [dict get $nmos ${side}_stub]
+    rect metal1 [expr {$x - 0.085}] [dict get $nmos y] [expr {$x + 0.085}] [dict get $pmos y]
+}
+
+proc common_gate {nmos pmos} {
+    gate_stub $nmos top [dict get $pmos gate_bottom]
+}
+
 proc track {y x0 x1} {
     path metal2 $::track_width [list $x0 $y $x1 $y]
 }
