@@ -208,4 +208,4 @@ pin vdd metal1 0 [expr {$height - $::rail_width}] $width $height 8
 pin vss metal1 0 0 $width $::rail_width 9
 
 finish det_delay
-quit -noprompt
+if {![info exists ::detector_top]} {quit -noprompt}

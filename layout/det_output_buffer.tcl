@@ -48,4 +48,4 @@ pin vdd metal1 0 [expr {$height - $::rail_width}] $width $height 3
 pin vss metal1 0 0 $width $::rail_width 4
 
 finish det_output_buffer
-quit -noprompt
+if {![info exists ::detector_top]} {quit -noprompt}

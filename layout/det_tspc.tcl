@@ -86,4 +86,4 @@ pin vdd metal1 0 [expr {$height - $::rail_width}] $width $height 4
 pin vss metal1 0 0 $width $::rail_width 5
 
 finish det_tspc
-quit -noprompt
+if {![info exists ::detector_top]} {quit -noprompt}

@@ -141,4 +141,4 @@ pin vdd metal1 0 [expr {$height - $::rail_width}] $width $height 5
 pin vss metal1 0 0 $width $::rail_width 6
 
 finish det_xor
-quit -noprompt
+if {![info exists ::detector_top]} {quit -noprompt}

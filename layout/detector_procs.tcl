@@ -181,7 +181,8 @@ proc start_cell {name} {
 # Pins
 
 proc pin {name layer x0 y0 x1 y1 index} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
+    set ::pin_center($::layout_cell,$name) [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+    rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make $index
 }
