@@ -13,21 +13,20 @@ start_cell det_delay
 set height $::cell_height
 set pmos_top [expr {$height - 1.1}]
 
-# Channel tracks
+# Set the channel track heights
 set bias_y 3.55
 set trim_b_y 4.0
 set mid_y 4.45
 set trim_t_y 4.9
 set pbias_y 5.35
 
-# Band tracks, on source and drain contacts only
+# Set the band track heights, on contacts only
 set starve_n_y 1.3
 set switch_n_y 1.7
 set starve_p_y [expr {$pmos_top - 0.2}]
 set switch_p_y [expr {$pmos_top - 0.6}]
 
-# Place a column at the next free x, nmos below and pmos above; either
-# may be empty.
+# Place a column at the next free x, either device may be empty
 set next_x 0.2
 proc extent {l} {
     return [expr {max($l / 2.0 + 0.29, max(0.145, $l / 2.0 - 0.02) + 0.355)}]
@@ -58,12 +57,12 @@ proc spec {w l} {
     return [list $w $l]
 }
 
-# Bar across a device that joins its source and drain
+# Join a device's source and drain
 proc joined {device} {
     path metal1 0.17 [list [dict get $device left_stub] [dict get $device y] [dict get $device right_stub] [dict get $device y]]
 }
 
-# Output inverter and starved inverter
+# Draw the output and starved inverters
 lassign [column [spec 1.26 0.15] [spec 3.5 0.15]] m3 m4
 to_rail $m3 left $height
 to_rail $m4 left $height
@@ -84,7 +83,7 @@ set starve_start [dict get $m2 left_stub]
 set input_x [dict get $m2 x]
 via1 $input_x $bias_y
 
-# Trim bits: inverters, varactors, switches and current units
+# Draw the four trim bits
 set varactor_length {0.3 0.6 1.2 2.4}
 set switch_n {{0.42} {0.84} {1.68} {1.68 1.68}}
 set switch_p {{0.84} {1.68} {3.36} {3.36 3.36}}
@@ -160,7 +159,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     track $switch_p_y $switch_start $switch_end
 }
 
-# Fixed starving current, five units each side
+# Draw the fixed current, five units a side
 for {set unit 0} {$unit < 5} {incr unit} {
     lassign [column [spec 1.33 1] [spec 2.93 1]] nf pf
     gate_track $nf top $bias_y
@@ -173,7 +172,7 @@ for {set unit 0} {$unit < 5} {incr unit} {
 track $starve_n_y $starve_start [dict get $nf left_stub]
 track $starve_p_y $starve_start [dict get $pf left_stub]
 
-# Bias diodes
+# Draw the bias diodes
 lassign [column [spec 0.42 1] [spec 1.26 1]] mb1 mb3
 to_rail $mb1 right $height
 to_rail $mb3 right $height
@@ -190,13 +189,13 @@ track $bias_y $unit_start $bias_x
 track $pbias_y $unit_start [dict get $mb2 left_stub]
 track $mid_y $mid_start $mid_end
 
-# Rails and well
+# Draw rails and well
 set width [expr {ceil(($next_x + 0.2) * 10) / 10.0}]
 rails 0 $width $height
 well 0 $::well_bottom $width [expr {$height + 0.2}]
 puts "det_delay: width $width"
 
-# Pins
+# Label the pins
 pin a metal2 [expr {$input_x - 0.25}] [expr {$bias_y - 0.13}] [expr {$input_x + 0.25}] [expr {$bias_y + 0.13}] 1
 pin bias metal2 [expr {$bias_x - 0.25}] [expr {$bias_y - 0.13}] [expr {$bias_x + 0.25}] [expr {$bias_y + 0.13}] 2
 foreach bit {3 2 1 0} index {3 4 5 6} {

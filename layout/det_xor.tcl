@@ -12,11 +12,11 @@ start_cell det_xor
 set height $::cell_height
 set width 12.6
 
-# Rails and well
+# Draw rails and well
 rails 0 $width $height
 well 0 $::well_bottom $width [expr {$height + 0.2}]
 
-# Inverters and pass gates for a and b
+# Draw inverters and pass gates for a and b
 set m3 [device nfet_01v8 0.64 0.15 0.9 [nmos_y 0.64]]
 set m4 [device pfet_01v8 1.5 0.15 0.9 [pmos_y 1.5]]
 set m1 [device nfet_01v8 0.42 0.15 2.1 [nmos_y 0.42]]
@@ -36,7 +36,7 @@ foreach {nmos pmos} [list $m1 $m2 $m5 $m6] {
     straight $nmos $pmos right
 }
 
-# Output inverters either side of the mux
+# Draw output inverters either side of the mux
 set m17 [device nfet_01v8 1.1 0.15 5.7 [nmos_y 1.1]]
 set m18 [device pfet_01v8 1.68 0.15 5.7 [pmos_y 1.68]]
 set m19 [device nfet_01v8 1.1 0.15 11.7 [nmos_y 1.1]]
@@ -48,7 +48,7 @@ foreach {nmos pmos} [list $m17 $m18 $m19 $m20] {
     straight $nmos $pmos right
 }
 
-# XNOR and XOR muxes, drains facing in each pair
+# Draw the XNOR and XOR muxes, drains facing
 set m9 [device nfet_01v8 0.84 0.15 6.9 [nmos_y 0.84]]
 set m12 [device pfet_01v8 1.26 0.15 6.9 [pmos_y 1.26]]
 set m11 [device nfet_01v8 0.84 0.15 8.1 [nmos_y 0.84]]
@@ -62,7 +62,7 @@ foreach {nmos pmos side} [list $m9 $m12 right $m11 $m10 left $m13 $m16 right $m1
     straight $nmos $pmos $side
 }
 
-# Pass gate ties, vdd from the a inverter's pmos and vss from the b inverter's nmos
+# Tie the pass gates to vdd and vss
 set tie_high 3.0
 set tie_low 4.8
 sd_track $m4 left $tie_high
@@ -74,7 +74,7 @@ gate_track $m2 bottom $tie_low
 gate_track $m6 bottom $tie_low
 track $tie_low 2.1 4.5
 
-# Inputs a and b
+# Wire inputs a and b
 set input_y 3.45
 via1 0.9 $input_y
 via1 [dict get $m1 left_stub] $input_y
@@ -83,7 +83,7 @@ via1 3.3 $input_y
 via1 [dict get $m5 left_stub] $input_y
 track $input_y 3.3 [dict get $m5 left_stub]
 
-# True and complement of a to the mux gates
+# Route a_true and a_comp to the mux gates
 set a_true_y 3.9
 via1 [dict get $m1 right_stub] $a_true_y
 via1 6.9 $a_true_y
@@ -95,7 +95,7 @@ via1 8.1 $a_comp_y
 via1 10.5 $a_comp_y
 track $a_comp_y [dict get $m3 right_stub] 10.5
 
-# True and complement of b to the mux sources, in the nmos and pmos bands
+# Route b_true and b_comp in the device bands
 set b_true_n 1.3
 sd_track $m5 right $b_true_n
 sd_track $m9 left $b_true_n
@@ -117,7 +117,7 @@ sd_track $m12 left $b_comp_p
 sd_track $m14 right $b_comp_p
 track $b_comp_p [dict get $m8 right_stub] [dict get $m14 right_stub]
 
-# Mux outputs to the output inverters
+# Route the mux outputs to the inverters
 via1 5.7 $input_y
 via1 [dict get $m9 right_stub] $input_y
 via1 [dict get $m11 left_stub] $input_y
@@ -127,16 +127,18 @@ via1 [dict get $m15 left_stub] $input_y
 via1 11.7 $input_y
 track $input_y [dict get $m13 right_stub] 11.7
 
-# Pins, the outputs half the cell width apart
+# Label the pins, outputs half a cell apart on equal stubs
 pin a metal2 1.05 3.32 1.55 3.58 1
 pin b metal2 3.45 3.32 3.95 3.58 2
 set output_y $tie_high
+set y_x [expr {[dict get $m17 right_stub] - 0.15}]
+set y_b_x [expr {[dict get $m19 right_stub] + 0.15}]
 via1 [dict get $m17 right_stub] $output_y
-track $output_y 5.7 [dict get $m17 right_stub]
-pin y metal2 5.45 2.87 5.95 3.13 3
+track $output_y $y_x [dict get $m17 right_stub]
+pin y metal2 [expr {$y_x - 0.25}] 2.87 [expr {$y_x + 0.25}] 3.13 3
 via1 [dict get $m19 right_stub] $output_y
-track $output_y 12.0 [dict get $m19 right_stub]
-pin y_b metal2 11.75 2.87 12.25 3.13 4
+track $output_y [dict get $m19 right_stub] $y_b_x
+pin y_b metal2 [expr {$y_b_x - 0.25}] 2.87 [expr {$y_b_x + 0.25}] 3.13 4
 pin vdd metal1 0 [expr {$height - $::rail_width}] $width $height 5
 pin vss metal1 0 0 $width $::rail_width 6
 

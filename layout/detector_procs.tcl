@@ -1,11 +1,9 @@
 # Detector layout procedures
 
-# Every coordinate is in um. Device cells are drawn once by the kit's
-# generators and placed as instances, so their origin is the gate centre.
+# Coordinates are in um. A device cell's origin is its gate centre.
 
 set ::rail_width 0.48
 set ::track_width 0.26
-set ::stub_width 0.17
 
 proc on_grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -15,7 +13,7 @@ proc um {value} {
     return "[format %.3f [on_grid $value]]um"
 }
 
-# Rectangles and wires
+# Paint rectangles and wires
 
 proc rect {layer x0 y0 x1 y1} {
     box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
@@ -23,7 +21,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Paint a Manhattan path of the given width through a list of x y points.
+# Paint a Manhattan path through x y points
 proc path {layer width points} {
     set half [expr {$width / 2.0}]
     foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
@@ -33,7 +31,7 @@ proc path {layer width points} {
     }
 }
 
-# Vias
+# Paint vias with their metal pads
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -53,9 +51,9 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Devices
+# Place devices
 
-# Draw a transistor cell with the kit's generator, gate contacts on both
+# Draw a transistor cell with the kit's generator, gate contacts at both
 # ends, and place it with its gate centre at x y.
 proc device {type w l x y} {
     set name [string map {. p} "det_${type}_w${w}_l${l}"]
@@ -77,7 +75,6 @@ proc device {type w l x y} {
     getcell $name child 0 0
 
     set gate_half [expr {max(0.145, $l / 2.0 - 0.02)}]
-    set contact [expr {$l / 2.0 + 0.145}]
 
     # Fill the gate pads out to the metal1 minimum area.
     foreach sign {1 -1} {
@@ -86,16 +83,12 @@ proc device {type w l x y} {
     }
 
     set stub [expr {$gate_half + 0.225}]
-    return [dict create type $type x $x y $y w $w l $l \
-        left [expr {$x - $contact}] right [expr {$x + $contact}] \
+    return [dict create type $type x $x y $y \
         left_stub [expr {$x - $stub}] right_stub [expr {$x + $stub}] \
-        top [expr {$y + $w / 2.0}] bottom [expr {$y - $w / 2.0}] \
-        gate_top [expr {$y + $w / 2.0 + 0.275}] gate_bottom [expr {$y - $w / 2.0 - 0.275}] \
-        extent [expr {max($l / 2.0 + 0.29, $gate_half + 0.355)}]]
+        gate_top [expr {$y + $w / 2.0 + 0.275}] gate_bottom [expr {$y - $w / 2.0 - 0.275}]]
 }
 
-# Run a source or drain from its contact to a height on the offset stub
-# line, clear of the gate pad.
+# Run a contact along its stub line, clear of the gate pad
 proc sd_stub {device side y} {
     set x [dict get $device ${side}_stub]
     set from [dict get $device y]
@@ -103,7 +96,7 @@ proc sd_stub {device side y} {
     return $x
 }
 
-# Run the gate from its top or bottom pad to a height.
+# Run a gate from its top or bottom pad
 proc gate_stub {device end y} {
     set x [dict get $device x]
     set from [dict get $device gate_$end]
@@ -111,7 +104,7 @@ proc gate_stub {device end y} {
     return $x
 }
 
-# Join a terminal to a metal2 track through via1.
+# Join a terminal to a metal2 track
 proc sd_track {device side y} {
     via1 [sd_stub $device $side $y] $y
     return [dict get $device ${side}_stub]
@@ -122,7 +115,7 @@ proc gate_track {device end y} {
     return [dict get $device x]
 }
 
-# Join an nmos contact or gate to the pmos one above it.
+# Join an nmos contact or gate to the pmos above
 proc straight {nmos pmos side} {
     set x [dict get $nmos ${side}_stub]
     rect metal1 [expr {$x - 0.085}] [dict get $nmos y] [expr {$x + 0.085}] [dict get $pmos y]
@@ -136,12 +129,11 @@ proc track {y x0 x1} {
     path metal2 $::track_width [list $x0 $y $x1 $y]
 }
 
-# Rails, taps and wells
+# Draw rails, taps and wells
 
-# Draw the vss rail at y0 and the vdd rail at y1 (rail centres), each over
-# a row of substrate or well taps, from x0 to x1.
+# Draw vss along the bottom and vdd along the top, each over taps
 proc rails {x0 x1 height} {
-    set top [expr {$height}]
+    set top $height
     rect metal1 $x0 0 $x1 $::rail_width
     rect metal1 $x0 [expr {$top - $::rail_width}] $x1 $top
 
@@ -160,7 +152,7 @@ proc well {x0 y0 x1 y1} {
     rect nwell $x0 $y0 $x1 $y1
 }
 
-# Source or drain straight to the vss rail (nmos) or vdd rail (pmos).
+# Run a contact straight to its rail
 proc to_rail {device side height} {
     set x [dict get $device ${side}_stub]
     if {[string match *nfet* [dict get $device type]]} {
@@ -170,7 +162,7 @@ proc to_rail {device side height} {
     }
 }
 
-# Cells
+# Start a cell afresh
 
 proc start_cell {name} {
     set ::layout_cell $name
@@ -178,7 +170,7 @@ proc start_cell {name} {
     load $name
 }
 
-# Pins
+# Label a pin and note its centre
 
 proc pin {name layer x0 y0 x1 y1 index} {
     set ::pin_center($::layout_cell,$name) [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
@@ -196,13 +188,12 @@ proc finish {cell} {
     save $cell
 }
 
-# Row template
+# Set the row template
 
 set ::cell_height 8.0
 set ::well_bottom 4.0
 
-# Centre heights of a device whose diffusion sits on the nmos base line
-# or hangs from the pmos top line.
+# Centre a device on the nmos base or under the pmos top
 proc nmos_y {w} {
     return [expr {1.1 + $w / 2.0}]
 }

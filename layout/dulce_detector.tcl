@@ -20,14 +20,14 @@ proc place {cell name x y} {
     set ::cell_of($name) $cell
 }
 
-# Absolute centre of an instance's pin
+# Find an instance pin's centre
 proc at {name pin} {
     lassign $::origin($name) x0 y0
     lassign $::pin_center($::cell_of($name),$pin) dx dy
     return [list [on_grid [expr {$x0 + $dx}]] [on_grid [expr {$y0 + $dy}]]]
 }
 
-# Drop from a pin on metal3 to a metal2 track height, or to any height
+# Run a pin on metal3 to a track or to any height
 proc drop {name pin level} {
     lassign [at $name $pin] x y
     via2 $x $y
@@ -56,7 +56,7 @@ proc m2_track {level xs} {
     path metal2 0.3 [list [lindex $xs 0] $level [lindex $xs end] $level]
 }
 
-# Floorplan: XOR row on the pump edge (y = 0), flip-flop row, delay row
+# Place the XOR row on the pump edge, the flip-flops, then the delay line
 set left 3.0
 set row_a 0.0
 set row_b 11.0
@@ -80,7 +80,7 @@ set row_c_end [expr {$left + 4.2 + 67.6}]
 set row_a_end [expr {$left + 4 * 12.6}]
 set right [expr {$row_c_end + 2.0}]
 
-# Supply straps: vss on the west side, vdd on the east side
+# Strap vss on the west side and vdd on the east
 rect metal1 0 0 1.0 [expr {$row_c + $::rail_width}]
 foreach row [list $row_a $row_b $row_c] {
     rect metal1 0 $row 1.0 [expr {$row + $::rail_width}]
@@ -97,7 +97,7 @@ set delay_top [expr {$row_c + 10.8}]
 rect metal1 $left [expr {$delay_top - $::rail_width}] [expr {$left + 4.2}] $delay_top
 rect metal1 $left [expr {$row_c + 8.0 - $::rail_width}] [expr {$left + $::rail_width}] $delay_top
 
-# Channel between the XOR and flip-flop rows
+# Route the channel between the XOR and flip-flop rows
 set q2_level 9.0
 set q1_level 9.8
 set out_level 10.5
@@ -120,17 +120,17 @@ m2_track $q1_level $xs
 # Merge the XOR4 and FF3 drops, whose pads almost touch
 path metal3 0.5 [list [lindex [at xxor4 a] 0] $q1_level [lindex [at xff3 q] 0] $q1_level]
 
-# Retimed data to the east edge
+# Route retimed data to the east edge
 set x [drop xdata_out y $out_level]
 m2_track $out_level [list $x $right]
 pin data_out metal2 [expr {$right - 0.5}] [expr {$out_level - 0.15}] $right [expr {$out_level + 0.15}] 17
 
-# Dummy XOR input b to vss on its own rail
+# Tie dummy XOR input b to its vss rail
 set x [riser xxor4 b 0.24]
 via2 $x 0.24
 via1 $x 0.24
 
-# Channel between the flip-flop and delay rows
+# Route the channel between the flip-flop and delay rows
 set data_level 19.8
 set delayed_level 20.4
 set corridor 2.0
@@ -142,7 +142,7 @@ set x [lindex [lsort -real $xs] 0]
 box [um $x] [um [expr {$data_level - 0.13}]] [um [expr {$x + 0.5}]] [um [expr {$data_level + 0.13}]]
 label sample_data c metal2
 
-# Delayed data down the west corridor to XOR1
+# Route delayed data down the west corridor
 set x [drop xdelay y $delayed_level]
 m2_track $delayed_level [list $corridor $x]
 via2 $corridor $delayed_level
@@ -151,7 +151,7 @@ via2 $corridor $q2_level
 set x [drop xxor1 b $q2_level]
 m2_track $q2_level [list $corridor $x]
 
-# Clock inputs from the west edge, all clock wiring on metal4
+# Bring the clocks in from the west on metal4
 set clock_b_in [clock_stack xclock_b_buffer a]
 set clock_in [clock_stack xclock_buffer a]
 path metal4 0.3 [list 0 [lindex $clock_b_in 1] {*}$clock_b_in]
@@ -160,7 +160,7 @@ path metal4 0.3 [list 0 $clock_low [lindex $clock_in 0] $clock_low {*}$clock_in]
 pin clock_b metal4 0 [expr {[lindex $clock_b_in 1] - 0.15}] 0.5 [expr {[lindex $clock_b_in 1] + 0.15}] 5
 pin clock metal4 0 [expr {$clock_low - 0.15}] 0.5 [expr {$clock_low + 0.15}] 4
 
-# Sample clocks: sample_clock below the flip-flop clock pins, sample_clock_b above
+# Run sample_clock below the flip-flop clock pins and sample_clock_b above
 set source [clock_stack xclock_buffer y]
 set level [expr {[lindex $source 1] - 0.8}]
 set ends {}
@@ -185,27 +185,25 @@ path metal4 0.3 [list {*}$source [lindex $source 0] $level [lindex $ends end] $l
 box [um [lindex $ends 0]] [um [expr {$level - 0.15}]] [um [expr {[lindex $ends 0] + 0.5}]] [um [expr {$level + 0.15}]]
 label sample_clock_b c metal4
 
-# Inputs from the north edge
-set index 3
-foreach {name pin port} {xdata_buffer a data_in xdelay bias bias_delay xdelay trim3 delay_trim3
-                         xdelay trim2 delay_trim2 xdelay trim1 delay_trim1 xdelay trim0 delay_trim0} {
+# Bring inputs in from the north edge
+foreach {name pin port index} {xdata_buffer a data_in 3 xdelay bias bias_delay 6 xdelay trim3 delay_trim3 7
+                               xdelay trim2 delay_trim2 8 xdelay trim1 delay_trim1 9 xdelay trim0 delay_trim0 10} {
     set x [riser $name $pin $top]
-    pin $port metal3 [expr {$x - 0.15}] [expr {$top - 0.3}] [expr {$x + 0.15}] $top [expr {$port eq "data_in" ? 3 : $index}]
-    if {$port eq "data_in"} {set index 6} else {incr index}
+    pin $port metal3 [expr {$x - 0.15}] [expr {$top - 0.3}] [expr {$x + 0.15}] $top $index
 }
 
-# XOR outputs to the pump edge, half an XOR apart
+# Run the XOR outputs to the pump edge
 set index 11
 foreach name {xxor1 xxor2 xxor3} {
     foreach {pin port} [list y [string range $name 1 end] y_b [string range $name 1 end]_b] {
         set x [riser $name $pin 0]
         pin $port metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3 $index
-        puts "pin $port at x $x"
+        puts "dulce_detector: $port at x $x"
         incr index
     }
 }
 
-# Supply pins
+# Label the supplies
 pin vdd metal1 [expr {$right - 1.0}] 9.0 $right 10.0 1
 pin vss metal1 0 2.0 1.0 3.0 2
 
