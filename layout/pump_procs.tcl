@@ -214,9 +214,7 @@ proc check_drc {cell} {
     set count [drc list count total]
     puts "$cell: $count DRC errors"
     if {$count > 0} {
-        foreach {why boxes} [drc why] {
-            puts "  $why: [llength $boxes] at [lrange $boxes 0 2]"
-        }
+        puts [drc why]
     }
     return $count
 }
@@ -338,4 +336,10 @@ proc extent {placed} {
         }
     }
     return [list $bx1 $by1 $bx2 $by2]
+}
+
+# Remove a placed instance
+proc delete_instance {instance} {
+    select cell $instance
+    delete
 }
