@@ -343,3 +343,34 @@ proc delete_instance {instance} {
     select cell $instance
     delete
 }
+
+# Height of a device cell below and above the middle of its strips
+proc reach_about_middle {cell} {
+    global terminals
+    set t $terminals($cell)
+    lassign [lindex [dict get $t strips] 0] - sy1 - sy2
+    set middle [expr {($sy1 + $sy2) / 2.0}]
+    lassign [dict get $t bbox] - by1 - by2
+    foreach gate [dict get $t gates] { set by2 [expr {max($by2, [lindex $gate 3])}] }
+    return [list [expr {$middle - $by1}] [expr {$by2 - $middle}] $middle]
+}
+
+# Place a device with the middle of its strips at a point
+proc place_centred {cell instance x y} {
+    lassign [reach_about_middle $cell] - - middle
+    return [place_device $cell $instance $x [expr {$y - $middle}]]
+}
+
+# Run a ruled substrate or well tap along a channel in local interconnect only
+proc tap_rule {kind x1 x2 y} {
+    if {$kind eq "p"} {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    } else {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    }
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
