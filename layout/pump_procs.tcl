@@ -214,7 +214,11 @@ proc check_drc {cell} {
     set count [drc list count total]
     puts "$cell: $count DRC errors"
     if {$count > 0} {
-        puts [drc why]
+        for {set i 0} {$i < min($count, 40)} {incr i} {
+            drc find
+            set where [lmap value [box values] {expr {$value * 0.005}}]
+            puts "  at $where: [string trim [drc why]]"
+        }
     }
     return $count
 }
@@ -373,4 +377,40 @@ proc tap_rule {kind x1 x2 y} {
     rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     rect locali $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Read a saved capacitor cell's bottom plate and top plate boxes
+proc plates_of {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set unit 0.01
+    set layer ""
+    set bottom {1e9 1e9 -1e9 -1e9}
+    set top {1e9 1e9 -1e9 -1e9}
+    foreach line [split $text "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "metal3"} { set name bottom } elseif {$layer eq "mimcapcontact"} { set name top } else continue
+            lassign [set $name] bx1 by1 bx2 by2
+            set $name [list [expr {min($bx1, $x1 * $unit)}] [expr {min($by1, $y1 * $unit)}] \
+                [expr {max($bx2, $x2 * $unit)}] [expr {max($by2, $y2 * $unit)}]]
+        }
+    }
+    return [dict create bottom $bottom top $top]
+}
+
+# Draw a MIM capacitor as its own cell and keep its plates
+proc make_capacitor {name side} {
+    global plates
+    file delete -force $name.mag
+    load $name
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $side
+    dict set p l $side
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    save $name
+    set plates($name) [plates_of $name.mag]
 }
