@@ -249,11 +249,12 @@ rect metal3 [expr {$c1_x + $unit_width - 0.4}] [expr {$ch_y + $hy1}] [expr {$ch_
 rect metal3 [expr {$ch_x + $hx2 - 0.1}] [expr {$ch_y - 0.5}] [expr {$spines(vss) + 0.15}] [expr {$ch_y + 0.5}]
 draw_path metal3 0.3 $spines(vss) $ch_y $spines(vss) [lowest_track vss]
 
-# Label the ports on their spines
+# Run the port spines down to the bottom edge and label them there
+set bottom [expr {$c1_y - $unit_height}]
 foreach net {vss vdd bias_buffer inp inn out} {
     set x $spines($net)
-    set y [lindex [lsort -real [lmap key [array names tracks *,$net] {lindex $tracks($key) 0}]] end]
-    port_label $net metal3 [expr {$x - 0.15}] [expr {$y - 0.6}] [expr {$x + 0.15}] $y
+    draw_path metal3 0.3 $x $bottom $x [lowest_track $net]
+    port_label $net metal3 [expr {$x - 0.15}] [expr {$bottom - 0.15}] [expr {$x + 0.15}] [expr {$bottom + 0.45}]
 }
 
 save pump_buffer

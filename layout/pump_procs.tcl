@@ -414,3 +414,20 @@ proc make_capacitor {name side} {
     save $name
     set plates($name) [plates_of $name.mag]
 }
+
+# Read the port labels of a saved cell as name and box
+proc ports_of {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set unit 0.01
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
+            dict set found $name [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+        }
+    }
+    return $found
+}

@@ -183,7 +183,7 @@ foreach x {-6.0 6.0} {
 
 # Set the spines, ports on the left and inner nets on the right
 set index 0
-foreach net {vbn vbnc trim3 trim2 trim1 trim0 vctrl dump down down_b} {
+foreach net {vbn vbnc trim3 trim2 trim1 trim0 vctrl dump} {
     set_spine $net [expr {$ux1 - 1.0 - 0.8 * $index}]
     incr index
 }
@@ -195,11 +195,27 @@ foreach net {vss bit3 bit2 bit1 bit0 nsteer} {
 draw_path metal2 0.3 $bus_left $bus_y $bus_right $bus_y
 finish_tracks
 
-# Label the ports on their spines
-foreach net {vbn vbnc trim3 trim2 trim1 trim0 vctrl dump down down_b vss} {
+# Label the loop ports at the top of their spines
+foreach net {vctrl dump} {
     set x $spines($net)
     set y [lindex [lsort -real [lmap key [array names tracks *,$net] {lindex $tracks($key) 0}]] end]
     port_label $net metal3 [expr {$x - 0.15}] [expr {$y - 0.6}] [expr {$x + 0.15}] $y
+}
+
+# Run the bias, trim and ground spines down to the bottom edge and label them there
+foreach net {vbn vbnc trim3 trim2 trim1 trim0 vss} {
+    set x $spines($net)
+    set y [lindex [lsort -real [lmap key [array names tracks *,$net] {lindex $tracks($key) 0}]] 0]
+    draw_path metal3 0.3 $x -0.2 $x $y
+    port_label $net metal3 [expr {$x - 0.15}] -0.35 [expr {$x + 0.15}] 0.25
+}
+
+# Bring the steering inputs up to the top edge over their switches
+foreach {instance net} {MW1 down MW2 down_b} {
+    set x [lindex $tracks(top,$net) 1 0]
+    via2 $x [track_y top $net]
+    draw_path metal3 0.3 $x [track_y top $net] $x $top_y
+    port_label $net metal3 [expr {$x - 0.15}] [expr {$top_y - 0.6}] [expr {$x + 0.15}] $top_y
 }
 
 save pump_sink
