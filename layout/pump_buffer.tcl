@@ -179,7 +179,7 @@ foreach {name dx dy orient} {C1A -1 -1 h C1B 1 -1 0 C1C -1 1 h C1D 1 1 0} {
     set x [expr {$c1_x + $dx * $unit_width / 2.0}]
     set y [expr {$c1_y + $dy * $unit_height / 2.0}]
     box values [to_grid $x] [to_grid $y] [to_grid $x] [to_grid $y]
-    getcell pump_buffer_c1 $orient child 0 0 parent [to_grid $x]i [to_grid $y]i
+    getcell pump_buffer_c1 $orient child 0 0 parent [to_grid $x] [to_grid $y]
     identify $name
 }
 lassign [dict get $plates(pump_buffer_c1) top] tx1 ty1 tx2 ty2
@@ -207,7 +207,7 @@ lassign [dict get $plates(pump_buffer_ch) bottom] hx1 hy1 hx2 hy2
 set ch_x [expr {$c1_x + $unit_width + 2.0 - $hx1}]
 set ch_y [expr {$c1_y - $unit_height + 0.2 - $hy1}]
 box values [to_grid $ch_x] [to_grid $ch_y] [to_grid $ch_x] [to_grid $ch_y]
-getcell pump_buffer_ch child 0 0 parent [to_grid $ch_x]i [to_grid $ch_y]i
+getcell pump_buffer_ch child 0 0 parent [to_grid $ch_x] [to_grid $ch_y]
 identify CH
 lassign [dict get $plates(pump_buffer_ch) top] hpx1 hpy1 hpx2 hpy2
 

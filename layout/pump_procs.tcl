@@ -1,9 +1,11 @@
 # Pump drawing procedures
 
-# Convert microns to internal units of 5 nm
+# Snap to the 5 nm grid and give microns explicitly
+# Magic reads plain numbers in its current snap units, so every coordinate carries its unit.
 proc to_grid {value} {
-    return [expr {round($value / 0.005)}]
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
 }
+snap internal
 
 # Paint a rectangle in microns
 proc rect {layer x1 y1 x2 y2} {
@@ -309,7 +311,7 @@ proc shifted {rects dx dy} {
 proc place_device {cell instance x y} {
     global terminals
     box values [to_grid $x] [to_grid $y] [to_grid $x] [to_grid $y]
-    getcell $cell child 0 0 parent [to_grid $x]i [to_grid $y]i
+    getcell $cell child 0 0 parent [to_grid $x] [to_grid $y]
     identify $instance
     set t $terminals($cell)
     return [dict create strips [shifted [dict get $t strips] $x $y] gates [shifted [dict get $t gates] $x $y] \
