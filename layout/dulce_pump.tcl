@@ -123,27 +123,49 @@ foreach key [array names lanes] {
 }
 
 # Fan the switch inputs in to evenly spaced pins on the top edge
-# Every wire runs up on metal3, across on metal4 at its own height and up again.
+# Each wire runs up on metal3 and across on metal4 at heights of its own. The
+# shorter ones first run away from their pin and back, so that all six match
+# the longest in length.
 set top 141.0
 set pitch 4.0
-set index 0
 set starts [list \
     up1 [dict get $arm1 up] up1_b [dict get $arm1 up_b] down [dict get $sink down] \
     down_b [dict get $sink down_b] up3 [dict get $arm3 up] up3_b [dict get $arm3 up_b]]
+set index 0
+set longest 0
 foreach {net rect} $starts {
     lassign $rect x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {$net in {up3 up3_b} ? $y1 : $y2}]
-    set pin [expr {($index - 2.5) * $pitch}]
-    set jog [expr {130.5 + 0.8 * $index}]
-    draw_path metal3 0.3 $x $y $x $jog
-    via3 $x $jog
-    draw_path metal4 0.3 $x $jog $pin $jog
-    via3 $pin $jog
-    draw_path metal3 0.3 $pin $jog $pin $top
-    port_label $net metal3 [expr {$pin - 0.15}] [expr {$top - 0.6}] [expr {$pin + 0.15}] $top
-    puts [format "%s: pin at x %.2f, %.2f um of wire to its switch port" $net $pin \
-        [expr {abs($jog - $y) + abs($pin - $x) + $top - $jog}]]
+    set start($net) [list [expr {($x1 + $x2) / 2.0}] [expr {$net in {up3 up3_b} ? $y1 : $y2}]]
+    set pin($net) [expr {($index - 2.5) * $pitch}]
+    lassign $start($net) x y
+    set direct($net) [expr {$top - $y + abs($pin($net) - $x)}]
+    set longest [expr {max($longest, $direct($net))}]
+    incr index
+}
+set index 0
+foreach {net rect} $starts {
+    lassign $start($net) x y
+    set away [expr {$pin($net) > $x ? -1 : 1}]
+    set far [expr {$x + $away * ($longest - $direct($net)) / 2.0}]
+    set low [expr {130.5 + 1.6 * $index}]
+    set high [expr {$low + 0.8}]
+    if {abs($far - $x) < 0.5} {
+        set far $x
+        draw_path metal3 0.3 $x $y $x $high
+    } else {
+        draw_path metal3 0.3 $x $y $x $low
+        via3 $x $low
+        draw_path metal4 0.3 $x $low $far $low
+        via3 $far $low
+        draw_path metal3 0.3 $far $low $far $high
+    }
+    via3 $far $high
+    draw_path metal4 0.3 $far $high $pin($net) $high
+    via3 $pin($net) $high
+    draw_path metal3 0.3 $pin($net) $high $pin($net) $top
+    port_label $net metal3 [expr {$pin($net) - 0.15}] [expr {$top - 0.6}] [expr {$pin($net) + 0.15}] $top
+    set length [expr {$top - $y + abs($far - $x) + abs($pin($net) - $far)}]
+    puts [format "%s: pin at x %.2f, %.2f um of wire to its switch port" $net $pin($net) $length]
     incr index
 }
 
