@@ -6,7 +6,7 @@ file mkdir $root/build/layout
 cd $root/build/layout
 box values 0 0 0 0
 
-# Sizes: total width, length and drawn fingers of each device, and capacitor sides
+# Set the total width, length and drawn fingers of each device, and the capacitor sides
 set sizes {
     MB1 {2 1 1}     MB2 {2 1 1}     MB3 {4 1 1}     MB4 {4 1 1}
     MB5 {0.42 1.2 1} MB6 {2 1 1}    MB7 {0.42 1.2 1}
@@ -23,7 +23,7 @@ set sizes {
 set c1_side 44
 set ch_side 28
 
-# Kind and drain, gate, source of each device
+# List the kind, drain, gate and source of each device
 set wiring {
     MB1 n {bias_buffer bias_buffer vss}  MB2 n {pbias bias_buffer vss}
     MB3 plvt {pbias pbias vdd}           MB4 plvt {vbnc pbias vdd}
@@ -49,7 +49,7 @@ set wiring {
     MHP plvt {out pbias vdd}
 }
 
-# Rows from the top, the first two in the well
+# Order the rows from the top, the first two in the well
 set rows {
     {MB3 MB4 MB7 MTP MP1 MP2 MLA MLB MHA MHB MHN MHF}
     {MOA MOAC MOB MOBC MMP MMPC MOF MOFC MHP}

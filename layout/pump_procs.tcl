@@ -5,6 +5,8 @@
 proc to_grid {value} {
     return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
 }
+
+# Read box values back in internal units of 5 nm
 snap internal
 
 # Paint a rectangle in microns
@@ -49,13 +51,6 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Stack vias from metal1 up to a given metal
-proc via_stack {x y top} {
-    via1 $x $y
-    if {$top >= 3} { via2 $x $y }
-    if {$top >= 4} { via3 $x $y }
-}
-
 # Draw a tapped strip of substrate or well contact with metal1 over it
 proc tap_strip {kind x1 y1 x2 y2} {
     if {$kind eq "p"} {
@@ -98,7 +93,7 @@ proc start_cell {cell} {
     box values 0 0 0 0
 }
 
-# Lay out the tracks of a channel_tracks from the bottom up at a fixed pitch
+# Lay out the tracks of a channel from the bottom up at a fixed pitch
 proc channel_tracks {name y nets {pitch 0.6}} {
     global tracks
     foreach net $nets {
@@ -127,15 +122,6 @@ proc drop {terms index name net} {
     set x [expr {($x1 + $x2) / 2.0}]
     set y [track_y $name $net]
     rect metal1 $x1 $y $x2 [expr {$y1 + 0.1}]
-    reach $name $net $x
-}
-
-# Run a source or drain strip up to a track
-proc rise {terms index name net} {
-    lassign [lindex [dict get $terms strips] $index] x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [track_y $name $net]
-    rect metal1 $x1 [expr {$y2 - 0.1}] $x2 $y
     reach $name $net $x
 }
 
@@ -176,7 +162,7 @@ proc tap_column {kind x y1 y2 name net} {
     reach $name $net $x
 }
 
-# Set the x of a net's vertical set_spine on metal3
+# Set the x of a net's vertical spine on metal3
 proc set_spine {net x} {
     global spines
     set spines($net) $x
@@ -279,7 +265,7 @@ proc terminals_of {file} {
     return [dict create strips $strips gates $gates bbox [list $bx1 $by1 $bx2 $by2]]
 }
 
-# Draw a make_device as its own cell and keep its terminals
+# Draw a device as its own cell and keep its terminals
 proc make_device {name model w l nf args} {
     global terminals
     file delete -force $name.mag
@@ -307,7 +293,7 @@ proc shifted {rects dx dy} {
     return $out
 }
 
-# Place a make_device cell with its origin at a point and return its terminals there
+# Place a device cell with its origin at a point and return its terminals there
 proc place_device {cell instance x y} {
     global terminals
     box values [to_grid $x] [to_grid $y] [to_grid $x] [to_grid $y]
@@ -331,7 +317,7 @@ proc place_row {specs x y gap} {
     return $placed
 }
 
-# Bounding box of placed devices
+# Measure the box around placed devices
 proc extent {placed} {
     set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
     dict for {instance terms} $placed {
@@ -350,7 +336,7 @@ proc delete_instance {instance} {
     delete
 }
 
-# Height of a device cell below and above the middle of its strips
+# Measure a device cell below and above the middle of its strips
 proc reach_about_middle {cell} {
     global terminals
     set t $terminals($cell)

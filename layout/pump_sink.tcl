@@ -17,8 +17,8 @@ make_device pump_sink_switch sky130_fd_pr__nfet_01v8_lvt 4 0.15 1
 
 start_cell pump_sink
 
-# Trim units in rows, each row mirrored about x = 0
-# A unit is four series segments in one diffusion; its inner strips stay unwired.
+# Arrange the trim units in rows mirrored about x = 0
+# A unit is four series segments in one diffusion, and its three inner strips stay unwired.
 set rows {
     {3 2 0 2 3}
     {2 1 3 1 2}
@@ -57,7 +57,7 @@ for {set r 2} {$r >= 0} {incr r -1} {
     set y [expr {$y + 1.4}]
 }
 
-# Fixed units, bit switches and the cascode share one drain bus over their row
+# Place the fixed units, bit switches and cascode under one drain bus
 channel_tracks under_units $y {vss bit3 bit2 bit1 bit0 nsteer}
 set reach 0
 foreach cell {pump_sink_unit pump_sink_bit pump_sink_bit3 pump_sink_cascode} {
@@ -87,7 +87,7 @@ set y [expr {$y + 0.6 * 6 + 0.4}]
 channel_tracks over_units_drains $y {nsteer vctrl dump vss}
 set y [expr {$y + 0.6 * 4 + 0.6}]
 
-# Steering switches on top
+# Place the steering switches on top
 lassign [reach_about_middle pump_sink_switch] switch_below switch_above
 set switch_y [expr {$y + $switch_below}]
 set switches [dict create \
