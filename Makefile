@@ -6,12 +6,17 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice ss_high.spice ff_low.spice stdcells.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DETECTOR_SCRIPTS := layout/dulce_detector.tcl layout/detector_procs.tcl $(wildcard layout/det_*.tcl)
+PUMP_LEAVES := $(addprefix build/layout/,pump_bias.mag pump_source.mag pump_sink.mag pump_buffer.mag)
 
-.PHONY: all netlists headers loop check test signoff crossings model-compare offset-mismatch clean
+.PHONY: all netlists headers layout loop check test signoff crossings model-compare offset-mismatch clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: build/layout/dulce_core.mag
 
 headers: $(HEADERS)
 
@@ -22,6 +27,27 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@test -s $@ || (echo "xschem wrote no netlist for $*"; exit 1)
 
+# layouts of the detector, the pump and the core
+# Each script deletes its cell before drawing it, so a script that stops early leaves no .mag behind.
+build/layout/dulce_detector.mag: $(DETECTOR_SCRIPTS)
+	@mkdir -p build/layout
+	$(MAGIC) layout/dulce_detector.tcl < /dev/null > build/layout/dulce_detector.log 2>&1
+	@test -s $@ || (cat build/layout/dulce_detector.log; echo "magic wrote no $@"; exit 1)
+
+build/layout/pump_%.mag: layout/pump_%.tcl layout/pump_procs.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/pump_$*.log 2>&1
+	@test -s $@ || (cat build/layout/pump_$*.log; echo "magic wrote no $@"; exit 1)
+
+build/layout/dulce_pump.mag: layout/dulce_pump.tcl layout/pump_procs.tcl $(PUMP_LEAVES)
+	$(MAGIC) layout/dulce_pump.tcl < /dev/null > build/layout/dulce_pump.log 2>&1
+	@test -s $@ || (cat build/layout/dulce_pump.log; echo "magic wrote no $@"; exit 1)
+
+build/layout/dulce_core.mag: layout/dulce_core.tcl layout/pump_procs.tcl build/layout/dulce_detector.mag build/layout/dulce_pump.mag
+	$(MAGIC) layout/dulce_core.tcl < /dev/null > build/layout/dulce_core.log 2>&1
+	@test -s $@ || (cat build/layout/dulce_core.log; echo "magic wrote no $@"; exit 1)
+	@grep "^dulce_core: " build/layout/dulce_core.log
+
 # model headers for hand runs
 build/header/stdcells.spice:
 	@mkdir -p build/header
@@ -31,13 +57,13 @@ build/header/%.spice: tools/kit_header.py
 	@mkdir -p build/header
 	$(PYTHON) tools/kit_header.py $* > $@
 
-loop: netlists
+loop: netlists layout
 	signoff sim signoff/dulce.toml loop --corner tt
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
@@ -50,7 +76,7 @@ check: test signoff
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_plow ff_hot_phigh sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES ?= vco vco_latch weights startup buffer
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 		echo "crossing $$bench at $$corner"; \
@@ -60,7 +86,7 @@ crossings: netlists
 	done; done
 
 # transistor loop against the model at five starts, outside CI
-model-compare: netlists
+model-compare: netlists layout
 	@mkdir -p build/compare
 	signoff sim benches/crossings.toml compare --corner ss_cold | tee build/compare/ss_cold.log
 
@@ -69,15 +95,15 @@ clean:
 
 # loop model with its block runs at the typical corner
 .PHONY: model
-model: netlists
+model: netlists layout
 	signoff sim signoff/dulce.toml model --corner tt
 
 # sampling offset of the core in 20 mismatch samples at tt, outside CI
-offset-mismatch: netlists
+offset-mismatch: netlists layout
 	signoff sim benches/crossings.toml core_offset --corner tt --samples 20 -j 2 --out build/signoff/offset_mismatch
 
 # clock skew over 20 mismatch samples at tt, outside CI
 .PHONY: skew-mismatch
-skew-mismatch: netlists
+skew-mismatch: netlists layout
 	signoff sim benches/crossings.toml skew --corner tt --samples 20
 	$(PYTHON) benches/skew_spread.py build/signoff/dulce.sim.skew/spec/skew
