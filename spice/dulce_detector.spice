@@ -34,32 +34,6 @@ xxor3 q3 q2 xor3 xor3_b vdd vss det_xor
 * retimed data
 xdata_out q1 data_out vdd vss det_output_buffer
 
-* Estimated wiring in a core of about 80 by 60 um, all metal 2 at about 0.1 fF/um, until the core is drawn
-* 20 um each from the core edge to the input and clock buffers, and to the delay bias
-cwire_data_in data_in vss 2f
-cwire_clock clock vss 2f
-cwire_clock_b clock_b vss 2f
-cwire_bias_delay bias_delay vss 2f
-* 30 um for each clock tree, to two flip-flop clock pins
-cwire_sample_clock sample_clock vss 3f
-cwire_sample_clock_b sample_clock_b vss 3f
-* 20 um from the input buffer to FF1 and the delay line, and from the delay line to two XOR inputs
-cwire_sample_data sample_data vss 2f
-cwire_data_delayed data_delayed vss 2f
-* 30 um for each flip-flop output, to the next flip-flop, two XOR inputs and a driver
-cwire_q1 q1 vss 3f
-cwire_q2 q2 vss 3f
-cwire_q3 q3 vss 3f
-* 50 um for each XOR output, across to its pump switch
-cwire_xor1 xor1 vss 5f
-cwire_xor1_b xor1_b vss 5f
-cwire_xor2 xor2 vss 5f
-cwire_xor2_b xor2_b vss 5f
-cwire_xor3 xor3 vss 5f
-cwire_xor3_b xor3_b vss 5f
-* 30 um from the data driver to the core edge
-cwire_data_out data_out vss 3f
-
 * Balance the loads with dummies. FF4 gives clock_b a second clock pin and q3 a D pin, XOR4 gives q3 the
 * second a input that q1 has, and two driver inputs match the one on q1.
 xff4 q3 sample_clock_b q4 vdd vss det_tspc
