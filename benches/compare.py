@@ -46,7 +46,7 @@ def main():
         for name, (process, folder) in runs.items():
             cdr.finish_loop(process, folder)
             try:
-                measured = cdr.loop_figures(folder / "loop.txt", conditions.vdd)
+                measured = cdr.loop_figures(folder / "loop.txt", conditions.vdd, flat=conditions.flat)
             except MeasureError as error:
                 print(f"  {name}: transistors give no value: {error}", flush=True)
                 measured = dict.fromkeys(COMPARED, float("nan"))

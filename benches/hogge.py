@@ -15,8 +15,11 @@ START = 0.5
 WINDOW = 150e-9
 END = WINDOW + (cdr.WINDOW_BITS + 3) * cdr.PERIOD
 
-# Arm 3 follows XOR2, so the sink and arm 3 together weigh -1.
-HOGGE_TOP = """
+# Arm 3 follows XOR2, so the sink and arm 3 together weigh -1. The detector and pump come from their
+# schematics, because the extracted core is one flat subcircuit.
+HOGGE_TOP = f"""
+.include "{cdr.TOP.parent / 'dulce_detector.spice'}"
+.include "{cdr.TOP.parent / 'dulce_pump.spice'}"
 .subckt dulce_core_hogge vdd vss data_in clock clock_b vctrl bias_pump bias_buffer bias_delay
 + delay_trim3 delay_trim2 delay_trim1 delay_trim0 pump_trim3 pump_trim2 pump_trim1 pump_trim0 data_out
 xdet vdd vss data_in clock clock_b bias_delay delay_trim3 delay_trim2 delay_trim1 delay_trim0
@@ -52,13 +55,13 @@ def main():
 
         # both connections side by side
         runs = {}
-        for name, top in (("triwave", "dulce_cdr"), ("hogge", "dulce_cdr_hogge")):
+        for name, top, flat in (("triwave", "dulce_cdr", conditions.flat), ("hogge", "dulce_cdr_hogge", False)):
             folder = conditions.folder / name
-            runs[name] = (cdr.run_loop(conditions, codes, preset, phase, folder, top, HOGGE_TOP, END), folder)
+            runs[name] = (cdr.run_loop(conditions, codes, preset, phase, folder, top, HOGGE_TOP, END, flat=flat), folder, flat)
         jitter = {}
-        for name, (process, folder) in runs.items():
+        for name, (process, folder, flat) in runs.items():
             cdr.finish_loop(process, folder)
-            jitter[name] = cdr.loop_figures(folder / "loop.txt", conditions.vdd, WINDOW)["ddj_ps"]
+            jitter[name] = cdr.loop_figures(folder / "loop.txt", conditions.vdd, WINDOW, flat)["ddj_ps"]
             print(f"ddj_{name}_ps = {jitter[name]:.3f}")
     except SimulationError as error:
         print(f"hogge: {error}", file=sys.stderr)

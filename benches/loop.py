@@ -118,7 +118,7 @@ def main():
         results = {}
         for name, (process, folder, window) in runs.items():
             cdr.finish_loop(process, folder)
-            results[name] = cdr.loop_figures(folder / "loop.txt", conditions.vdd, window)
+            results[name] = cdr.loop_figures(folder / "loop.txt", conditions.vdd, window, conditions.flat)
             print(f"  {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in results[name].items()), flush=True)
         untrimmed = results["untrimmed"]["offset_ps"]
         figures = cdr.worse([results[name] for name in PRESETS])

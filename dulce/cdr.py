@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,8 +25,10 @@ PAD_CAPACITANCE = "10p"
 LEAD = 16e-9
 
 TOP = Path(__file__).resolve().parents[1] / "spice" / "dulce_cdr.spice"
-CLOCK_NODE = "xcdr.xcore.xdet.sample_clock"
-DATA_NODE = "xcdr.xcore.xdet.sample_data"
+
+# Probes in the core are named as in its extracted netlist, which is flat: the detector's net xdet/n is xdet_n.
+CLOCK_NODE = "xcdr.xcore.xdet_sample_clock"
+DATA_NODE = "xcdr.xcore.xdet_sample_data"
 
 
 @dataclass
@@ -37,18 +40,40 @@ class Conditions:
     folder: Path
     header: str = ""
     netlist: str = ""
+    flat: bool = True
+    bench_bias: float = 0.0
 
     @classmethod
     def from_environment(cls):
+        netlist = spice.environment("SIGNOFF_NETLIST")
         return cls(float(spice.environment("SIGNOFF_VDD")), float(spice.environment("SIGNOFF_TEMP")),
-                   Path(spice.environment("SIGNOFF_DIR")), spice.environment("SIGNOFF_HEADER"),
-                   spice.environment("SIGNOFF_NETLIST"))
+                   Path(spice.environment("SIGNOFF_DIR")), spice.environment("SIGNOFF_HEADER"), netlist,
+                   flat_core(netlist))
 
     def simulate(self, name, body, trim=False, folder=None):
         """Run a deck at the corner, or at 1.8 V and 27 C of the same process for a trim search."""
         overrides = f".param vdd={TRIM_VDD}\n.temp {TRIM_TEMP}\n" if trim else ""
         top = f'.include "{TOP}"\n.options klu\n'
         return spice.run(folder or self.folder, name, overrides + top + body, self.header, self.netlist)
+
+
+def flat_core(netlist):
+    """Whether the netlist holds dulce_core as extracted, with no detector instance inside."""
+    text = Path(netlist).read_text().lower()
+    core = re.search(r"^\.subckt dulce_core\s(.*?)^\.ends", text, re.M | re.S)
+    if not core:
+        raise spice.SimulationError(f"{netlist} holds no dulce_core")
+    return not re.search(r"^xdet\s", core[1], re.M)
+
+
+def simulated(names, flat):
+    """Probe names as ngspice knows them. A core simulated from its schematic keeps xdet as an instance."""
+    return names if flat else [name.replace("xcore.xdet_", "xcore.xdet.") for name in names]
+
+
+def read_probes(path, names, flat):
+    """A table written under the simulated names of the probes, keyed by the names given."""
+    return dict(zip(["time", *names], read_table(path, simulated(names, flat)).values()))
 
 
 @dataclass
@@ -124,7 +149,16 @@ def band_search(conditions):
 
 # Trim step 2: sink against sources, one arm at a time
 
-def core_deck(clock_lines, data_lines, vctrl, delay_code, pump_code):
+BIAS_BLOCK = """xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
+vvco_load bias_vco vco_load 0
+xvco_load vco_load vco_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
+
+
+def core_deck(clock_lines, data_lines, vctrl, delay_code, pump_code, bench_bias=0.0):
+    """The core at a forced vctrl, its bias from the bias block or from bench sources of bench_bias amperes."""
+    bias = BIAS_BLOCK
+    if bench_bias:
+        bias = "\n".join(f"i{net} vdd {net} {bench_bias:g}" for net in ("bias_pump", "bias_buffer", "bias_delay"))
     return f"""
 vdd vdd 0 {{vdd}}
 vforce vctrl 0 {vctrl}
@@ -132,12 +166,10 @@ vforce vctrl 0 {vctrl}
 {data_lines}
 {delay_code}
 {pump_code}
-xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
+{bias}
 xcore vdd 0 data_in clock clock_b vctrl bias_pump bias_buffer bias_delay
 + delay_trim3 delay_trim2 delay_trim1 delay_trim0 pump_trim3 pump_trim2 pump_trim1 pump_trim0 data_out dulce_core
 cdata_out data_out 0 5f
-vvco_load bias_vco vco_load 0
-xvco_load vco_load vco_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 """
 
 
@@ -195,7 +227,7 @@ def pump_currents(conditions, code, level, trim=True, name="pump"):
 
     label = f"{name}_{code}_{level}"
     clock, data = slow_clock_lines(TRANSITION)
-    body = core_deck(clock, data, level, bits("delay_trim", NOMINAL_CODE), bits("pump_trim", code))
+    body = core_deck(clock, data, level, bits("delay_trim", NOMINAL_CODE), bits("pump_trim", code), conditions.bench_bias)
     body += transient("5p", f"{PUMP_RUN * 1e9:g}n", "100p", f"{label}.txt", ["i(vforce)"])
     conditions.simulate(label, body, trim=trim)
     currents = arm_currents(read_table(conditions.folder / f"{label}.txt", ["i(vforce)"]))
@@ -237,7 +269,7 @@ def pump_search(conditions):
 
 # Trim step 3: delay code that nulls the net charge with the clock at bit centre
 
-CORE_VECTORS = ["v(xcore.xdet.sample_clock)", "v(xcore.xdet.sample_data)", "i(vforce)"]
+CORE_VECTORS = ["v(xcore.xdet_sample_clock)", "v(xcore.xdet_sample_data)", "i(vforce)"]
 CHARGE_WINDOW = (12e-9, 36e-9)
 
 
@@ -270,10 +302,10 @@ def core_point(conditions, label, phase, delay, pump, trim):
     """Sampling offset and net pump charge a transition with the 500 MHz clock at one phase."""
     supply = TRIM_VDD if trim else conditions.vdd
     body = core_deck(fast_clock_lines(phase), pattern_lines(supply=supply), 0.9, bits("delay_trim", delay),
-                     bits("pump_trim", pump))
-    body += transient("2p", "40n", "20p", f"{label}.txt", CORE_VECTORS)
+                     bits("pump_trim", pump), conditions.bench_bias)
+    body += transient("2p", "40n", "20p", f"{label}.txt", simulated(CORE_VECTORS, conditions.flat))
     conditions.simulate(label, body, trim=trim)
-    table = read_table(conditions.folder / f"{label}.txt", CORE_VECTORS)
+    table = read_probes(conditions.folder / f"{label}.txt", CORE_VECTORS, conditions.flat)
     offset, charge = sampling_offset(table, supply), charge_per_transition(table, *CHARGE_WINDOW)
     print(f"  {label}: edge {offset * 1e12:+.1f} ps from bit centre, {charge * 1e15:+.3f} fC a transition", flush=True)
     return offset, charge
@@ -401,9 +433,9 @@ def start_phase(conditions, codes, preset, top="dulce_cdr", folder=None):
     """The phase of the sampling edges soon after start, with no data transition yet."""
     data = "vdata_source data_source 0 0\nrdata data_source data_in 50"
     folder = folder or conditions.folder / "start"
-    body = loop_deck(codes, preset, data, LEAD - 2e-9, top, [f"v({CLOCK_NODE})"])
+    body = loop_deck(codes, preset, data, LEAD - 2e-9, top, simulated([f"v({CLOCK_NODE})"], conditions.flat))
     conditions.simulate("start_phase", body, folder=folder)
-    table = read_table(folder / "loop.txt", [f"v({CLOCK_NODE})"])
+    table = read_probes(folder / "loop.txt", [f"v({CLOCK_NODE})"], conditions.flat)
     edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 6e-9]
     return grid_phase(edges)
 
@@ -428,9 +460,14 @@ def data_source(conditions, phase, end, rotation=0):
     return f"vdata_source data_source 0 pwl({pwl_text(points)})\nrdata data_source data_in 50"
 
 
-def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra="", end=RUN_END, rotation=0):
-    """Start a whole-loop run in its own folder and return the process."""
-    saved = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
+LOOP_VECTORS = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
+
+
+def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra="", end=RUN_END, rotation=0, flat=None):
+    """Start a whole-loop run in its own folder and return the process.
+
+    flat tells whether the top's core is extracted, and defaults to that of the bench's netlist."""
+    saved = simulated(LOOP_VECTORS, conditions.flat if flat is None else flat)
     body = loop_deck(codes, preset, data_source(conditions, phase, end, rotation), end, top, saved, extra)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop.sp"
@@ -449,10 +486,9 @@ def finish_loop(process, folder):
         raise spice.SimulationError(f"{folder / 'loop.sp'}: {bad[0] if bad else f'exit code {code}'}")
 
 
-def loop_figures(path, vdd, window_start=WINDOW_START):
+def loop_figures(path, vdd, window_start=WINDOW_START, flat=True):
     """Lock, errors, jitter, offset and power from a whole-loop waveform."""
-    names = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
-    table = read_table(path, names)
+    table = read_probes(path, LOOP_VECTORS, flat)
     time = table["time"]
     edges = measure.crossings(time, table[f"v({CLOCK_NODE})"], vdd / 2)
     window = measure.window_edges(edges, window_start, WINDOW_BITS, PERIOD)

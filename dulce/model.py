@@ -15,7 +15,7 @@ from pathlib import Path
 from . import cdr, measure
 from .prbs import prbs7, pwl, pwl_text
 from .spice import SimulationError
-from .waveform import MeasureError, read_table
+from .waveform import MeasureError
 
 PERIOD = cdr.PERIOD
 NOMINAL_RATE = 1 / PERIOD
@@ -41,7 +41,7 @@ SETTLED = 10e-9
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "dulce_cdr_model.sv", ROOT / "model" / "dulce_cdr_model_tb.sv")
 TESTBENCH = "dulce_cdr_model_tb"
-DETECTOR = "xcore.xdet"
+DETECTOR = "xcore.xdet_"
 FIGURES = ("lock_ns", "bit_errors", "ddj_ps", "offset_ps", "vctrl_v")
 
 
@@ -186,12 +186,12 @@ def core_delays(conditions, codes):
     data = (f"vdata_source data_source 0 pwl({pwl_text(pwl(pattern, PERIOD, 100e-12, conditions.vdd, start=PATTERN_START))})\n"
             "rdata data_source data_in 50")
     nets = ["sample_clock", "sample_clock_b", "sample_data", "data_delayed", "q1", "q2", "q3"]
-    vectors = [f"v({DETECTOR}.{net})" for net in nets]
+    vectors = [f"v({DETECTOR}{net})" for net in nets]
     body = cdr.core_deck(cdr.fast_clock_lines(CLOCK_PHASE), data, CORE_LEVEL, cdr.bits("delay_trim", codes.delay),
                          cdr.bits("pump_trim", codes.pump))
-    body += cdr.transient("2p", "40n", "20p", "model_delays.txt", vectors)
+    body += cdr.transient("2p", "40n", "20p", "model_delays.txt", cdr.simulated(vectors, conditions.flat))
     conditions.simulate("model_delays", body)
-    table = read_table(conditions.folder / "model_delays.txt", vectors)
+    table = cdr.read_probes(conditions.folder / "model_delays.txt", vectors, conditions.flat)
     return delays_from_table(table, conditions.vdd, pattern_boundaries(pattern, PATTERN_START))
 
 
@@ -199,7 +199,7 @@ def delays_from_table(table, vdd, boundaries):
     time = table["time"]
 
     def wave(net):
-        return table[f"v({DETECTOR}.{net})"]
+        return table[f"v({DETECTOR}{net})"]
 
     def edges(net, direction="rise"):
         return measure.crossings(time, wave(net), vdd / 2, direction)
