@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DETECTOR_SCRIPTS := layout/dulce_detector.tcl layout/detector_procs.tcl $(wildcard layout/det_*.tcl)
 PUMP_LEAVES := $(addprefix build/layout/,pump_bias.mag pump_source.mag pump_sink.mag pump_buffer.mag)
 
-.PHONY: all netlists headers layout loop check test signoff crossings model-compare offset-mismatch clean
+.PHONY: all netlists headers layout layout-png loop check test signoff crossings model-compare offset-mismatch clean
 
 all: netlists layout
 
@@ -47,6 +47,10 @@ build/layout/dulce_core.mag: layout/dulce_core.tcl layout/pump_procs.tcl build/l
 	$(MAGIC) layout/dulce_core.tcl < /dev/null > build/layout/dulce_core.log 2>&1
 	@test -s $@ || (cat build/layout/dulce_core.log; echo "magic wrote no $@"; exit 1)
 	@grep "^dulce_core: " build/layout/dulce_core.log
+
+# picture of the core for the documents, with KLayout's Python
+layout-png: build/layout/dulce_core.mag
+	$(PYTHON_EXE) tools/layout_png.py build/layout/dulce_core.mag doc/dulce_core_layout.png
 
 # model headers for hand runs
 build/header/stdcells.spice:
