@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := $(addprefix build/header/,tt.spice ss.spice ff.spice tt_mm.spice ss_high.spice ff_low.spice stdcells.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists headers loop check test signoff crossings model-compare offset-mismatch clean
+.PHONY: all netlists headers loop check test signoff crossings model-compare offset-mismatch datasheet-plots clean
 
 all: netlists
 
@@ -81,3 +81,23 @@ offset-mismatch: netlists
 skew-mismatch: netlists
 	signoff sim benches/crossings.toml skew --corner tt --samples 20
 	$(PYTHON) benches/skew_spread.py build/signoff/dulce.sim.skew/spec/skew
+
+# datasheet curves, outside CI
+# The lock and Hogge plots read the waveforms of earlier runs, which this target does not start:
+# `make loop` for LOOP_WAVEFORM and `signoff sim signoff/dulce.toml hogge --corner tt` for HOGGE_RUN.
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_BENCHES := tuning ratio_curve
+DATASHEET_NETLIST ?= schematic
+LOOP_WAVEFORM ?= build/signoff/dulce.sim.loop/spec/loop/tt/loop_below/loop.txt
+HOGGE_RUN ?= build/signoff/dulce.sim.hogge/spec/hogge/tt
+
+# Each corner gets its own output folder, because every signoff sim empties its folder first.
+datasheet-plots: netlists
+	@mkdir -p build/datasheet
+	@for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+		echo "signoff sim benches/datasheet.toml $$bench --corner $$corner"; \
+		signoff sim benches/datasheet.toml $$bench --corner $$corner --out build/signoff/datasheet.sim.$$bench.$$corner \
+			> build/datasheet/$${bench}_$$corner.log 2>&1 || { cat build/datasheet/$${bench}_$$corner.log; exit 1; }; \
+	done; done
+	@echo "datasheet-plots: lock transient from $(LOOP_WAVEFORM), Hogge comparison from $(HOGGE_RUN)"
+	$(PYTHON) tools/datasheet_plots.py --netlist $(DATASHEET_NETLIST) --loop $(LOOP_WAVEFORM) --hogge $(HOGGE_RUN)
