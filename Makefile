@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DETECTOR_SCRIPTS := layout/dulce_detector.tcl layout/detector_procs.tcl $(wildcard layout/det_*.tcl)
 PUMP_LEAVES := $(addprefix build/layout/,pump_bias.mag pump_source.mag pump_sink.mag pump_buffer.mag)
 
-.PHONY: all netlists headers layout layout-png loop check test signoff crossings model-compare offset-mismatch clean
+.PHONY: all netlists headers layout layout-png loop check test signoff crossings model-compare offset-mismatch datasheet-plots clean
 
 all: netlists layout
 
@@ -111,3 +111,23 @@ offset-mismatch: netlists layout
 skew-mismatch: netlists layout
 	signoff sim benches/crossings.toml skew --corner tt --samples 20
 	$(PYTHON) benches/skew_spread.py build/signoff/dulce.sim.skew/spec/skew
+
+# datasheet curves, outside CI
+# The lock and Hogge plots read the waveforms of earlier runs, which this target does not start:
+# `make loop` for LOOP_WAVEFORM and `signoff sim signoff/dulce.toml hogge --corner tt` for HOGGE_RUN.
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_BENCHES := tuning ratio_curve
+DATASHEET_NETLIST ?= schematic
+LOOP_WAVEFORM ?= build/signoff/dulce.sim.loop/spec/loop/tt/loop_below/loop.txt
+HOGGE_RUN ?= build/signoff/dulce.sim.hogge/spec/hogge/tt
+
+# Each corner gets its own output folder, because every signoff sim empties its folder first.
+datasheet-plots: netlists
+	@mkdir -p build/datasheet
+	@for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
+		echo "signoff sim benches/datasheet.toml $$bench --corner $$corner"; \
+		signoff sim benches/datasheet.toml $$bench --corner $$corner --out build/signoff/datasheet.sim.$$bench.$$corner \
+			> build/datasheet/$${bench}_$$corner.log 2>&1 || { cat build/datasheet/$${bench}_$$corner.log; exit 1; }; \
+	done; done
+	@echo "datasheet-plots: lock transient from $(LOOP_WAVEFORM), Hogge comparison from $(HOGGE_RUN)"
+	$(PYTHON) tools/datasheet_plots.py --netlist $(DATASHEET_NETLIST) --loop $(LOOP_WAVEFORM) --hogge $(HOGGE_RUN)
