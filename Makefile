@@ -122,7 +122,7 @@ LOOP_WAVEFORM ?= build/signoff/dulce.sim.loop/spec/loop/tt/loop_below/loop.txt
 HOGGE_RUN ?= build/signoff/dulce.sim.hogge/spec/hogge/tt
 
 # Each corner gets its own output folder, because every signoff sim empties its folder first.
-datasheet-plots: netlists
+datasheet-plots: netlists layout
 	@mkdir -p build/datasheet
 	@for bench in $(DATASHEET_BENCHES); do for corner in $(DATASHEET_CORNERS); do \
 		echo "signoff sim benches/datasheet.toml $$bench --corner $$corner"; \
