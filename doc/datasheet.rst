@@ -63,4 +63,10 @@ The control voltage is brought out through a transmission gate (NMOS W = 1 um, P
 Trim procedure
 --------------
 
-TRIM
+Choose the three codes once per part, at 1.8 V and 27 C, with ``vctrl_test`` high and the control voltage forced through ``vctrl_pin``. Hold them on the static trim pins from then on, over supply and temperature.
+
+1. Band. Force 0.9 V on ``vctrl_pin`` and read the frequency of ``clock_out`` at each band code. Keep the band whose frequency lies nearest 500 MHz.
+2. Pump. Keep 0.9 V on ``vctrl_pin`` and drive ``data_in`` with PRBS7 at a rate near 200 Mb/s that is not a simple fraction of the clock (199.3 Mb/s, for example), so that the data edges meet every phase of the clock. Measure the mean current that the force supplies at ``vctrl_pin`` with the chosen band and with an adjacent band, at a few pump codes. A weight error gives a mean current that grows with the clock period, while the data-path delay gives one that does not, so the two readings agree at the code where the weights balance. Interpolate that code from the difference of the readings, which is linear in the code.
+3. Delay. With the same set-up, the chosen band and the pump code of step 2, find the delay code at which the mean current is zero. With data that is not locked to the clock, data that arrives within the sampling flip-flop's setup time waits one more period, so this null lies later than the null in lock by the setup offset. Subtract SETUP from the code found.
+
+The ``trim-procedure`` make target runs these three steps in simulation at tt and compares the codes with those that the benches choose directly on the blocks. RESULT

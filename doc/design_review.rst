@@ -173,3 +173,43 @@ The first cut was run whole on a clean clone, and its loop decks were rerun by h
      - minor
      - The notes are corrected.
      - None needed.
+
+Review of the loop with the VCO's lag
+-------------------------------------
+
+The filter of 12 kohm, 6 pF and 1 pF and the model with the VCO's lag were given, with the specification and the loop's section of the design notes, to a reviewer who had no part in them. The reviewer ran the real-number model and small calculations only, and no transistor simulation. The cases V1 to V5 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - V1
+     - At two crossings, built from the nearest corner's block values with the arm current scaled by the bias resistor and the filter at the other passive corner, the model's worst start reads 31.0 ps (ff, 105 C, passives high, lock 163 ns) and 32.0 ps (ss, -40 C, passives low, lock 245 ns). The slowest mode decays at 1.5e7 and 1.7e7 per second there, slower than the notes claimed for the corners.
+     - serious
+     - No filter was found that passes both crossings with this spread of loop gain. The case stays open in ``signoff/pending`` as the project's own item ``loop_crossings``, and the notes state that the settling figure holds at the three corners only.
+     - The ``model`` bench at the crossings ff_hot_phigh and ss_cold_plow (``benches/crossings.toml``), run outside CI.
+   * - V2
+     - At ss_cold the model's worst start reads 34.1 ps with the arm currents 10% low, against 21.6 ps at the measured current, and the local Kvco differs from the band average by 8%.
+     - serious
+     - The loop gain's spread over corners follows the bias (T/R) and is the root of V1 and V2. A pump reference that does not follow T/R was not attempted. The transistors at ss_cold, which carry their own gain, are the judge of the row.
+     - ``loop`` at ss_cold on the extracted core.
+   * - V3
+     - At the transistor runs' own starts, the model with the lag read 17.2 to 24.7 ps at tt and 40.3 to 49.7 ps at ss_cold, against 41.2 to 72.0 ps on the transistors, and locked 80 ns sooner at tt.
+     - moderate
+     - Part of the gap was the bench. The start-phase run idled the data at 0 V while the loop run idled at the level of the sequence's first bit, so at rotation 96 and in the untrimmed run the VCO started from another state and the transistors did not start where the model did. Both runs now idle at the same level, and the start-phase run gives the loop run's first edges exactly (checked at tt). A gap remains after a cycle slip, where the transistors recover 15 to 20 ns later than the model.
+     - ``loop`` at every corner, with the model's figures at the same start printed beside the transistors'; ``make model-compare``.
+   * - V4
+     - The model's worst starts read 22.4 and 21.6 ps at tt and ss_cold, above the design target of 20 ps, and ss_cold locks in 213 ns against the target of 200 ns.
+     - minor
+     - Accepted. The targets are the project's margin, and the row's limits are 30 ps and 300 ns.
+     - ``loop`` at every corner.
+   * - V5
+     - The settled ripple figures in the notes (17, 11 and 23 ps) belonged to the previous filter.
+     - minor
+     - The notes give 14.3, 10.0 and 18.2 ps for this filter.
+     - None needed.

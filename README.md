@@ -12,7 +12,7 @@ DULCE is a 500 Mb/s clock-and-data-recovery core for serial links on SKY130 1.8 
  Q1 ─► data_out        bias ─► pump, dump buffer, delay trim, VCO
 ```
 
-Every block is a transistor-level schematic with estimated wire loads on its longer nets, and no block is drawn yet. A real-number SystemVerilog model of the whole loop (`model/`) takes its parameters from block simulations at each corner and sweeps the start conditions that the transistors cannot afford, and the `loop` bench then runs the transistors from the model's worst start.
+The detector and the pump are drawn as one core in Magic (`layout/`), and every bench that holds the core simulates its extracted netlist. The filter, the VCO and the bias are transistor-level schematics with estimated wire loads on their longer nets. A real-number SystemVerilog model of the whole loop (`model/`) takes its parameters from block simulations at each corner and sweeps the start conditions that the transistors cannot afford, and the `loop` bench then runs the transistors from the model's worst start.
 
 ## Results
 
@@ -66,8 +66,11 @@ CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signo
 | `signoff` | The project's sign-off command. `signoff run signoff/dulce.toml` runs every bench at every corner and judges the specification's rows. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice | Every simulation |
 | xschem | Netlists of the leaf cells |
+| Magic | Layout of the core, drawn by the scripts in `layout/` (`make layout`) |
+| KLayout (Python module) | The picture of the core's layout (`make layout-png`) |
 | Icarus Verilog | The real-number model of the loop |
 | Python 3 with pytest | Bench scripts, measurements and their tests |
+| matplotlib | The datasheet's curves (`make datasheet-plots`) |
 
 The SKY130 kit is read from `$PDK_ROOT/sky130A`.
 
@@ -84,7 +87,9 @@ Every bench runs at tt, ss_cold and ff_hot. The CPU time of each is printed by t
 | `vco_latch` | VCO started from its common-mode latched state with a small differential kick | vco_latch_escape |
 | `startup` | Bias with diode loads on a 1 us supply ramp, against a second bias on a steady supply | bias_start |
 | `buffer` | Loop gain of the dump buffer broken at its input, vctrl 0.6 to 1.2 V in 50 mV steps, with the dump node's tracking error | buffer_margin |
-| `hogge` | The loop bench's trim, then the triwave loop and a Hogge connection of the same loop side by side, both started locked | hogge_ratio |
+| `hogge` | The loop bench's trim, then the triwave loop and a Hogge connection of the same loop side by side, both started locked. The Hogge side is built from the schematic core | hogge_ratio |
+
+The core's own configuration, `signoff/dulce_core.toml`, checks its DRC, LVS and extraction and runs the `core` bench: the extracted core alone with its bias inputs fed from 5 uA sources, the pump code found at 1.8 V and 27 C, and the ratio of the sink to each source arm at vctrl 0.6, 0.9 and 1.2 V (row core_pump_ratio).
 
 Benches run outside CI are declared in `benches/crossings.toml`, which adds the crossed corners:
 
@@ -94,6 +99,8 @@ Benches run outside CI are declared in `benches/crossings.toml`, which adds the 
 | `make model-compare` | The transistor loop at ss_cold from five starts, each beside the model at the same start |
 | `make offset-mismatch` | The core's sampling offset in 20 fixed-seed mismatch samples at tt |
 | `make skew-mismatch` | The skew between `clock` and `clock_b` in 20 fixed-seed mismatch samples at tt |
+| `make trim-procedure` | The datasheet's trim procedure at the pins, at tt, against the benches' codes |
+| `make datasheet-plots` | The `tuning` and `ratio_curve` benches of `benches/datasheet.toml` at the three corners, then the datasheet's curves from them and from the last `loop` and `hogge` runs |
 
 ## Repository
 
@@ -101,14 +108,15 @@ Benches run outside CI are declared in `benches/crossings.toml`, which adds the 
 |---|---|
 | `xschem/*.sch` | Leaf schematics, drawn by hand, with the reason for each size beside its device |
 | `spice/` | Hand-written levels above the leaves: detector, pump, core, VCO, bias and the top `dulce_cdr` |
+| `layout/` | Magic scripts that draw the core, one a leaf cell, with the detector, the pump and the core that place them |
 | `benches/` | Sign-off benches (decks and bench scripts) |
 | `benches/char/` | Characterisation decks of the blocks |
 | `dulce/` | Measurements, trim searches and the Python side of the model used by the benches |
 | `model/` | Real-number SystemVerilog model of the loop and its testbench |
-| `tools/` | Model headers for hand runs, and the ideal loop used to choose the filter |
+| `tools/` | Model headers for hand runs, the ideal loop used to choose the filter, the layout picture and the datasheet's plots |
 | `tests/` | Unit tests of the measurements |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes and the design review |
+| `doc/` | Datasheet, design notes, design review and the plots, each plot made by the script named in its title |
 
 ## Ports of `dulce_cdr`
 
