@@ -21,7 +21,7 @@ def main():
     try:
         # pump and delay codes at 1.8 V and 27 C, as the loop bench chooses them
         pump, chosen = cdr.pump_search(conditions)
-        delay, _, phase = cdr.delay_search(conditions, pump)
+        delay, phase = cdr.delay_search(conditions, pump)
         print(f"pump_code = {pump}")
         print(f"delay_code = {delay}")
         slope = (chosen["arm1"] + chosen["arm3"]) / 2

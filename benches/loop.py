@@ -22,8 +22,8 @@ ROTATIONS = (0, 32, 64, 96)
 
 Case = namedtuple("Case", "outcome rotation")
 
-# The untrimmed run starts where the model locks soonest, so its window can open early.
-UNTRIMMED_WINDOW = 80e-9
+# The untrimmed run starts where the model locks soonest, which the transistors reach within about 140 ns.
+UNTRIMMED_WINDOW = 160e-9
 UNTRIMMED_END = UNTRIMMED_WINDOW + (cdr.WINDOW_BITS + 3) * cdr.PERIOD
 
 

@@ -53,7 +53,23 @@ RESULTS
 Curves
 ------
 
-CURVES
+The curves below are made by ``tools/datasheet_plots.py`` (``make datasheet-plots``) from bench output, and each names its run and its netlist in its title.
+
+.. figure:: vco_tuning.png
+
+   Frequency of ``clock_out`` over the control voltage for each band code at the three corners (``tuning`` bench). The shaded window is 475 to 525 MHz within 0.6 to 1.2 V, which some band must cover at every corner.
+
+.. figure:: lock_transient.png
+
+   Lock from the model's worst start at tt, with vctrl preset 10 mV off its locked value (``loop`` bench). The lower panel gives each sampling edge's distance from an ideal 2 ns grid through the window's mean phase, and the window of 127 bits from 300 ns is marked.
+
+.. figure:: pump_ratio.png
+
+   Sink current over each source arm after trim, over the control voltage, at the three corners (``ratio_curve`` bench).
+
+.. figure:: triwave_hogge.png
+
+   Sampling-edge deviation over the window for the triwave detector and for a Hogge connection of the same loop, both started locked at tt (``hogge`` bench).
 
 The vctrl pin
 -------------

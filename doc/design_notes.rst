@@ -24,6 +24,9 @@ Offset drift over corners
 Replica of the flip-flop output stage
    A copy of the flip-flop's output stage ahead of the trim added 66 to 79 ps to the data path (delay-trim deck, tt, ideal bias), more than the trim can take back, so it was not used. The delay line keeps its current-starved trim, with five fixed current units so that the null at tt sits at code 1001. Delay goes as one over the starving current, so the steps above code 1010 are coarse (27 ps at code 1100) and only 38.6 ps of range lies below code 1000. This stays open.
 
+Wiring of the drawn detector
+   The drawn detector is 77 by 32 um, and its longer nets carry several times the wire capacitance that the schematic estimated: 15.7 and 16.7 fF on q1 and q2 (3 fF estimated), 12 and 13 fF on the two clock trees (3 fF), 10.4 fF on the delayed data (2 fF) and 9.7 fF on each XOR output (5 fF), all from the extracted core. At tt with the bias block the delay line's delay rose from 127 to 263 ps, FF1's clock-to-Q from about 125 to 230 ps and the input buffer's from 135 to 175 ps. The delay trim still finds its null, at code 1011 at tt and ss_cold and 1100 at ff_hot, against 1001 and 1010 on the schematic. The flip-flops were not resized for the new loads.
+
 Charge pump
 -----------
 

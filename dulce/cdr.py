@@ -314,7 +314,7 @@ def core_point(conditions, label, phase, delay, pump, trim):
 def delay_search(conditions, pump_code):
     """The delay code that nulls the net pump charge with the clock at the centre of sample_data.
 
-    Returns the code, the charge a transition at the untrimmed codes, and the clock phase used."""
+    Returns the code and the clock phase used."""
     print("delay search at 1.8 V, 27 C, vctrl 0.9 V", flush=True)
 
     # centre the sampling edge at code 1000
@@ -328,9 +328,7 @@ def delay_search(conditions, pump_code):
         return core_point(conditions, f"delay_{code}", phase, code, pump_code, True)[1]
 
     code, _ = search_code(evaluate, rising=False, known={NOMINAL_CODE: charge})
-    if pump_code != NOMINAL_CODE:
-        charge = core_point(conditions, "delay_untrimmed", phase, NOMINAL_CODE, NOMINAL_CODE, True)[1]
-    return code, charge, phase
+    return code, phase
 
 
 def null_offset(conditions, delay, pump, phase, name, slope=25e-6):
@@ -358,8 +356,7 @@ def trim(conditions):
     codes.band, codes.notes["band_mhz"] = band_search(conditions)
     codes.pump, chosen = pump_search(conditions)
     codes.notes["arm_ua"] = (chosen["arm1"] + chosen["arm3"]) / 2 * 1e6
-    codes.delay, untrimmed, codes.notes["phase"] = delay_search(conditions, codes.pump)
-    codes.notes["untrimmed_fc"] = untrimmed * 1e15
+    codes.delay, codes.notes["phase"] = delay_search(conditions, codes.pump)
     print(f"codes: band {codes.band}, pump {codes.pump}, delay {codes.delay}", flush=True)
     return codes
 
