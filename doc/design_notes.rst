@@ -112,6 +112,18 @@ Attempts
    3. 16 kohm, 4 pF and 1 pF, chosen on the model with the block parameters of ss_cold and ff_hot over the same sweep, with the arm currents scaled for the new VCO's gain. The model read 20 to 24 ps at ss_cold and 20 to 23 ps at ff_hot. A C2 of 0.8 pF gave 13.5 ps at ss_cold but 29 ps at ff_hot, and 1.2 pF gave 16.5 ps at ff_hot but 42 ps at ss_cold, so no value of C2 alone meets the design target of 20 ps at both ends with this spread of loop gain.
    4. 12 kohm, 6 pF and 1 pF, chosen on the model with the VCO's lag. With attempt 3 the transistors read 41.2 and 47.5 ps at tt, 58.4 and 72.0 ps at ss_cold and 20.6 and 20.8 ps at ff_hot (``loop`` bench, presets above and below, from the model's worst start and rotation), against 16.6, 26.5 and 17.8 ps in the model. The phase error's swings after the first overshoot fell by about 0.35 a half cycle on the transistors and by about 0.15 in the model. A hand run of the tt deck with the dump buffer replaced by an ideal follower still rang (0.45 a half cycle), so the buffer was not the cause. An event-driven loop of ideal blocks with a first-order lag of 3 to 4 ns before the VCO reproduced the transistors' swings (696, -241 and 89 ps against 711, -248 and 118 ps), and the VCO's measured step response gave 3.1 ns at tt. With the lag in the model, its worst starts read 24.7, 73.2 and 24.8 ps at the three corners, close to the transistors at ss_cold and ff_hot. A sweep of the model over R, C1 and C2 with the lag, guided by the closed-loop poles, gave 22.4, 21.6 and 18.9 ps for 12 kohm, 6 pF and 1 pF, against 25 to 43 ps for C2 of 0.5 to 0.6 pF (settled ripple too large) and up to 73 ps for larger R. A transistor run of the tt and ss_cold decks of attempt 3 with 18 kohm, 3 pF and 0.42 pF read 28.8 and 20.3 ps from the same starts, which confirmed the lag as the cause of the ringing.
 
+With attempt 4 the transistors read, from the model's worst start and rotation for each preset sign (``signoff sim signoff/dulce.toml loop`` at the three corners):
+
+=========  ==================  ==================  ===============  ===============
+Corner     Schematic core (ps) Extracted core (ps) Model (ps)       Lock, extracted
+=========  ==================  ==================  ===============  ===============
+tt         33.9 and 19.9       37.0 and 20.6       25.1 and 23.8    175 ns
+ss_cold    27.9 and 13.4       33.1 and 33.6       26.0, no value   202 ns
+ff_hot     13.8 and 13.8       20.1 and 20.1       21.3 and 21.6    164 ns
+=========  ==================  ==================  ===============  ===============
+
+The model's figures are those of the extracted run's own block parameters. There was no bit error in any run. The row is met at ff_hot, and missed at tt by 7 ps and at ss_cold by 3.6 ps on the extracted core, so ``dulce:spec:jitter`` stays in ``signoff/pending``. The transistors stay worse than the model after a cycle slip. At tt from the worst start (preset above), the transistors' swings follow the model's but 15 to 20 ns later, and a wander of about 30 ps peak to peak is left in the window, against about 17 ps in the model. At ss_cold with the extracted core's slower detector, one start of the model (preset below, 0.8945 UI, rotation 32) was still slipping at 300 ns, with the clock 3 to 6% slow, so its jitter has no value. The transistors at that start locked at 202 ns and read 33.6 ps.
+
 Loop gain and ring spread
 -------------------------
 

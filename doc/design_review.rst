@@ -191,7 +191,7 @@ The filter of 12 kohm, 6 pF and 1 pF and the model with the VCO's lag were given
    * - V1
      - At two crossings, built from the nearest corner's block values with the arm current scaled by the bias resistor and the filter at the other passive corner, the model's worst start reads 31.0 ps (ff, 105 C, passives high, lock 163 ns) and 32.0 ps (ss, -40 C, passives low, lock 245 ns). The slowest mode decays at 1.5e7 and 1.7e7 per second there, slower than the notes claimed for the corners.
      - serious
-     - No filter was found that passes both crossings with this spread of loop gain. The case stays open in ``signoff/pending`` as the project's own item ``loop_crossings``, and the notes state that the settling figure holds at the three corners only.
+     - No filter was found that passes both crossings with this spread of loop gain. The ``model`` bench run at the two crossings with their own block parameters read 39.9 ps at ff_hot_phigh and 24.8 ps at ss_cold_plow. The case stays open in ``signoff/pending`` as the project's own item ``loop_crossings``, and the transistor loop was not run at the crossings.
      - The ``model`` bench at the crossings ff_hot_phigh and ss_cold_plow (``benches/crossings.toml``), run outside CI.
    * - V2
      - At ss_cold the model's worst start reads 34.1 ps with the arm currents 10% low, against 21.6 ps at the measured current, and the local Kvco differs from the band average by 8%.
