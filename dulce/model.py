@@ -15,7 +15,7 @@ from pathlib import Path
 from . import cdr, measure
 from .prbs import prbs7, pwl, pwl_text
 from .spice import SimulationError
-from .waveform import MeasureError
+from .waveform import MeasureError, read_table
 
 PERIOD = cdr.PERIOD
 NOMINAL_RATE = 1 / PERIOD
