@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,12 +20,11 @@ WINDOW_START = 300e-9
 WINDOW_BITS = 127
 RUN_END = 570e-9
 PRESET_OFFSET = 0.010
-PAD_CAPACITANCE = "10p"
 
 # The data stays idle for LEAD after the start, so that the VCO starts up as in the start-phase run.
 LEAD = 16e-9
 
-TOP = Path(__file__).resolve().parents[1] / "spice" / "dulce_cdr.spice"
+DECKS = Path(__file__).resolve().parents[1] / "benches" / "decks"
 
 # Probes in the core are named as in its extracted netlist, which is flat: the detector's net xdet/n is xdet_n.
 CLOCK_NODE = "xcdr.xcore.xdet_sample_clock"
@@ -50,11 +50,45 @@ class Conditions:
                    Path(spice.environment("SIGNOFF_DIR")), spice.environment("SIGNOFF_HEADER"), netlist,
                    flat_core(netlist))
 
-    def simulate(self, name, body, trim=False, folder=None):
-        """Run a deck at the corner, or at 1.8 V and 27 C of the same process for a trim search."""
-        overrides = f".param vdd={TRIM_VDD}\n.temp {TRIM_TEMP}\n" if trim else ""
-        top = f'.include "{TOP}"\n.options klu\n'
-        return spice.run(folder or self.folder, name, overrides + top + body, self.header, self.netlist)
+    # Sources whose values change from run to run are written into the settings with their numbers in
+    # place, and they are the first elements of every deck. A number passed through .param reaches ngspice
+    # up to one bit away from the same number written in place, and the element order sets the node
+    # numbering and so the solver's rounding. Either change moved the VCO's frequency at 0.6 V by 0.015%.
+    def settings(self, name, sources="", parameters=None, variables=None, trim=False):
+        """The file that every deck includes first: header, netlist, the trim's supply and temperature,
+        codes as .param values, control variables and the run's own sources."""
+        lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        if trim:
+            lines += [f".param vdd={TRIM_VDD}", f".temp {TRIM_TEMP}"]
+        if parameters:
+            lines.append(".param " + " ".join(f"{key}={value}" for key, value in parameters.items()))
+        if variables:
+            lines += [".control", *(f"set {key} = {value}" for key, value in variables.items()), ".endc"]
+        if sources:
+            lines.append(sources)
+        return "\n".join(lines) + "\n"
+
+    def prepare(self, deck, name, sources="", parameters=None, variables=None, trim=False, folder=None, files=None):
+        """Copy a deck of benches/decks into the run's own folder, beside its settings and the files it includes."""
+        folder = Path(folder or self.folder / name)
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(DECKS / deck, folder / deck)
+        (folder / "settings.sp").write_text(self.settings(name, sources, parameters, variables, trim))
+        for file, content in (files or {}).items():
+            (folder / file).write_text(content)
+        return folder
+
+    def simulate(self, deck, name, sources="", parameters=None, variables=None, trim=False, folder=None, files=None):
+        """Run a deck at the corner, or at 1.8 V and 27 C of the same process for a trim search, and return its log."""
+        folder = self.prepare(deck, name, sources, parameters, variables, trim, folder, files)
+        print(f"  ngspice {name}/{deck}", flush=True)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{Path(deck).stem}.log").write_text(log)
+        bad = [line.strip() for line in log.splitlines() if spice.ERRORS.search(line) and "measure" not in line.lower()]
+        if done.returncode != 0 or bad:
+            raise spice.SimulationError(f"{folder / deck}: {bad[0] if bad else f'exit code {done.returncode}'}")
+        return log
 
 
 def flat_core(netlist):
@@ -71,6 +105,23 @@ def simulated(names, flat):
     return names if flat else [name.replace("xcore.xdet_", "xcore.xdet.") for name in names]
 
 
+def detector(core, flat):
+    """Prefix of the detector's nets in the core instance at core, as ngspice names them."""
+    return simulated([f"{core}.xdet_"], flat)[0]
+
+
+def forced_supply(level):
+    """Supply and forced vctrl, the first sources of the core and VCO decks."""
+    return f"vdd vdd 0 {{vdd}}\nvforce vctrl 0 {level}"
+
+
+def core_bias(conditions):
+    """Parameters and bias.sp of the core decks: the bias block, or bench sources of bench_bias amperes."""
+    if conditions.bench_bias:
+        return {"bench_bias": f"{conditions.bench_bias:g}"}, {"bias.sp": (DECKS / "bias_sources.sp").read_text()}
+    return {}, {"bias.sp": (DECKS / "bias_block.sp").read_text()}
+
+
 def read_probes(path, names, flat):
     """A table written under the simulated names of the probes, keyed by the names given."""
     return dict(zip(["time", *names], read_table(path, simulated(names, flat)).values()))
@@ -82,17 +133,6 @@ class Codes:
     pump: int = NOMINAL_CODE
     delay: int = NOMINAL_CODE
     notes: dict = field(default_factory=dict)
-
-
-def bits(prefix, code, count=4):
-    """Sources that hold a code on static pins, most significant bit first."""
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in reversed(range(count)))
-
-
-def transient(step, stop, limit, name, vectors):
-    """Control lines that run a transient and write the named vectors to a table."""
-    return (f".control\nset wr_singlescale\nset wr_vecnames\ntran {step} {stop} 0 {limit}\n"
-            f"wrdata {name} {' '.join(vectors)}\n.endc\n")
 
 
 def search_code(evaluate, rising, codes=16, known=None):
@@ -149,40 +189,9 @@ def band_search(conditions):
 
 # Trim step 2: sink against sources, one arm at a time
 
-BIAS_BLOCK = """xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
-vvco_load bias_vco vco_load 0
-xvco_load vco_load vco_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
-
-
-def core_deck(clock_lines, data_lines, vctrl, delay_code, pump_code, bench_bias=0.0):
-    """The core at a forced vctrl, its bias from the bias block or from bench sources of bench_bias amperes."""
-    bias = BIAS_BLOCK
-    if bench_bias:
-        bias = "\n".join(f"i{net} vdd {net} {bench_bias:g}" for net in ("bias_pump", "bias_buffer", "bias_delay"))
-    return f"""
-vdd vdd 0 {{vdd}}
-vforce vctrl 0 {vctrl}
-{clock_lines}
-{data_lines}
-{delay_code}
-{pump_code}
-{bias}
-xcore vdd 0 data_in clock clock_b vctrl bias_pump bias_buffer bias_delay
-+ delay_trim3 delay_trim2 delay_trim1 delay_trim0 pump_trim3 pump_trim2 pump_trim1 pump_trim0 data_out dulce_core
-cdata_out data_out 0 5f
-"""
-
-
-def slow_clock_lines(transition):
-    """50 MHz clock, and one data transition at a falling clock edge, so each arm is on alone for 10 ns."""
-    clock = "vclock_source clock_source 0 pulse(0 {vdd} 0 50p 50p 9.95n 20n)\nrclock clock_source clock 50\n"
-    clock += "vclock_b_source clock_b_source 0 pulse({vdd} 0 0 50p 50p 9.95n 20n)\nrclock_b clock_b_source clock_b 50"
-    data = f"vdata_source data_source 0 pwl(0 0 {transition * 1e9:g}n 0 {transition * 1e9 + 0.1:g}n {{vdd}})\nrdata data_source data_in 50"
-    return clock, data
-
-
-# The transition comes at the first falling clock edge. The operating point has already settled the bias
-# and the dump node, and a later start gave the same currents within 0.01%.
+# Times of pump.sp, which must agree with it. The transition comes at the first falling clock edge. The
+# operating point has already settled the bias and the dump node, and a later start gave the same
+# currents within 0.01%.
 TRANSITION = 10e-9
 ARM_WINDOWS = {"idle": (-8e-9, -2e-9), "arm1": (2e-9, 8e-9), "sink": (12e-9, 18e-9), "arm3": (22e-9, 28e-9)}
 PUMP_RUN = 40e-9
@@ -226,11 +235,10 @@ def pump_currents(conditions, code, level, trim=True, name="pump"):
         return currents
 
     label = f"{name}_{code}_{level}"
-    clock, data = slow_clock_lines(TRANSITION)
-    body = core_deck(clock, data, level, bits("delay_trim", NOMINAL_CODE), bits("pump_trim", code), conditions.bench_bias)
-    body += transient("5p", f"{PUMP_RUN * 1e9:g}n", "100p", f"{label}.txt", ["i(vforce)"])
-    conditions.simulate(label, body, trim=trim)
-    currents = arm_currents(read_table(conditions.folder / f"{label}.txt", ["i(vforce)"]))
+    bias, files = core_bias(conditions)
+    conditions.simulate("pump.sp", label, forced_supply(level), {"delay_code": NOMINAL_CODE, "pump_code": code} | bias,
+                        trim=trim, files=files)
+    currents = arm_currents(read_table(conditions.folder / label / "pump.txt", ["i(vforce)"]))
     print(f"  pump code {code:2d} at {level} V: sink over sources {mean_ratio(currents):.4f}", flush=True)
     MEASURED[key] = (label, currents)
     return currents
@@ -301,11 +309,11 @@ def sampling_offset(table, supply):
 def core_point(conditions, label, phase, delay, pump, trim):
     """Sampling offset and net pump charge a transition with the 500 MHz clock at one phase."""
     supply = TRIM_VDD if trim else conditions.vdd
-    body = core_deck(fast_clock_lines(phase), pattern_lines(supply=supply), 0.9, bits("delay_trim", delay),
-                     bits("pump_trim", pump), conditions.bench_bias)
-    body += transient("2p", "40n", "20p", f"{label}.txt", simulated(CORE_VECTORS, conditions.flat))
-    conditions.simulate(label, body, trim=trim)
-    table = read_probes(conditions.folder / f"{label}.txt", CORE_VECTORS, conditions.flat)
+    bias, files = core_bias(conditions)
+    sources = "\n".join([forced_supply(0.9), fast_clock_lines(phase), pattern_lines(supply=supply)])
+    conditions.simulate("delay.sp", label, sources, {"delay_code": delay, "pump_code": pump} | bias,
+                        {"detector": detector("xcore", conditions.flat)}, trim=trim, files=files)
+    table = read_probes(conditions.folder / label / "delay.txt", CORE_VECTORS, conditions.flat)
     offset, charge = sampling_offset(table, supply), charge_per_transition(table, *CHARGE_WINDOW)
     print(f"  {label}: edge {offset * 1e12:+.1f} ps from bit centre, {charge * 1e15:+.3f} fC a transition", flush=True)
     return offset, charge
@@ -372,18 +380,8 @@ def vco_frequencies(conditions, band, levels, name, trim=False):
     found = {}
     for level in levels:
         label = f"{name}_{level}"
-        body = f"""
-vdd vdd 0 {{vdd}}
-vforce vctrl 0 {level}
-{bits("band", band, 2)}
-xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
-xvco vdd 0 vctrl bias_vco band1 band0 clock clock_b clock_out dulce_vco
-cclock clock 0 50f
-cclock_b clock_b 0 50f
-cclock_out clock_out 0 20f
-""" + transient("4p", "50n", "20p", f"{label}.txt", ["v(clock_out)"])
-        conditions.simulate(label, body, trim=trim)
-        table = read_table(conditions.folder / f"{label}.txt", ["v(clock_out)"])
+        conditions.simulate("vco.sp", label, forced_supply(level), {"band": band}, trim=trim)
+        table = read_table(conditions.folder / label / "vco.txt", ["v(clock_out)"])
         found[level] = measure.frequency(table["time"], table["v(clock_out)"], vdd / 2, after=8e-9)
     return found
 
@@ -408,37 +406,23 @@ def locked_vctrl(conditions, band):
 
 # Whole loop
 
-def cdr_instance(top="dulce_cdr"):
-    return f"""xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
-+ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl_pin vctrl_test {top}"""
+def loop_run(codes, preset, data, end, flat):
+    """Sources, codes and control variables of a whole-loop run from a preset vctrl."""
+    sources = (f"vdd vdd 0 {{vdd}}\nvload vdd_load 0 {{vdd}}\n{data}\n"
+               f".ic v(xcdr.vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}")
+    return {"sources": sources, "parameters": {"band": codes.band, "pump_code": codes.pump, "delay_code": codes.delay},
+            "variables": {"detector": detector("xcdr.xcore", flat), "run_end": f"{end * 1e9:.3f}n"}}
 
 
-def loop_deck(codes, preset, data, end, top, saved, extra=""):
-    return f"""{extra}
-vdd vdd 0 {{vdd}}
-vload vdd_load 0 {{vdd}}
-{data}
-{bits("delay_trim", codes.delay)}
-{bits("pump_trim", codes.pump)}
-{bits("band", codes.band, 2)}
-{cdr_instance(top)}
-xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
-.options klu
-cpad vctrl_pin 0 {PAD_CAPACITANCE}
-.ic v(xcdr.vctrl)={preset:.5f} v(xcdr.xfilter.zero)={preset:.5f}
-""" + transient("2p", f"{end * 1e9:.3f}n", "20p", "loop.txt", saved)
-
-
-def start_phase(conditions, codes, preset, top="dulce_cdr", folder=None, rotation=0):
+def start_phase(conditions, codes, preset, folder=None, rotation=0):
     """The phase of the sampling edges soon after start, with no data transition yet.
 
     The data idles at the level of the sequence's first bit, as in the whole-loop run, because the
     detector's idle state steers the pump and so moves the VCO's start."""
     level = prbs7(rotation + 1)[rotation] * conditions.vdd
-    data = f"vdata_source data_source 0 {level:g}\nrdata data_source data_in 50"
     folder = folder or conditions.folder / "start"
-    body = loop_deck(codes, preset, data, LEAD - 2e-9, top, simulated([f"v({CLOCK_NODE})"], conditions.flat))
-    conditions.simulate("start_phase", body, folder=folder)
+    data = f"vdata_source data_source 0 {level:g}\nrdata data_source data_in 50"
+    conditions.simulate("loop.sp", "start", folder=folder, **loop_run(codes, preset, data, LEAD - 2e-9, conditions.flat))
     table = read_probes(folder / "loop.txt", [f"v({CLOCK_NODE})"], conditions.flat)
     edges = [edge for edge in measure.crossings(table["time"], table[f"v({CLOCK_NODE})"], conditions.vdd / 2) if edge > 6e-9]
     return grid_phase(edges)
@@ -467,18 +451,14 @@ def data_source(conditions, phase, end, rotation=0):
 LOOP_VECTORS = [f"v({CLOCK_NODE})", f"v({DATA_NODE})", "v(data_out)", "v(xcdr.vctrl)", "i(vdd)"]
 
 
-def run_loop(conditions, codes, preset, phase, folder, top="dulce_cdr", extra="", end=RUN_END, rotation=0, flat=None):
-    """Start a whole-loop run in its own folder and return the process.
+def run_loop(conditions, codes, preset, phase, folder, deck="loop.sp", end=RUN_END, rotation=0, flat=None):
+    """Start a whole-loop run of loop.sp, or of hogge.sp, in its own folder and return the process.
 
-    flat tells whether the top's core is extracted, and defaults to that of the bench's netlist."""
-    saved = simulated(LOOP_VECTORS, conditions.flat if flat is None else flat)
-    body = loop_deck(codes, preset, data_source(conditions, phase, end, rotation), end, top, saved, extra)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "loop.sp"
-    includes = "".join(f'.include "{path}"\n' for path in (conditions.header, conditions.netlist, TOP))
-    deck.write_text(f"* loop\n{includes}{body}\n.end\n")
-    print(f"  ngspice {deck}", flush=True)
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=open(folder / "loop.log", "w"),
+    flat tells whether the deck's core is extracted, and defaults to that of the bench's netlist."""
+    run = loop_run(codes, preset, data_source(conditions, phase, end, rotation), end, conditions.flat if flat is None else flat)
+    conditions.prepare(deck, folder.name, folder=folder, **run)
+    print(f"  ngspice {folder / deck}", flush=True)
+    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=open(folder / "loop.log", "w"),
                             stderr=subprocess.STDOUT)
 
 
@@ -487,7 +467,7 @@ def finish_loop(process, folder):
     log = (folder / "loop.log").read_text()
     bad = [line for line in log.splitlines() if spice.ERRORS.search(line)]
     if code != 0 or bad:
-        raise spice.SimulationError(f"{folder / 'loop.sp'}: {bad[0] if bad else f'exit code {code}'}")
+        raise spice.SimulationError(f"{folder / process.args[-1]}: {bad[0] if bad else f'exit code {code}'}")
 
 
 def loop_figures(path, vdd, window_start=WINDOW_START, flat=True):

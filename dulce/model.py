@@ -31,9 +31,9 @@ PROCESSES = 4
 VCO_LEVELS = (0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.3)
 PUMP_LEVELS = (0.6, 0.9, 1.2)
 CORE_LEVEL = 0.9
-FILTER_LEVEL = 0.9
 LAG_STEP = 0.02
 LAG_AT = 30e-9
+# the two frequencies of filter.sp
 FILTER_LOW_HZ = 1e3
 FILTER_MID_HZ = 2.5e6
 PATTERN_START = 4e-9
@@ -194,11 +194,11 @@ def core_delays(conditions, codes):
             "rdata data_source data_in 50")
     nets = ["sample_clock", "sample_clock_b", "sample_data", "data_delayed", "q1", "q2", "q3"]
     vectors = [f"v({DETECTOR}{net})" for net in nets]
-    body = cdr.core_deck(cdr.fast_clock_lines(CLOCK_PHASE), data, CORE_LEVEL, cdr.bits("delay_trim", codes.delay),
-                         cdr.bits("pump_trim", codes.pump))
-    body += cdr.transient("2p", "40n", "20p", "model_delays.txt", cdr.simulated(vectors, conditions.flat))
-    conditions.simulate("model_delays", body)
-    table = cdr.read_probes(conditions.folder / "model_delays.txt", vectors, conditions.flat)
+    sources = "\n".join([cdr.forced_supply(CORE_LEVEL), cdr.fast_clock_lines(CLOCK_PHASE), data])
+    conditions.simulate("delay.sp", "model_delays", sources, {"delay_code": codes.delay, "pump_code": codes.pump},
+                        {"detector": cdr.detector("xcore", conditions.flat)},
+                        files={"bias.sp": (cdr.DECKS / "bias_block.sp").read_text()})
+    table = cdr.read_probes(conditions.folder / "model_delays" / "delay.txt", vectors, conditions.flat)
     return delays_from_table(table, conditions.vdd, pattern_boundaries(pattern, PATTERN_START))
 
 
@@ -262,19 +262,7 @@ def printed_values(log, names):
 def filter_values(conditions):
     """R, C1 and C2 of dulce_filter at the corner, its test switch off."""
     print("filter elements at the corner", flush=True)
-    lines = []
-    for name, frequency in (("low", FILTER_LOW_HZ), ("mid", FILTER_MID_HZ)):
-        lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"let {name}_real = real(-i(vdrive))",
-                  f"let {name}_imag = imag(-i(vdrive))", f"print {name}_real {name}_imag"]
-    body = f"""
-vdrive vctrl 0 dc {FILTER_LEVEL} ac 1
-vpin vctrl_pin 0 {FILTER_LEVEL}
-vtest vctrl_test 0 0
-vdd vdd 0 {{vdd}}
-xfilter vctrl vctrl_pin vctrl_test vdd 0 dulce_filter
-.control
-""" + "\n".join(lines) + "\n.endc\n"
-    log = conditions.simulate("model_filter", body)
+    log = conditions.simulate("filter.sp", "model_filter")
     values = printed_values(log, ["low_real", "low_imag", "mid_real", "mid_imag"])
     return filter_elements(FILTER_LOW_HZ, complex(values["low_real"], values["low_imag"]),
                            FILTER_MID_HZ, complex(values["mid_real"], values["mid_imag"]))
@@ -282,20 +270,10 @@ xfilter vctrl vctrl_pin vctrl_test vdd 0 dulce_filter
 
 def vco_lag(conditions, band, level):
     """Equivalent lag of the VCO's frequency behind a small step of vctrl about a level."""
-    label = "model_vco_step"
     low, high = level - LAG_STEP / 2, level + LAG_STEP / 2
-    body = f"""
-vdd vdd 0 {{vdd}}
-vforce vctrl 0 pwl(0 {low:.5f} {LAG_AT:.4e} {low:.5f} {LAG_AT + 1e-10:.4e} {high:.5f})
-{cdr.bits("band", band, 2)}
-xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
-xvco vdd 0 vctrl bias_vco band1 band0 clock clock_b clock_out dulce_vco
-cclock clock 0 50f
-cclock_b clock_b 0 50f
-cclock_out clock_out 0 20f
-""" + cdr.transient("4p", "80n", "20p", f"{label}.txt", ["v(clock_out)"])
-    conditions.simulate(label, body)
-    table = read_table(conditions.folder / f"{label}.txt", ["v(clock_out)"])
+    step = f"vdd vdd 0 {{vdd}}\nvforce vctrl 0 pwl(0 {low:.5f} {LAG_AT:.4e} {low:.5f} {LAG_AT + 1e-10:.4e} {high:.5f})"
+    conditions.simulate("vco_step.sp", "model_vco_step", step, {"band": band})
+    table = read_table(conditions.folder / "model_vco_step" / "vco_step.txt", ["v(clock_out)"])
     edges = measure.crossings(table["time"], table["v(clock_out)"], conditions.vdd / 2)
     return measure.response_lag(edges, LAG_AT + 5e-11, 8e-9, LAG_AT + 20e-9)
 

@@ -1,5 +1,7 @@
 """Known-answer tests of the trim choices and the whole-loop figures."""
 
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -65,8 +67,22 @@ def test_ratios_refuse_a_wrong_sign():
         cdr.ratios({"arm1": 25e-6, "arm3": -25e-6, "sink": -50e-6})
 
 
-def test_bit_decoding():
-    assert cdr.bits("band", 2, 2) == "vband1 band1 0 {vdd*1}\nvband0 band0 0 {vdd*0}"
+def pin_expressions(deck):
+    """The value expression of every trim and band pin source in a deck, by pin."""
+    text = (cdr.DECKS / deck).read_text()
+    return dict(re.findall(r"^v\w+ ((?:delay_trim|pump_trim|band)\d) 0 \{vdd\*(.*)\}$", text, re.M))
+
+
+@pytest.mark.parametrize("deck", ["pump.sp", "delay.sp", "vco.sp", "vco_step.sp", "loop.sp", "hogge.sp"])
+def test_pin_sources_decode_every_code_most_significant_bit_first(deck):
+    expressions = pin_expressions(deck)
+    assert expressions
+    for pin, expression in expressions.items():
+        name, bit = pin[:-1], int(pin[-1])
+        code = {"delay_trim": "delay_code", "pump_trim": "pump_code", "band": "band"}[name]
+        for value in range(4 if name == "band" else 16):
+            level = eval(expression.replace(code, str(value)), {"floor": math.floor})
+            assert level == (value >> bit) & 1, (pin, value)
 
 
 def synthetic_loop(path, offset=40e-12, ripple=0.0, settle=0.0, error_bit=None, vdd=1.8, end=570e-9, step=20e-12):
@@ -189,9 +205,10 @@ def test_arm_currents_refuse_a_short_run():
 
 
 def test_pump_deck_puts_the_transition_at_a_falling_clock_edge():
-    clock, data = cdr.slow_clock_lines(cdr.TRANSITION)
-    assert "pulse(0 {vdd} 0 50p 50p 9.95n 20n)" in clock
-    assert "pwl(0 0 10n 0 10.1n {vdd})" in data
+    text = (cdr.DECKS / "pump.sp").read_text()
+    assert "pulse(0 {vdd} 0 50p 50p 9.95n 20n)" in text
+    assert f"pwl(0 0 {cdr.TRANSITION * 1e9:g}n 0 {cdr.TRANSITION * 1e9 + 0.1:g}n {{vdd}})" in text
+    assert f"\ntran 5p {cdr.PUMP_RUN * 1e9:g}n 0 100p\n" in text
     assert min(start for start, _ in cdr.ARM_WINDOWS.values()) + cdr.TRANSITION > 0
     assert max(stop for _, stop in cdr.ARM_WINDOWS.values()) + cdr.TRANSITION < cdr.PUMP_RUN
 
@@ -219,7 +236,7 @@ class Pump(cdr.Conditions):
         super().__init__(1.8, 27.0, Path("."))
         self.zero, self.step, self.bent, self.runs = zero, step, bent or {}, []
 
-    def simulate(self, name, body, trim=False, folder=None):
+    def simulate(self, deck, name, sources="", parameters=None, variables=None, trim=False, folder=None, files=None):
         self.runs.append(name)
 
 
@@ -228,7 +245,7 @@ def fake_pump(monkeypatch, zero, step, bent=None):
     monkeypatch.setattr(cdr, "MEASURED", {})
 
     def read(path, names):
-        code = int(Path(path).stem.split("_")[-2])
+        code = int(Path(path).parent.name.split("_")[-2])
         return {"code": code}
 
     def currents(table):
@@ -289,18 +306,33 @@ class Recorded(Exception):
 
 
 class Recorder(cdr.Conditions):
-    """Conditions that keep the first deck body and stop there."""
+    """Conditions that write the first run's folder and stop there."""
 
-    def simulate(self, name, body, trim=False, folder=None):
-        self.body = body
+    def simulate(self, deck, name, sources="", parameters=None, variables=None, trim=False, folder=None, files=None):
+        self.folder = self.prepare(deck, name, sources, parameters, variables, trim, folder, files)
+        self.deck = deck
         raise Recorded
 
 
-def recorded_body(call):
-    conditions = Recorder(1.8, 27.0, Path("."))
+def recorded_run(call, tmp_path):
+    conditions = Recorder(1.8, 27.0, tmp_path, "/kit/header.spice", "/build/cells.spice")
     with pytest.raises(Recorded):
         call(conditions)
-    return conditions.body
+    return conditions.folder, conditions.deck
+
+
+def used_parameters(text):
+    """Names inside braces that are not functions or the supply."""
+    names = set()
+    for expression in re.findall(r"\{([^}$]*)\}", text):
+        names |= set(re.findall(r"[a-z_]\w*", expression))
+    return names - {"floor", "vdd"}
+
+
+def elements(text):
+    """Names of the top-level elements, outside control blocks."""
+    netlist = re.sub(r"^\.control$.*?^\.endc$", "", text, flags=re.M | re.S)
+    return [line.split()[0] for line in netlist.splitlines() if line[:1].isalpha()]
 
 
 @pytest.mark.parametrize("call", [
@@ -310,19 +342,72 @@ def recorded_body(call):
     lambda conditions: cdr.vco_frequencies(conditions, 1, (0.9,), "vco"),
     lambda conditions: cdr.start_phase(conditions, cdr.Codes(), 0.9),
 ], ids=["band", "pump", "delay", "vco", "start"])
-def test_every_trim_deck_runs_a_transient_and_writes_a_table(call):
-    body = recorded_body(call)
-    assert "{transient" not in body and "{{" not in body
-    assert "\ntran " in body and "\nwrdata " in body and body.rstrip().endswith(".endc")
+def test_every_trim_run_gets_its_deck_and_every_value_it_uses(call, tmp_path):
+    folder, deck = recorded_run(call, tmp_path)
+    text = (folder / deck).read_text()
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert text == (cdr.DECKS / deck).read_text()
+    assert lines[0].startswith("DULCE ") and lines[1] == ".include settings.sp"
+    assert "\ntran " in text and "\nwrdata " in text and lines[-1] == ".end"
+
+    # every file the deck includes is in the folder, and every value is set
+    included = re.findall(r"^\.include (\w+\.sp)$", text, re.M)
+    assert all((folder / name).is_file() for name in included)
+    settings = (folder / "settings.sp").read_text()
+    assert settings.splitlines()[1:3] == ['.include "/kit/header.spice"', '.include "/build/cells.spice"']
+    defined = set(re.findall(r"(\w+)=", " ".join(line for line in settings.splitlines() if line.startswith(".param"))))
+    used = used_parameters("".join((folder / name).read_text() for name in [deck, *included]))
+    assert used <= defined and defined - {"vdd"} <= used
+    variables = set(re.findall(r"^set (\w+) = ", settings, re.M))
+    assert variables == set(re.findall(r"\$\{?(\w+)", text)) - {"vdd"}
+
+    # the supply leads, and no element is named twice
+    names = elements(settings) + elements(text)
+    assert names[0] == "vdd" and len(names) == len(set(names))
 
 
-def test_loop_deck_presets_vctrl_and_the_integrator():
-    body = cdr.loop_deck(cdr.Codes(band=2, pump=9, delay=7), 0.91234, "vdata data_in 0 0", 570e-9, "dulce_cdr", ["v(vctrl)"])
-    assert ".ic v(xcdr.vctrl)=0.91234 v(xcdr.xfilter.zero)=0.91234" in body
-    assert "vctrl_test" not in body.split("dulce_cdr")[-1] and "cpad vctrl_pin 0 10p" in body
-    assert "tran 2p 570.000n 0 20p" in body
-    assert "vband1 band1 0 {vdd*1}" in body and "vband0 band0 0 {vdd*0}" in body
-    assert "vpump_trim3 pump_trim3 0 {vdd*1}" in body and "vpump_trim0 pump_trim0 0 {vdd*1}" in body
+def test_a_trim_run_sets_1v8_and_27c_after_the_netlist():
+    settings = cdr.Conditions(1.71, -40.0, Path("."), "/kit/header.spice", "/build/cells.spice").settings(
+        "pump_8_0.9", cdr.forced_supply(0.6), {"pump_code": 8}, trim=True)
+    assert settings.splitlines() == ["* pump_8_0.9", '.include "/kit/header.spice"', '.include "/build/cells.spice"',
+                                     ".param vdd=1.8", ".temp 27.0", ".param pump_code=8", "vdd vdd 0 {vdd}",
+                                     "vforce vctrl 0 0.6"]
+
+
+def test_loop_run_presets_vctrl_and_the_integrator():
+    run = cdr.loop_run(cdr.Codes(band=2, pump=9, delay=7), 0.912344, "vdata_source data_source 0 0", 570e-9, True)
+    assert run["sources"].splitlines() == ["vdd vdd 0 {vdd}", "vload vdd_load 0 {vdd}", "vdata_source data_source 0 0",
+                                           ".ic v(xcdr.vctrl)=0.91234 v(xcdr.xfilter.zero)=0.91234"]
+    assert run["parameters"] == {"band": 2, "pump_code": 9, "delay_code": 7}
+    assert run["variables"] == {"detector": "xcdr.xcore.xdet_", "run_end": "570.000n"}
+    text = (cdr.DECKS / "loop.sp").read_text()
+    assert "\ntran 2p $run_end 0 20p\n" in text
+    assert "vctrl_test" not in text.split("dulce_cdr\n")[-1] and "cpad vctrl_pin 0 10p" in text
+
+
+def test_hogge_deck_is_the_loop_deck_with_the_hogge_top():
+    loop = (cdr.DECKS / "loop.sp").read_text()
+    hogge = (cdr.DECKS / "hogge.sp").read_text()
+    start = "\n* trim codes"
+    body = hogge[hogge.index(start):].replace("dulce_cdr_hogge\n", "dulce_cdr\n")
+    circuit = [line for line in body.splitlines() if line and not line.startswith("*")]
+    assert circuit == [line for line in loop[loop.index(start):].splitlines() if line and not line.startswith("*")]
+    assert ".subckt dulce_cdr_hogge " in hogge and ".subckt dulce_core_hogge " in hogge
+
+
+@pytest.mark.parametrize("deck, flat, prefix", [("loop.sp", True, "xcdr.xcore.xdet_"), ("hogge.sp", False, "xcdr.xcore.xdet.")])
+def test_a_loop_run_writes_its_folder(monkeypatch, tmp_path, deck, flat, prefix):
+    started = []
+    monkeypatch.setattr(cdr.subprocess, "Popen", lambda command, **options: started.append((command, options["cwd"])))
+    conditions = cdr.Conditions(1.8, 27.0, tmp_path, "/kit/header.spice", "/build/cells.spice")
+    folder = tmp_path / "run"
+    cdr.run_loop(conditions, cdr.Codes(band=2, pump=9, delay=7), 0.9, 0.4e-9, folder, deck, 340e-9, rotation=3, flat=flat)
+    assert started == [(["ngspice", "-b", deck], folder)]
+    assert (folder / deck).read_text() == (cdr.DECKS / deck).read_text()
+    settings = (folder / "settings.sp").read_text()
+    assert cdr.data_source(conditions, 0.4e-9, 340e-9, rotation=3) in settings
+    assert ".param band=2 pump_code=9 delay_code=7" in settings and ".ic v(xcdr.vctrl)=0.90000 " in settings
+    assert f"set detector = {prefix}" in settings and "set run_end = 340.000n" in settings
 
 
 def test_worse_takes_the_larger_figure_in_either_order():

@@ -1,5 +1,7 @@
 """Probes in the core and its bench bias."""
 
+from pathlib import Path
+
 import pytest
 
 from dulce import cdr
@@ -48,9 +50,15 @@ def test_a_schematic_table_is_read_under_the_flat_names(tmp_path):
 
 
 def test_bench_bias_replaces_the_bias_block():
-    block = cdr.core_deck("", "", 0.9, "", "")
-    bench = cdr.core_deck("", "", 0.9, "", "", bench_bias=5e-6)
-    assert "dulce_bias" in block and "ibias_pump" not in block
-    assert "dulce_bias" not in bench and "vco_load" not in bench
+    block = cdr.core_bias(cdr.Conditions(1.8, 27.0, Path(".")))
+    bench = cdr.core_bias(cdr.Conditions(1.8, 27.0, Path("."), bench_bias=5e-6))
+    assert block[0] == {} and "dulce_bias" in block[1]["bias.sp"] and "ibias_pump" not in block[1]["bias.sp"]
+    assert bench[0] == {"bench_bias": "5e-06"}
+    assert "dulce_bias" not in bench[1]["bias.sp"] and "vco_load" not in bench[1]["bias.sp"]
     for net in ("bias_pump", "bias_buffer", "bias_delay"):
-        assert f"i{net} vdd {net} 5e-06" in bench
+        assert f"i{net} vdd {net} {{bench_bias}}" in bench[1]["bias.sp"]
+
+
+def test_the_detector_prefix_follows_the_netlist():
+    assert cdr.detector("xcore", True) == "xcore.xdet_"
+    assert cdr.detector("xcdr.xcore", False) == "xcdr.xcore.xdet."

@@ -103,6 +103,7 @@ Benches run outside CI are declared in `benches/crossings.toml`, which adds the 
 | `spice/` | Hand-written levels above the leaves: detector, pump, core, VCO, bias and the top `dulce_cdr` |
 | `benches/` | Sign-off benches (decks and bench scripts) |
 | `benches/char/` | Characterisation decks of the blocks |
+| `benches/decks/` | Decks of the trim searches, the model's block runs and the whole loops, which the bench scripts copy into each run's folder beside its `settings.sp` |
 | `dulce/` | Measurements, trim searches and the Python side of the model used by the benches |
 | `model/` | Real-number SystemVerilog model of the loop and its testbench |
 | `tools/` | Model headers for hand runs, and the ideal loop used to choose the filter |
