@@ -122,7 +122,7 @@ ss_cold    27.9 and 13.4       33.1 and 33.6       26.0, no value   202 ns
 ff_hot     13.8 and 13.8       20.1 and 20.1       21.3 and 21.6    164 ns
 =========  ==================  ==================  ===============  ===============
 
-The model's figures are those of the extracted run's own block parameters. There was no bit error in any run. The row is met at ff_hot, and missed at tt by 7 ps and at ss_cold by 3.6 ps on the extracted core, so ``dulce:spec:jitter`` stays in ``signoff/pending``. The transistors stay worse than the model after a cycle slip. At tt from the worst start (preset above), the transistors' swings follow the model's but 15 to 20 ns later, and a wander of about 30 ps peak to peak is left in the window, against about 17 ps in the model. At ss_cold with the extracted core's slower detector, one start of the model (preset below, 0.8945 UI, rotation 32) was still slipping at 300 ns, with the clock 3 to 6% slow, so its jitter has no value. The transistors at that start locked at 202 ns and read 33.6 ps.
+The model's figures are those of the extracted run's own block parameters. There was no bit error in any run. The row is met at ff_hot, and missed at tt by 7 ps and at ss_cold by 3.6 ps on the extracted core, so ``dulce:spec:jitter`` stays in ``signoff/pending``. The transistors stay worse than the model after a cycle slip. At tt from the worst start (preset above), the transistors' swings follow the model's but 15 to 20 ns later, and a wander of about 30 ps peak to peak is left in the window, against about 17 ps in the model. At ss_cold with the extracted core's slower detector, one start of the model (preset below, 0.8945 UI, rotation 32) was still slipping at 300 ns, with the clock 3 to 6% slow, so its jitter has no value. The transistors at that start locked at 202 ns and read 33.6 ps. From the five starts of ``make model-compare`` at ss_cold the transistors read up to 42.0 ps (see the model against transistors below), so the model's worst start does not find the transistors' worst on the extracted core.
 
 Loop gain and ring spread
 -------------------------
@@ -327,7 +327,21 @@ The ``loop`` bench runs the transistors and the model at the same block paramete
      - 17.8 / 20.8
      - 59.8 / 13.2
 
-The locked vctrl agrees within 1.7 mV at every corner (``vctrl_error_mv``), because it depends on the VCO's tuning curve alone. The jitter and the offset do not agree. The model's offset is 46 to 94 ps later than the transistors', and the XORs' delays, which differ between their two inputs and are not in the model, are the first suspect. The transistors ring longer after a cycle slip (see the loop dynamics above). The make target ``model-compare``, which runs five starts at ss_cold outside CI, was not run in this session, so these six runs stand in for it.
+The locked vctrl agrees within 1.7 mV at every corner (``vctrl_error_mv``), because it depends on the VCO's tuning curve alone. The jitter and the offset do not agree. The model's offset is 46 to 94 ps later than the transistors', and the XORs' delays, which differ between their two inputs and are not in the model, are the first suspect. The transistors ring longer after a cycle slip (see the loop dynamics above). That table is of the filter of attempt 3 and the model without the VCO's lag.
+
+``make model-compare`` runs the transistor loop at ss_cold from five starts beside the model at the same start, with the model's parameters from the same bench's block runs (the filter of attempt 4, the lag in the model, the extracted core):
+
+=============  ===================  ==============  ================  ===========  ==============
+Start, preset  Transistors (ps)     Model (ps)      Lock, transistors Lock, model  Offset, T and M
+=============  ===================  ==============  ================  ===========  ==============
+0.00, above    42.0                 15.5            182 ns            173 ns       68 and 348 ps
+0.25, below    34.0                 12.7            106 ns            114 ns       70 and 350 ps
+0.50, above    30.1                 12.7            141 ns            185 ns       71 and 350 ps
+0.75, below    30.2                 16.7            185 ns            195 ns       73 and 352 ps
+0.95, below    31.2                 18.9            198 ns            204 ns       75 and 353 ps
+=============  ===================  ==============  ================  ===========  ==============
+
+The locked vctrl agrees within 1 mV, and so does the lock time within about 40 ns, but the transistors' jitter is 12 to 27 ps higher at every start, and the model's sampling edge sits 280 ps later than the transistors'. With the extracted core the model's offset error grew from 46 to 94 ps to about 280 ps at ss_cold and 210 ps at tt, so its starts no longer map onto the transistors' and its worst start is not the transistors' worst (42.0 ps here against 33.6 ps at the ``loop`` bench's start). The cause is in the model's detector, whose delays are measured as single numbers per path and lack the XORs' input-dependent delays and the pump switches' response. It stays open in ``signoff/pending`` as ``model_offset``.
 
 Mismatch
 --------
