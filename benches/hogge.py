@@ -12,7 +12,7 @@ from dulce.spice import SimulationError  # noqa: E402
 from dulce.waveform import MeasureError  # noqa: E402
 
 START = 0.5
-WINDOW = 80e-9
+WINDOW = 150e-9
 END = WINDOW + (cdr.WINDOW_BITS + 3) * cdr.PERIOD
 
 def main():
