@@ -48,7 +48,24 @@ Trim codes                              chosen once at 1.8 V and 27 C, then held
 Performance
 -----------
 
-RESULTS
+The figures below come from the last CI run of the sign-off (``signoff run signoff/dulce.toml`` and ``signoff run signoff/dulce_core.toml``, commit a0fa848). The detector and pump are the extracted layout, and the filter, VCO and bias are schematics. Each loop figure is the worse of two runs, one for each preset sign, from the start that gave the model's worst jitter at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low), with the codes chosen at 1.8 V and 27 C of each process.
+
+==============================================  ==============  ==============  ==============  ==============
+Parameter                                       Limit           tt              ss_cold         ff_hot
+==============================================  ==============  ==============  ==============  ==============
+Lock time from a 10 mV preset (ns)              at most 300     174.6           201.6           164.3
+Bit errors in 127 bits after lock               0               0               0               0
+Data-dependent jitter, peak to peak (ps)        at most 30      37.0            33.6            20.1
+Sampling edge from bit centre, trimmed (ps)     -100 to 100     17.1            69.7            1.6
+Sampling edge from bit centre, untrimmed (ps)   printed         -53.5           -43.9           -51.0
+Locked supply power (mW)                        at most 5 (tt)  3.26            2.45            4.53
+Sink over each source arm, vctrl 0.6 to 1.2 V   1.90 to 2.10    1.984 to 2.038  1.992 to 2.046  1.952 to 2.003
+VCO at 0.6 V, band held (MHz)                   at most 475     419.6           395.1           400.6
+VCO at 1.2 V, band held (MHz)                   at least 525    605.3           562.7           570.1
+Bias start after the supply passes 1.71 V (ns)  at most 200     0               0               0
+==============================================  ==============  ==============  ==============  ==============
+
+The jitter limit is not met at tt and ss_cold. In 20 mismatch samples at tt the sink over each source arm lies between 1.957 and 2.056. The band codes chosen were 2, 2 and 1, the pump codes 7, 7 and 6 and the delay codes 11, 11 and 12 at tt, ss_cold and ff_hot.
 
 Curves
 ------

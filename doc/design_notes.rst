@@ -30,6 +30,9 @@ Wiring of the drawn detector
 Charge pump
 -----------
 
+Source arms apart on the extracted core
+   On the extracted core the two source arms differ by about 2.5% (24.37 and 23.76 uA at tt, ``weights`` bench), against 0.4% on the schematic, so the sink over each arm spans 1.984 to 2.038 at tt and 1.952 to 2.046 over the three corners. The arm currents still drift inside their 6 ns measurement windows, and with the extracted capacitance of the dump node and the buffer removed the gap mostly closes, so the dump buffer's slow settling in the measurement is the likely cause rather than a mismatch in the drawn arms. It was not pursued further, and every ratio stays inside 1.90 to 2.10.
+
 Trim units drifting over corners
    Narrow sink trim units (W of 0.5 to 0.57 um) moved the LSB by about 17% over corners, so code 1000 gave a ratio of 1.978 at ss_cold and 2.044 at ff_hot. The 15 trim units are now identical devices of W = 1.4 um and L = 6 um, whose ratio to a fixed unit holds within 1% over the three corners.
 
