@@ -39,9 +39,9 @@ Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff
 | Model's VCO at 0.6 and 1.2 V, band held (MHz) | own rows, as the VCO's | 420.3, 605.6 | 394.9, 562.0 | 402.6, 571.3 | model | `model` |
 | Model acquisition from 0.5% off (ns) | 2000, printed | 165.1 | 205.6 | 133.0 | model | `model` |
 | Model's worst jitter over 32 starts and both presets (ps) | | 25.1 | 19.1 | 21.0 | model | `model` |
-| Triwave over Hogge jitter, same loop started locked | 0.5, printed | 0.43 (69.5 against 160.1 ps) | | | extracted | `hogge` |
+| Triwave over Hogge jitter, same loop started locked | 0.5, printed | 0.53 (27.6 against 52.2 ps) | | | extracted | `hogge` |
 
-The core passes DRC with no error and matches its schematic in LVS (360 devices, 18 ports), with 2485 fF of extracted wiring. The codes chosen were band 2, 2 and 1, pump 7, 7 and 6, and delay 11, 11 and 12 at tt, ss_cold and ff_hot. The jitter row is not met at tt and ss_cold (bold), and it stands in `signoff/pending` with the rest of what is open. In the Hogge run the window opened at 80 ns, while both loops were still settling, so that ratio is not the settled one. The design notes give the loop's design and its four filter attempts, the comparison of the model with the transistors, the crossed corners and the mismatch spreads.
+The core passes DRC with no error and matches its schematic in LVS (360 devices, 18 ports), with 2485 fF of extracted wiring. The codes chosen were band 2, 2 and 1, pump 7, 7 and 6, and delay 11, 11 and 12 at tt, ss_cold and ff_hot. The jitter row is not met at tt and ss_cold (bold), and it stands in `signoff/pending` with the rest of what is open. In the CI run the Hogge bench opened its window at 80 ns, while both loops were still settling, and read 0.43 (69.5 against 160.1 ps). The window now opens at 150 ns again, and the Hogge figure in the table is from `signoff sim signoff/dulce.toml hogge --corner tt` at commit 1ddb127, which misses the aim of half. The design notes give the loop's design and its four filter attempts, the comparison of the model with the transistors, the crossed corners and the mismatch spreads.
 
 ## Getting started
 
