@@ -100,6 +100,6 @@ Choose the three codes once per part, at 1.8 V and 27 C, with ``vctrl_test`` hig
 
 1. Band. Force 0.9 V on ``vctrl_pin`` and read the frequency of ``clock_out`` at each band code. Keep the band whose frequency lies nearest 500 MHz.
 2. Pump. Keep 0.9 V on ``vctrl_pin`` and drive ``data_in`` with PRBS7 at a rate near 200 Mb/s that is not a simple fraction of the clock (199.3 Mb/s, for example), so that the data edges meet every phase of the clock. Measure the mean current that the force supplies at ``vctrl_pin`` with the chosen band and with an adjacent band, at a few pump codes. A weight error gives a mean current that grows with the clock period, while the data-path delay gives one that does not, so the two readings agree at the code where the weights balance. Interpolate that code from the difference of the readings, which is linear in the code.
-3. Delay. With the same set-up, the chosen band and the pump code of step 2, find the delay code at which the mean current is zero. With data that is not locked to the clock, data that arrives within the sampling flip-flop's setup time waits one more period, so this null lies later than the null in lock by the setup offset. Subtract SETUP from the code found.
+3. Delay. With the same set-up, the chosen band and the pump code of step 2, find the delay code at which the mean current is zero. With data that is not locked to the clock, data that arrives within the sampling flip-flop's setup time waits one more period, so this null lies later than the null in lock by the setup offset. Subtract the setup offset, 21 ps at tt or about two codes of the delay line's 10.3 ps step near its null, from the code found. The offset is the mean of FF1's setup time for rising data (-18.9 ps) and for falling data (+61.2 ps), simulated on the schematic detector at 1.8 V and 27 C.
 
-The ``trim-procedure`` make target runs these three steps in simulation at tt and compares the codes with those that the benches choose directly on the blocks. RESULT
+These steps were simulated once at tt on the schematic core and compared with the codes that the benches choose directly on the blocks. The band agreed. The pump step is weak, because the two readings differ by only tens of nA over the whole code range, and it pointed about three codes above the benches' code. The design notes give the run. The pump step is therefore provisional.

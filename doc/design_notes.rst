@@ -357,3 +357,8 @@ Leaf schematics
 ---------------
 
 The 16 leaf cells were first kept as device lists from which a script wrote the schematics. They are now drawn by hand in xschem, and the lists and the script are gone. Every netlist that xschem writes from the new drawings was compared with the one written from the old schematics, cell by cell, after joining continuation lines and dropping the schematic path comment. All 16 agreed exactly in instance names, models, nodes, sizes and the order of the subcircuit pins (407 devices in all). Both circuit fault patches were redrawn on the new schematics, and each changes the same devices as before (the four segments of one bit-3 trim unit in ``pump_sink``, and the band ladder's base resistor in ``vco_tune``).
+
+Trim procedure at the pins
+--------------------------
+
+The datasheet's procedure was simulated once at tt, 1.8 V and 27 C, on the schematic core with its bias block, by a script (``benches/trim_procedure.py``) that was written against the benches' earlier deck builder and was not merged after the decks moved to ``benches/decks``. Step 1 ran the whole ``dulce_cdr`` at its pins with vctrl forced to 0.9 V through the test switch and read 424.2, 473.5, 516.2 and 554.1 MHz for bands 0 to 3, so it chose band 2, as the bench's band search does. Steps 2 and 3 ran the core with bench clocks at the band 2 and band 1 frequencies and PRBS7 at 199.5 Mb/s for 1.24 us, whose 127 transitions met every eighth of the clock period 12 to 19 times. At pump codes 4 and 12 the force currents read -254 and +274 nA in band 2 and -290 and +285 nA in band 1, so the difference of the two readings moves by only tens of nA over the whole code range and is easily shifted by the delay path's own current. The procedure picked code 11, three codes above the bench's code 8, so the pump step is weak and is marked provisional in the datasheet. FF1's setup time at its pins was -18.9 ps for rising data and +61.2 ps for falling data (21.1 ps mean), and the delay line's step near its null was 10.3 ps, so the delay step's correction is about two codes. The delay step's null was not completed in this run, so the offset row was not taken at the procedure's code. This stays open in ``signoff/pending`` as ``trim_procedure``.

@@ -99,7 +99,6 @@ Benches run outside CI are declared in `benches/crossings.toml`, which adds the 
 | `make model-compare` | The transistor loop at ss_cold from five starts, each beside the model at the same start |
 | `make offset-mismatch` | The core's sampling offset in 20 fixed-seed mismatch samples at tt |
 | `make skew-mismatch` | The skew between `clock` and `clock_b` in 20 fixed-seed mismatch samples at tt |
-| `make trim-procedure` | The datasheet's trim procedure at the pins, at tt, against the benches' codes |
 | `make datasheet-plots` | The `tuning` and `ratio_curve` benches of `benches/datasheet.toml` at the three corners, then the datasheet's curves from them and from the last `loop` and `hogge` runs |
 
 ## Repository
