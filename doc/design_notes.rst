@@ -103,7 +103,7 @@ Loop dynamics
 
 The loop filter is R = 12 kohm, C1 = 6 pF and C2 = 1 pF. The pump (25 uA a source arm, 50 uA in the sink) and the VCO gain (about 300 MHz/V at the held band) keep the values of the first cut. The VCO follows vctrl through a lag of 3.1, 3.6 and 2.5 ns at tt, ss_cold and ff_hot (``model`` bench, a 20 mV step of vctrl about the locked level, VCO with its bias and clock loads), which the real-number model now carries as a first-order pole.
 
-With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 2.5e7 rad/s (4.0 MHz) and the damping (R/2)·sqrt(0.5·I·Kvco·C1) is 0.9. The zero lies at 2.2 MHz and the C2 pole at 15.5 MHz. With the VCO's lag the crossover lies at 4.7, 6.4 and 7.5 MHz at ss_cold, tt and ff_hot, with 42.5, 41.3 and 41.8 degrees of phase margin, against 32 to 34 degrees for the filter of 16 kohm, 4 pF and 1 pF. The slowest closed-loop mode of the continuous-time loop with the lag decays at 2.3e7 per second or faster at every corner, with a damping of at least 0.61, so a 1 ns excursion shrinks below 5 ps within the 250 ns that lock allows (figures from the loop's characteristic polynomial at each corner's arm current, Kvco, lag and passives).
+With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 2.5e7 rad/s (4.0 MHz) and the damping (R/2)·sqrt(0.5·I·Kvco·C1) is 0.9. The zero lies at 2.2 MHz and the C2 pole at 15.5 MHz. With the VCO's lag the crossover lies at 4.7, 6.4 and 7.3 MHz at ss_cold, tt and ff_hot, with 42.5, 41.3 and 41.8 degrees of phase margin, against 32 to 34 degrees for the filter of 16 kohm, 4 pF and 1 pF. The slowest closed-loop mode of the continuous-time loop with the lag decays at 2.3e7 per second or faster at each of the three corners, with a damping of at least 0.61, so a 1 ns excursion shrinks below 5 ps within the 250 ns that lock allows (figures from the loop's characteristic polynomial at each corner's arm current, Kvco, lag and passives).
 
 C2 sets two things against each other. Each packet's first segment moves vctrl by I·(T/2)/C2 (25 mV with 1 pF), and the sampling edge inside the packet moves with it, so a smaller C2 gives more jitter once the loop has settled. In the model, settled and at a benign start, this jitter reads 14.3, 10.0 and 18.2 ps at tt, ss_cold and ff_hot with this filter, and 31, 20 and 43 ps with 18 kohm, 3 pF and 0.5 pF. A larger C2 lowers the phase margin. For a given natural frequency and ratio of C1 to C2 the ripple is fixed, so the remaining freedom is the zero, and a lower R keeps the crossover away from the VCO's lag.
 

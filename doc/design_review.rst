@@ -116,7 +116,7 @@ The first cut was run whole on a clean clone, and its loop decks were rerun by h
    * - C1
      - From starts 0.05 UI either side of the bench's own, with the preset 10 mV above or below the locked value, ss_cold read 38.6 and 32.2 ps over the 127 bits from 300 ns, and ff_hot up to 29.1 ps. The last 64 bits read 9 to 14 ps, so the loop was still settling.
      - serious
-     - The filter is now 16 kohm, 4 pF and 1.2 pF, with the pump and Kvco unchanged (see the loop dynamics in the design notes). The ``model`` bench sweeps 32 starts with both preset signs, and the ``loop`` bench runs the transistors from the model's worst start for each sign and prints the worse figures. From those starts the transistors still read 41 to 72 ps at tt and ss_cold, so the jitter row stays in ``signoff/pending``.
+     - The filter became 16 kohm, 4 pF and 1.2 pF, and later 12 kohm, 6 pF and 1 pF (cases V1 to V5), with the pump and Kvco unchanged (see the loop dynamics in the design notes). The ``model`` bench sweeps 32 starts with both preset signs, and the ``loop`` bench runs the transistors from the model's worst start for each sign and prints the worse figures. With the last filter the extracted core still reads 37.0 ps at tt and 33.6 ps at ss_cold from those starts, so the jitter row stays in ``signoff/pending``.
      - ``loop`` at every corner from the model's worst starts; ``make model-compare``.
    * - C2
      - No wire capacitance inside the blocks. 2 fF on each ring node dropped the held band at ss_cold and 1.2 V from 526.8 to 395.5 MHz.
