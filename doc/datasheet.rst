@@ -28,7 +28,7 @@ Pin                    Direction  Function
 ``clock_out``          output     Recovered clock, 500 MHz, from its own buffer on the ring
 ``band1``, ``band0``   input      VCO band code, static
 ``pump_trim3..0``      input      Sink arm trim code, static, binary weighted, about 1.3% of the sink a step
-``delay_trim3..0``     input      Data delay trim code, static, later data for a higher code
+``delay_trim3..0``     input      Data-path delay trim code, static
 ``vctrl_test``         input      Connects vctrl to ``vctrl_pin`` when high. A weak pull-down holds it low when open
 ``vctrl_pin``          analog     Control voltage for test and trim, isolated from vctrl in normal use
 =====================  =========  ==========================================================================
