@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DETECTOR_SCRIPTS := layout/dulce_detector.tcl layout/detector_procs.tcl $(wildcard layout/det_*.tcl)
 PUMP_LEAVES := $(addprefix build/layout/,pump_bias.mag pump_source.mag pump_sink.mag pump_buffer.mag)
 
-.PHONY: all netlists headers layout layout-png loop check test signoff crossings model-compare offset-mismatch datasheet-plots clean
+.PHONY: all netlists headers layout layout-png loop check test signoff crossings model-compare offset-mismatch trim-procedure datasheet-plots clean
 
 all: netlists layout
 
@@ -105,6 +105,10 @@ model: netlists layout
 # sampling offset of the core in 20 mismatch samples at tt, outside CI
 offset-mismatch: netlists layout
 	signoff sim benches/crossings.toml core_offset --corner tt --samples 20 -j 2 --out build/signoff/offset_mismatch
+
+# trim procedure at the pins against the benches' codes, at tt, outside CI
+trim-procedure: netlists layout
+	signoff sim benches/trim.toml trim --corner tt --out build/signoff/trim_procedure
 
 # clock skew over 20 mismatch samples at tt, outside CI
 .PHONY: skew-mismatch
