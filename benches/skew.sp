@@ -22,6 +22,7 @@ xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_
 + pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl_pin vctrl_test dulce_cdr
 xload clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
 
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames

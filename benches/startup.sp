@@ -25,6 +25,7 @@ xfload_vco fvco_load fvco_load 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.
 vfsupply fvdd 0 {vdd}
 .nodeset v(fpump_load)=0.6 v(fbuffer_load)=0.6 v(fdelay_load)=0.6 v(fvco_load)=0.6
 
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,7 @@ vhalf half 0 {vdd/2}
 + v(xvco.ring_a3)={0.78*vdd+0.005} v(xvco.ring_b3)={0.78*vdd-0.005}
 + v(xvco.ring_a4)={0.19*vdd-0.005} v(xvco.ring_b4)={0.19*vdd+0.005}
 
+.options method=gear
 .control
 save clock_out half
 

@@ -4,7 +4,7 @@ DULCE net pump charge with the 500 MHz clock at a set phase
 * That .spiceinit sets the kit's options and puts the project's root on the sourcepath for spice/.
 .include settings.sp
 .include spice/dulce_cdr.spice
-.options klu
+.options klu method=gear
 
 * The supply, the forced vctrl, the 500 MHz clock at its phase and the data (1100 repeated from
 * 4 ns, with 100 ps edges) come first, from settings.sp.
@@ -31,6 +31,8 @@ cdata_out data_out 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+save v({$detector}sample_clock) v({$detector}sample_clock_b) v({$detector}sample_data)
++ v({$detector}data_delayed) v({$detector}q1) v({$detector}q2) v({$detector}q3) i(vforce)
 tran 2p 40n 0 20p
 wrdata delay.txt v({$detector}sample_clock) v({$detector}sample_clock_b) v({$detector}sample_data)
 + v({$detector}data_delayed) v({$detector}q1) v({$detector}q2) v({$detector}q3) i(vforce)

@@ -25,7 +25,7 @@ vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
 + pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl_pin vctrl_test dulce_cdr
 xload_out clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
-.options klu
+.options klu method=gear
 cpad vctrl_pin 0 10p
 
 * settings.sp sets run_end, and detector, the prefix of the detector's nets: xcdr.xcore.xdet_ in the
@@ -33,6 +33,7 @@ cpad vctrl_pin 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
+save v({$detector}sample_clock) v({$detector}sample_data) v(data_out) v(xcdr.vctrl) i(vdd)
 tran 2p $run_end 0 20p
 wrdata loop.txt v({$detector}sample_clock) v({$detector}sample_data) v(data_out) v(xcdr.vctrl) i(vdd)
 .endc

@@ -4,7 +4,7 @@ DULCE pump arm currents into a forced vctrl
 * That .spiceinit sets the kit's options and puts the project's root on the sourcepath for spice/.
 .include settings.sp
 .include spice/dulce_cdr.spice
-.options klu
+.options klu method=gear
 
 * The supply and the forced vctrl come first, from settings.sp.
 
@@ -36,6 +36,7 @@ cdata_out data_out 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vforce)
 tran 5p 40n 0 100p
 wrdata pump.txt i(vforce)
 .endc

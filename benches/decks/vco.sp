@@ -4,7 +4,7 @@ DULCE VCO frequency at a forced vctrl
 * That .spiceinit sets the kit's options and puts the project's root on the sourcepath for spice/.
 .include settings.sp
 .include spice/dulce_cdr.spice
-.options klu
+.options klu method=gear
 
 * The supply and the forced vctrl come first, from settings.sp.
 
@@ -22,6 +22,7 @@ cclock_out clock_out 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
+save v(clock_out)
 tran 4p 50n 0 20p
 wrdata vco.txt v(clock_out)
 .endc
