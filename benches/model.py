@@ -18,7 +18,7 @@ SIGNS = {1: "high", -1: "low"}
 
 
 def figure_names():
-    names = ["f_low_mhz", "f_high_mhz", "nominal_vctrl_v", "locked_vctrl_v"]
+    names = ["nominal_vctrl_v", "locked_vctrl_v"]
     for label, _, unit, _ in WORST:
         names += [f"worst_{label}{unit}", f"worst_{label}_start_ui", f"worst_{label}_preset_mv"]
         for name in SIGNS.values():
@@ -65,9 +65,6 @@ def main():
         print(f"model parameters ({path}):")
         print("".join(f"  {line}\n" for line in parameters.text().splitlines()), end="", flush=True)
 
-        # the model's VCO, forced through its test pin
-        figures["f_low_mhz"] = model.vco_frequency(parameters, 0.6) / 1e6
-        figures["f_high_mhz"] = model.vco_frequency(parameters, 1.2) / 1e6
         figures["nominal_vctrl_v"] = model.nominal_vctrl(parameters)
 
         # start sweep with the preset 10 mV above and below

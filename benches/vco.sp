@@ -4,26 +4,19 @@ DULCE VCO range with the band held from 1.8 V and 27 C
 .param band=1 level=0.9 use_trim=0
 .param supply={vdd + use_trim*(1.8 - vdd)}
 
-* whole CDR with vctrl forced and idle data
+* VCO with its bias and the loads of its clock outputs, vctrl forced
+* The whole CDR at its pins gave the same frequencies within 0.5% at ten times the CPU.
 vdd vdd 0 {supply}
-vload vdd_load 0 {supply}
-vforce vctrl_pin 0 {level}
-vtest vctrl_test 0 {supply}
-vdata data_in 0 0
-vdelay3 delay_trim3 0 {supply}
-vdelay2 delay_trim2 0 0
-vdelay1 delay_trim1 0 0
-vdelay0 delay_trim0 0 0
-vpump3 pump_trim3 0 {supply}
-vpump2 pump_trim2 0 0
-vpump1 pump_trim1 0 0
-vpump0 pump_trim0 0 0
+vforce vctrl 0 {level}
 vband1 band1 0 {supply*floor(band/2)}
 vband0 band0 0 {supply*(band - 2*floor(band/2))}
-xcdr vdd 0 data_in data_out clock_out delay_trim3 delay_trim2 delay_trim1 delay_trim0
-+ pump_trim3 pump_trim2 pump_trim1 pump_trim0 band1 band0 vctrl_pin vctrl_test dulce_cdr
-xload clock_out data_out 0 0 vdd_load vdd_load q_out sky130_fd_sc_hd__dfxtp_1
+xbias vdd 0 bias_pump bias_buffer bias_delay bias_vco dulce_bias
+xvco vdd 0 vctrl bias_vco band1 band0 clock clock_b clock_out dulce_vco
+cclock clock 0 50f
+cclock_b clock_b 0 50f
+cclock_out clock_out 0 20f
 
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames

@@ -73,7 +73,8 @@ def pin_expressions(deck):
     return dict(re.findall(r"^v\w+ ((?:delay_trim|pump_trim|band)\d) 0 \{vdd\*(.*)\}$", text, re.M))
 
 
-@pytest.mark.parametrize("deck", ["pump.sp", "delay.sp", "vco.sp", "vco_step.sp", "loop.sp", "hogge.sp"])
+@pytest.mark.parametrize("deck", ["pump.sp", "delay.sp", "vco.sp", "vco_step.sp", "loop.sp", "hogge.sp", "procedure.sp",
+                                  "procedure_band.sp"])
 def test_pin_sources_decode_every_code_most_significant_bit_first(deck):
     expressions = pin_expressions(deck)
     assert expressions
@@ -499,3 +500,55 @@ def test_null_offset_refuses_a_charge_that_falls_with_offset(monkeypatch):
     linear_core(monkeypatch, 10e-12, -20e-6)
     with pytest.raises(MeasureError, match="does not grow"):
         cdr.null_offset(cdr.Conditions(1.8, 27.0, Path(".")), 8, 8, 1e-9, "test")
+
+
+DIVIDER = """Divider for the run store
+.include settings.sp
+r1 top out 1k
+r2 out 0 {lower}
+.control
+op
+wrdata divider.txt v(out)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def divider(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "divider.sp").write_text(DIVIDER)
+    monkeypatch.setattr(cdr, "DECKS", decks)
+    monkeypatch.setattr(cdr, "RUNS", tmp_path / "runs")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text(f"* {name} of one bench\n")
+    return cdr.Conditions(1.8, 27.0, tmp_path / "bench", str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
+
+
+def divider_output(conditions, name, lower):
+    conditions.simulate("divider.sp", name, "vtop top 0 1.8", {"lower": lower})
+    return (conditions.folder / name / "divider.txt").read_text()
+
+
+def test_same_inputs_take_the_stored_run(divider, capsys):
+    first = divider_output(divider, "first", "1k")
+    assert "9.00000000e-01" in first
+    (divider.folder / "first" / "divider.txt").unlink()
+    assert divider_output(divider, "first", "1k") == first
+    assert "outputs of an earlier run" in capsys.readouterr().out
+
+
+def test_another_bench_comment_still_takes_the_stored_run(divider, tmp_path, capsys):
+    divider_output(divider, "first", "1k")
+    (tmp_path / "cells.spice").write_text("* cells.spice of another bench\n")
+    divider_output(divider, "first", "1k")
+    assert "outputs of an earlier run" in capsys.readouterr().out
+
+
+def test_changed_input_runs_again(divider, tmp_path, capsys):
+    divider_output(divider, "first", "1k")
+    assert "6.00000000e-01" in divider_output(divider, "second", "500")
+    (tmp_path / "cells.spice").write_text("r3 out 0 1meg\n")
+    divider_output(divider, "first", "1k")
+    assert "outputs of an earlier run" not in capsys.readouterr().out
