@@ -114,6 +114,8 @@ Attempts
    2. 16 kohm, 4 pF and 1.2 pF, chosen on ``tools/ideal_loop.py`` (an event-driven loop of ideal blocks, measured with the loop bench's own functions) over 64 starts and both presets with the sequence from its seed: 11 to 18 ps for loop gains of 0.6 to 1.6 times nominal, lock within 177 ns. A reviewer then showed that the worst figure peaks between those gains and over rotations of the sequence (31 and 32 ps), and the real-number model with the block parameters of ss_cold, over 32 starts, both presets and four rotations, read 36 ps and locked at 241 ns. The transistors at ss_cold from a start near a cycle slip read 41.9 ps.
    3. 16 kohm, 4 pF and 1 pF, chosen on the model with the block parameters of ss_cold and ff_hot over the same sweep, with the arm currents scaled for the new VCO's gain. The model read 20 to 24 ps at ss_cold and 20 to 23 ps at ff_hot. A C2 of 0.8 pF gave 13.5 ps at ss_cold but 29 ps at ff_hot, and 1.2 pF gave 16.5 ps at ff_hot but 42 ps at ss_cold, so no value of C2 alone meets the design target of 20 ps at both ends with this spread of loop gain.
    4. 12 kohm, 6 pF and 1 pF, chosen on the model with the VCO's lag. With attempt 3 the transistors read 41.2 and 47.5 ps at tt, 58.4 and 72.0 ps at ss_cold and 20.6 and 20.8 ps at ff_hot (``loop`` bench, presets above and below, from the model's worst start and rotation), against 16.6, 26.5 and 17.8 ps in the model. The phase error's swings after the first overshoot fell by about 0.35 a half cycle on the transistors and by about 0.15 in the model. A hand run of the tt deck with the dump buffer replaced by an ideal follower still rang (0.45 a half cycle), so the buffer was not the cause. An event-driven loop of ideal blocks with a first-order lag of 3 to 4 ns before the VCO reproduced the transistors' swings (696, -241 and 89 ps against 711, -248 and 118 ps), and the VCO's measured step response gave 3.1 ns at tt. With the lag in the model, its worst starts read 24.7, 73.2 and 24.8 ps at the three corners, close to the transistors at ss_cold and ff_hot. A sweep of the model over R, C1 and C2 with the lag, guided by the closed-loop poles, gave 22.4, 21.6 and 18.9 ps for 12 kohm, 6 pF and 1 pF, against 25 to 43 ps for C2 of 0.5 to 0.6 pF (settled ripple too large) and up to 73 ps for larger R. A transistor run of the tt and ss_cold decks of attempt 3 with 18 kohm, 3 pF and 0.42 pF read 28.8 and 20.3 ps from the same starts, which confirmed the lag as the cause of the ringing.
+   5. The pump current raised with the filter scaled against it, so that the loop's transfer function stays the same and the pump's own errors shrink relative to its current. With M5 of ``bias_core`` widened from 4 um to 6 um and 8 um the arms carry 34.1 and 44.3 uA at tt (1.4 and 1.8 times), with 8.2 kohm, 9 pF and 1.5 pF and with 6.3 kohm, 12 pF and 2 pF. The model read 24.3 and 25.1 ps at tt (preset above), against 25.1 ps for attempt 4. The transistors read 33.5 and 38.2 ps at tt from the same start as attempt 4, and their phase in the window stayed within 5.2 ps of attempt 4's at every edge, so the pump's own errors do not set the figure. The bias raised alone, with the filter of attempt 4, read 39.5 ps at tt and 38.4 ps at ff_hot in the model (attempt 4's parameters at each corner with the arm currents scaled by 1.5), because the ripple grows with the current.
+   6. The filter moved at the present bias, chosen on the linear loop with the VCO's lag, with and without an added delay of 4 to 6 ns that stands for the transistors' weaker damping. 11 kohm, 7 pF and 1 pF (lower natural frequency, more phase margin) read 35.2 ps at tt and 37.0 ps at ss_cold on the transistors. 13 kohm, 5.5 pF and 0.9 pF (the fastest slowest mode without the added delay) read 41.2 ps at ss_cold. A lower loop gain, with M5 at 3 um (arms at 0.8 times), 14 kohm, 6 pF and 0.75 pF, read 37.1 ps at tt and 51.1 ps at ss_cold, with 29.8 and 35.1 ps in the model.
 
 With attempt 4 the transistors read, from the model's worst start and rotation for each preset sign (``signoff sim signoff/dulce.toml loop`` at the three corners):
 
@@ -126,6 +128,26 @@ ff_hot     13.8 and 13.8       20.1 and 20.1       21.3 and 21.6    164 ns
 =========  ==================  ==================  ===============  ===============
 
 The model's figures are those of the extracted run's own block parameters. There was no bit error in any run. The row is met at ff_hot, and missed at tt by 7 ps and at ss_cold by 3.6 ps on the extracted core, so ``dulce:spec:jitter`` stays in ``signoff/pending``. The transistors stay worse than the model after a cycle slip. At tt from the worst start (preset above), the transistors' swings follow the model's but 15 to 20 ns later, and a wander of about 30 ps peak to peak is left in the window, against about 17 ps in the model. At ss_cold with the extracted core's slower detector, one start of the model (preset below, 0.8945 UI, rotation 32) was still slipping at 300 ns, with the clock 3 to 6% slow, so its jitter has no value. The transistors at that start locked at 202 ns and read 33.6 ps. From the five starts of ``make model-compare`` at ss_cold the transistors read up to 42.0 ps (see the model against transistors below), so the model's worst start does not find the transistors' worst on the extracted core.
+
+Attempts 5 and 6 were each run once on the extracted core with ``signoff sim signoff/dulce.toml loop``, whose transistor runs start from the model's worst start and rotation for the candidate's own parameters. At tt every candidate started from the same two starts as attempt 4. The table gives the jitter of the presets above and below, and the worse lock and offset of the two.
+
+============================  =======  ================  ==============  ======  ======  =======
+Circuit                       Corner   Transistors (ps)  Model (ps)      Lock    Offset  Power
+============================  =======  ================  ==============  ======  ======  =======
+Attempt 4                     tt       37.0 and 20.6     25.1 and 23.8   175 ns  17 ps   3.26 mW
+Attempt 4                     ss_cold  33.1 and 33.6     26.0, no value  202 ns  70 ps   2.45 mW
+Attempt 4                     ff_hot   20.1 and 20.1     21.3 and 21.6   164 ns  2 ps    4.53 mW
+Pump x1.4, 8.2 k, 9 p, 1.5 p  tt       33.5 and 19.4     24.3 and 23.9   177 ns  27 ps   3.32 mW
+Pump x1.4, 8.2 k, 9 p, 1.5 p  ss_cold  32.0 and 35.9     31.9, no value  211 ns  87 ps   2.49 mW
+Pump x1.8, 6.3 k, 12 p, 2 p   tt       38.2 and 22.2     25.1 and 24.3   178 ns  4 ps    3.37 mW
+11 k, 7 p, 1 p                tt       35.2 and 21.2     25.4 and 25.3   182 ns  18 ps   3.26 mW
+11 k, 7 p, 1 p                ss_cold  33.7 and 37.0     24.0, no value  223 ns  71 ps   2.45 mW
+13 k, 5.5 p, 0.9 p            ss_cold  41.2 and 36.7     24.0, no value  193 ns  70 ps   2.45 mW
+Pump x0.8, 14 k, 6 p, 0.75 p  tt       37.1 and 25.1     29.8 and 31.6   182 ns  30 ps   3.24 mW
+Pump x0.8, 14 k, 6 p, 0.75 p  ss_cold  51.1 and 36.0     35.1, no value  200 ns  55 ps   2.43 mW
+============================  =======  ================  ==============  ======  ======  =======
+
+There was no bit error in any run. No candidate was better than attempt 4 at both tt and ss_cold, so the filter and the bias of attempt 4 stay. At ss_cold the sampling phase in the window follows the share of transitions among the previous 32 bits in all ten runs of attempts 4 to 6 (correlation 0.75 to 0.85 and 96 to 169 ps per unit of density, from the runs' waveforms), whatever the filter, the pump current, the start or the rotation. A straight-line fit of the phase against that share spans 30 to 35 ps of the window in nine of the ten runs, and 53 ps in the last. At tt the preset below shows no such dependence (correlation at most 0.32 in magnitude), and the model has none (10 ps settled at ss_cold). The slope did not fall with 1.4 times the pump current, so the charge behind it scales with that current, as an error of the detector's timing would, and a fixed leakage would not. The filter and the pump bias alone are therefore not expected to meet the row at ss_cold, which needs a change in the drawn detector or pump.
 
 Loop gain and ring spread
 -------------------------
