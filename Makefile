@@ -106,9 +106,16 @@ model: netlists layout
 offset-mismatch: netlists layout
 	signoff sim benches/crossings.toml core_offset --corner tt --samples 20 -j 2 --out build/signoff/offset_mismatch
 
-# trim procedure at the pins against the benches' codes, at tt, outside CI
+# trim procedure at the pins against the benches' codes, at 1.8 V and 27 C of each process, outside CI
+TRIM_CORNERS ?= tt ss_cold ff_hot
 trim-procedure: netlists layout
-	signoff sim benches/trim.toml trim --corner tt --out build/signoff/trim_procedure
+	@mkdir -p build/trim
+	@pids=""; for corner in $(TRIM_CORNERS); do \
+		echo "signoff sim benches/trim.toml trim --corner $$corner"; \
+		signoff sim benches/trim.toml trim --corner $$corner --out build/signoff/trim_procedure.$$corner \
+			> build/trim/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h "^trim " build/trim/*.log; exit $$status
 
 # clock skew over 20 mismatch samples at tt, outside CI
 .PHONY: skew-mismatch

@@ -37,6 +37,10 @@ PUMP_CODES = (4, 12)
 DELAY_CODES = (cdr.NOMINAL_CODE, 12)
 DELAY_TABLE = 4
 
+# The datasheet's step 3 adds this many codes to the asynchronous null. It is the null in lock less the
+# asynchronous null at tt, from this procedure's first run, and it holds more than FF1's setup offset.
+LOCK_OFFSET_CODES = 1.0
+
 # FF1 setup sweeps at 500 MHz, one data edge a clock period
 SETUP_FIRST = 10e-9
 SETUP_COARSE = [200e-12 - 20e-12 * index for index in range(21)]
@@ -269,6 +273,15 @@ def along(table, at, inverse=False):
     return low_value + (at - low) * (high_value - low_value) / (high - low)
 
 
+def lock_null(conditions, codes):
+    """The benches' null in lock as a fractional code, from the net charge with the clock at bit centre
+    at the codes about their choice. The runs that the delay search made are taken from the run store."""
+    phase = codes.notes["phase"]
+    charges = {code: cdr.core_point(conditions, f"delay_{code}", phase, code, codes.pump, True)[1]
+               for code in range(max(0, codes.delay - 1), min(CODES, codes.delay + 2))}
+    return zero_code(charges)
+
+
 # Procedure
 
 def procedure(conditions, pool):
@@ -335,14 +348,19 @@ def procedure(conditions, pool):
     steps = {code: pool.submit(data_delay, conditions, code, pump) for code in range(top - DELAY_TABLE, top + 1)}
     delays = {code: future.result() for code, future in steps.items()}
     corrected = along(delays, along(delays, null) - setup_mean, inverse=True)
-    delay = clamped(corrected, "the corrected delay null")
+    delay = clamped(null + LOCK_OFFSET_CODES, "the delay null with the lock offset")
     figures |= {f"data_delay_code{code}_ps": value * 1e12 for code, value in delays.items()}
-    figures |= {"delay_null": null, "delay_corrected": corrected, "setup_codes": null - corrected, "delay_code": delay}
-    print(f"  null at code {null:.2f}, less {null - corrected:.2f} codes of setup offset: delay code {delay}", flush=True)
+    figures |= {"delay_null": null, "setup_corrected": corrected, "setup_codes": null - corrected,
+                "delay_code_setup_rule": clamped(corrected, "the setup-corrected delay null"), "delay_code": delay}
+    print(f"  null at code {null:.2f}: delay code {delay} with the datasheet's {LOCK_OFFSET_CODES:+.1f} codes, "
+          f"and {figures['delay_code_setup_rule']} with {null - corrected:.2f} codes of setup offset taken off", flush=True)
 
-    # benches' own codes beside them
+    # benches' own codes beside them, and their null in lock
     codes = bench.result()
-    figures |= {"bench_band_code": codes.band, "bench_pump_code": codes.pump, "bench_delay_code": codes.delay}
+    locked = lock_null(conditions, codes)
+    figures |= {"bench_band_code": codes.band, "bench_pump_code": codes.pump, "bench_delay_code": codes.delay,
+                "bench_lock_null": locked, "lock_offset_codes": locked - null}
+    print(f"  benches' null in lock at code {locked:.2f}, {locked - null:+.2f} codes from the asynchronous null", flush=True)
     print(f"procedure: band {band}, pump {pump}, delay {delay}; benches: band {codes.band}, pump {codes.pump}, "
           f"delay {codes.delay}", flush=True)
     return figures
