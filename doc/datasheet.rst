@@ -99,7 +99,7 @@ Trim procedure
 Choose the three codes once per part, at 1.8 V and 27 C, with ``vctrl_test`` high and the control voltage forced through ``vctrl_pin``. Hold them on the static trim pins from then on, over supply and temperature.
 
 1. Band. Force 0.9 V on ``vctrl_pin`` and read the frequency of ``clock_out`` at each band code. Keep the band whose frequency lies nearest 500 MHz.
-2. Pump. Keep 0.9 V on ``vctrl_pin`` and drive ``data_in`` with PRBS7 at a rate near 200 Mb/s that is not a simple fraction of the clock (199.3 Mb/s, for example), so that the data edges meet every phase of the clock. Measure the mean current that the force supplies at ``vctrl_pin`` with the chosen band and with an adjacent band, at a few pump codes. A weight error gives a mean current that grows with the clock period, while the data-path delay gives one that does not, so the two readings agree at the code where the weights balance. Interpolate that code from the difference of the readings, which is linear in the code.
-3. Delay. With the same set-up, the chosen band and the pump code of step 2, find the delay code at which the mean current is zero. With data that is not locked to the clock, data that arrives within the sampling flip-flop's setup time waits one more period, so this null lies later than the null in lock by the setup offset. Subtract the setup offset, 21 ps at tt or about two codes of the delay line's 10.3 ps step near its null, from the code found. The offset is the mean of FF1's setup time for rising data (-18.9 ps) and for falling data (+61.2 ps), simulated on the schematic detector at 1.8 V and 27 C.
+2. Pump. Keep 0.9 V on ``vctrl_pin`` and drive ``data_in`` with a 1010 pattern near 200 Mb/s that is not locked to ``clock_out``, so that over the averaging time the data edges meet every phase of the clock evenly. Measure the mean current that the force supplies at ``vctrl_pin`` and divide it by the transition rate, which gives the charge of one transition. Take this reading with the chosen band and with the adjacent band nearer 500 MHz, at pump codes 4 and 12. A weight error gives a charge that grows with the clock period, while the data-path delay gives one that does not, so the two readings agree at the code where the weights balance. Interpolate that code from the difference of the readings, which is linear in the code, then read the two codes on either side of it and interpolate again.
+3. Delay. With the same set-up, the chosen band and the pump code of step 2, read the charge at delay codes 8 and 12 and then at the two codes on either side of the interpolated zero, and interpolate the code at which the charge is zero. Add 1.0 code to it and take the nearest code. With data that is not locked to the clock, this null lies one code before the null in lock at tt (simulated on the extracted core at 1.8 V and 27 C).
 
 These steps were simulated once at tt on the schematic core and compared with the codes that the benches choose directly on the blocks. The band agreed. The pump step is weak, because the two readings differ by only tens of nA over the whole code range, and it pointed about three codes above the benches' code. The design notes give the run. The pump step is therefore provisional.

@@ -98,6 +98,9 @@ Run time of the pump search
 Run time of the whole loop
    With a 4 ps limit on the time step, 60 ns of the whole loop took 4 minutes, which projects to 38 minutes for the 570 ns run. The limit is now 20 ps, and the time step is set by the edges themselves. On the VCO alone at 0.9 V the frequency moved by 0.03 MHz against the 4 ps run, and the spread of its periods was 0.24 ps.
 
+Trapezoidal ringing in the whole loop
+   With the trapezoidal rule, the supply current of the loop with the extracted core changed direction from one time point to the next at 7596 of its 29342 points (``loop`` bench, tt, the model's worst start, preset above), which is the rule's ringing on stiff nodes, here the small wiring capacitances of the extracted core. That start lies beside a cycle slip, and its jitter followed the time-step limit: 37.0 ps at 20 ps, 16.4 ps at 10 ps and 28.5 ps at 5 ps. With Gear's method at 20 ps it read 14.4 ps, with 234 such points. Away from a slip the two methods agreed within 2.5 ps (tt preset below 20.6 and 20.8 ps, ss_cold preset above 33.1 and 31.9 ps, ss_cold preset below 33.6 and 35.6 ps, ff_hot preset above 20.1 and 17.8 ps, trapezoidal first). Every transient deck now integrates with Gear's method, which takes the same CPU time and moved the VCO's frequency by 0.02%. The decks also save only the vectors that they write, which cut the loop's CPU time by 9% with the same output.
+
 Loop dynamics
 -------------
 
@@ -147,7 +150,10 @@ Pump x0.8, 14 k, 6 p, 0.75 p  tt       37.1 and 25.1     29.8 and 31.6   182 ns 
 Pump x0.8, 14 k, 6 p, 0.75 p  ss_cold  51.1 and 36.0     35.1, no value  200 ns  55 ps   2.43 mW
 ============================  =======  ================  ==============  ======  ======  =======
 
-There was no bit error in any run. No candidate was better than attempt 4 at both tt and ss_cold, so the filter and the bias of attempt 4 stay. At ss_cold the sampling phase in the window follows the share of transitions among the previous 32 bits in all ten runs of attempts 4 to 6 (correlation 0.75 to 0.85 and 96 to 169 ps per unit of density, from the runs' waveforms), whatever the filter, the pump current, the start or the rotation. A straight-line fit of the phase against that share spans 30 to 35 ps of the window in nine of the ten runs, and 53 ps in the last. At tt the preset below shows no such dependence (correlation at most 0.32 in magnitude), and the model has none (10 ps settled at ss_cold). The slope did not fall with 1.4 times the pump current, so the charge behind it scales with that current, as an error of the detector's timing would, and a fixed leakage would not. The filter and the pump bias alone are therefore not expected to meet the row at ss_cold, which needs a change in the drawn detector or pump.
+There was no bit error in any run. No candidate was better than attempt 4 at both tt and ss_cold, so the filter and the bias of attempt 4 stay. At ss_cold the sampling phase in the window follows the share of transitions among the previous 32 bits in all ten runs of attempts 4 to 6 (correlation 0.75 to 0.85 and 96 to 169 ps per unit of density, from the runs' waveforms), whatever the filter, the pump current, the start or the rotation. A straight-line fit of the phase against that share spans 30 to 35 ps of the window in nine of the ten runs, and 53 ps in the last. At tt the preset below shows no such dependence (correlation at most 0.32 in magnitude), and the model has none (10 ps settled at ss_cold). The slope did not fall with 1.4 times the pump current, so the charge behind it scales with that current, as an error of the detector's timing would, and a fixed leakage would not. The filter and the pump bias alone are therefore not expected to meet the row at ss_cold, which needs a change in the drawn detector or pump. These runs used the trapezoidal rule (see the note on its ringing under Benches).
+
+Cause of the pattern wander
+   A run of the extracted core alone at ss_cold, with a 500 MHz bench clock, vctrl forced at 0.95 V, PRBS7 and the ``loop`` bench's trim codes, gave the width of each XOR pulse at the pump's inputs, transition by transition (hand run of ``benches/decks/procedure.sp`` with more nets written, Gear's method). XOR1 lasted about 1145 ps after the data edges of one polarity and 955 ps after the other, and XOR3 between 1064 and 1159 ps, depending on the bits before it. The pump's bias lines had not recovered 2 ns after a transition (vbnc 19 mV low, the sink's node 9 mV low). The charge of a transition is therefore zero on average but alternates with the data's polarity, by about a source arm's current times 80 ps (1.5 fC at ss_cold). That charge reaches C1 through R and moves the VCO's phase by Kvco·R·Q, which is of the order of 10 ps at tt and ss_cold, and the loop takes it back only over its own time constant, so the phase follows the pattern as the correlation above shows. The widths come from the XORs, whose delay from a rising input differs from that from a falling one by up to 120 ps (XOR2 from q1: 276 and 399 ps at tt), because their output inverters drive the pump's switches and 10 fF of wiring. The next step is a detector whose XOR pulses keep their width for both data polarities, for example outputs buffered with equal rise and fall times, and pump bias lines that settle within a bit. Both change the drawn core, and neither was made here.
 
 Loop gain and ring spread
 -------------------------
