@@ -98,6 +98,12 @@ Run time of the pump search
 Run time of the whole loop
    With a 4 ps limit on the time step, 60 ns of the whole loop took 4 minutes, which projects to 38 minutes for the 570 ns run. The limit is now 20 ps, and the time step is set by the edges themselves. On the VCO alone at 0.9 V the frequency moved by 0.03 MHz against the 4 ps run, and the spread of its periods was 0.24 ps.
 
+CI run time
+   The last ``.ci/run`` before the following changes took 217.2 CPU-minutes. The ``vco`` bench now runs the VCO with its bias and lumped clock loads instead of the whole CDR, 16 CPU-seconds at tt against about 300, with its frequencies within 0.2% of the whole CDR's. The model's VCO rows moved to a short ``model_vco`` bench, so the planted VCO fault reruns about 125 CPU-seconds a corner instead of the whole model bench. The command benches share identical ngspice runs through a store keyed by the digest of their inputs, so the ``model`` bench fell from 1080 to 146 CPU-seconds over the three corners, and the faults from 640 to 269 s of wall time. Gear's method costs 16% more than the trapezoidal rule on the whole loop (a 100 ns hand run, 135 against 116 CPU-seconds). The CI run of commit 46a94f8 took 206.7 CPU-minutes in 38 minutes on a machine that also ran other work, and the ``loop`` bench alone took 133 of them (8006 CPU-seconds over the three corners). The budget of 150 therefore cannot be met while the ``loop`` bench makes three whole-loop transistor runs of the extracted core at each corner, and it stays open in ``signoff/pending``.
+
+Band chosen by the ``vco`` bench at ss_cold
+   At 1.8 V and 27 C of the ss process, bands 2 and 3 lie about the same distance from 500 MHz at vctrl 0.9 V. The ``vco`` bench read 483.0 and 515.5 MHz and kept band 3, while the trim of the ``loop`` bench read 484.3 and 516.7 MHz and kept band 2, because the two decks count their periods from different times after the start. Both bands meet the VCO rows at ss_cold.
+
 Trapezoidal ringing in the whole loop
    With the trapezoidal rule, the supply current of the loop with the extracted core changed direction from one time point to the next at 7596 of its 29342 points (``loop`` bench, tt, the model's worst start, preset above), which is the rule's ringing on stiff nodes, here the small wiring capacitances of the extracted core. That start lies beside a cycle slip, and its jitter followed the time-step limit: 37.0 ps at 20 ps, 16.4 ps at 10 ps and 28.5 ps at 5 ps. With Gear's method at 20 ps it read 14.4 ps, with 234 such points. Away from a slip the two methods agreed within 2.5 ps (tt preset below 20.6 and 20.8 ps, ss_cold preset above 33.1 and 31.9 ps, ss_cold preset below 33.6 and 35.6 ps, ff_hot preset above 20.1 and 17.8 ps, trapezoidal first). Every transient deck now integrates with Gear's method, which takes the same CPU time and moved the VCO's frequency by 0.02%. The decks also save only the vectors that they write, which cut the loop's CPU time by 9% with the same output.
 
@@ -154,6 +160,18 @@ There was no bit error in any run. No candidate was better than attempt 4 at bot
 
 Cause of the pattern wander
    A run of the extracted core alone at ss_cold, with a 500 MHz bench clock, vctrl forced at 0.95 V, PRBS7 and the ``loop`` bench's trim codes, gave the width of each XOR pulse at the pump's inputs, transition by transition (hand run of ``benches/decks/procedure.sp`` with more nets written, Gear's method). XOR1 lasted about 1145 ps after the data edges of one polarity and 955 ps after the other, and XOR3 between 1064 and 1159 ps, depending on the bits before it. The pump's bias lines had not recovered 2 ns after a transition (vbnc 19 mV low, the sink's node 9 mV low). The charge of a transition is therefore zero on average but alternates with the data's polarity, by about a source arm's current times 80 ps (1.5 fC at ss_cold). That charge reaches C1 through R and moves the VCO's phase by Kvco·R·Q, which is of the order of 10 ps at tt and ss_cold, and the loop takes it back only over its own time constant, so the phase follows the pattern as the correlation above shows. The widths come from the XORs, whose delay from a rising input differs from that from a falling one by up to 120 ps (XOR2 from q1: 276 and 399 ps at tt), because their output inverters drive the pump's switches and 10 fF of wiring. The next step is a detector whose XOR pulses keep their width for both data polarities, for example outputs buffered with equal rise and fall times, and pump bias lines that settle within a bit. Both change the drawn core, and neither was made here.
+
+With every deck on Gear's method (see the note on trapezoidal ringing under Benches), the CI run of commit 46a94f8 read, from the model's worst start and rotation for each preset sign on the extracted core:
+
+=========  ==================  ===============  ===============  ===========
+Corner     Transistors (ps)    Model (ps)       Lock             Offset
+=========  ==================  ===============  ===============  ===========
+tt         36.6 and 17.9       25.1 and 23.9    181 and 169 ns   11 and 15 ps
+ss_cold    37.5 and 41.3       27.7, no value   190 and 175 ns   71 and 56 ps
+ff_hot     19.8 and 18.3       21.2 and 21.5    158 and 165 ns   -3 and -3 ps
+=========  ==================  ===============  ===============  ===========
+
+The presets are above and below, in that order. There was no bit error. The row is met at ff_hot and missed at tt and ss_cold, and it stays in ``signoff/pending``. At tt the preset above starts beside a cycle slip again, where the figure is not stable against small changes of the run (14.4 to 37.0 ps in the hand runs of the note on ringing). At ss_cold both presets miss, by the pattern wander described above.
 
 Loop gain and ring spread
 -------------------------
@@ -389,4 +407,20 @@ The 16 leaf cells were first kept as device lists from which a script wrote the 
 Trim procedure at the pins
 --------------------------
 
-The datasheet's procedure was simulated once at tt, 1.8 V and 27 C, on the schematic core with its bias block, by a script (``benches/trim_procedure.py``) that was written against the benches' earlier deck builder and was not merged after the decks moved to ``benches/decks``. Step 1 ran the whole ``dulce_cdr`` at its pins with vctrl forced to 0.9 V through the test switch and read 424.2, 473.5, 516.2 and 554.1 MHz for bands 0 to 3, so it chose band 2, as the bench's band search does. Steps 2 and 3 ran the core with bench clocks at the band 2 and band 1 frequencies and PRBS7 at 199.5 Mb/s for 1.24 us, whose 127 transitions met every eighth of the clock period 12 to 19 times. At pump codes 4 and 12 the force currents read -254 and +274 nA in band 2 and -290 and +285 nA in band 1, so the difference of the two readings moves by only tens of nA over the whole code range and is easily shifted by the delay path's own current. The procedure picked code 11, three codes above the bench's code 8, so the pump step is weak and is marked provisional in the datasheet. FF1's setup time at its pins was -18.9 ps for rising data and +61.2 ps for falling data (21.1 ps mean), and the delay line's step near its null was 10.3 ps, so the delay step's correction is about two codes. The delay step's null was not completed in this run, so the offset row was not taken at the procedure's code. This stays open in ``signoff/pending`` as ``trim_procedure``.
+``make trim-procedure`` runs the datasheet's procedure (``benches/trim_procedure.py`` through ``benches/trim.toml``) outside CI, at 1.8 V and 27 C of each process corner, on the extracted core, beside the benches' own searches in the same run. Step 1 runs the whole ``dulce_cdr`` with vctrl forced to 0.9 V through its test switch. Steps 2 and 3 run the core with a bench clock at the frequency that step 1 read for the band, and a 1010 pattern whose rising edges come 5 + 1/64 clock periods apart (about 206 Mb/s in band 2). A tester averages the vctrl current over millions of transitions, so its data edges meet every phase of the clock evenly. A run holds 128 transitions, so each edge is placed half a phase step from FF1's setup point of its own direction, which gives the same mean wait for the capturing edge as evenly spread phases (known-answer test in ``tests/test_trim_procedure.py``). FF1's setup point comes from two sweeps at 500 MHz at the start of the run. Each reading is the mean force current over one whole repetition of the stimulus, divided by the transition rate. The script reports the delay code with the datasheet's lock offset of 1.0 code, and with FF1's setup offset taken off instead.
+
+The run at tt with Gear's method gave:
+
+=====  ================================================  ==============
+Code   Procedure                                         Benches
+=====  ================================================  ==============
+Band   2 (424.2, 473.1, 515.5 and 553.0 MHz)             2
+Pump   8 (zero at 7.83)                                  7
+Delay  10 (null at 9.22, plus 1.0 code)                  11
+=====  ================================================  ==============
+
+The band agrees. The pump step's difference between bands 2 and 1 moves from -0.228 fC at code 4 to +0.248 fC at code 12, 0.06 fC a code, and its zero lies at 7.83, so it rounds to the code above the benches' choice, whose sink is nearest twice the mean source at 0.9 V (2.0115 at code 7). An earlier version of this step, with PRBS7 whose 127 transitions spread unevenly over the clock period, pointed three codes high on the schematic core, and a first run of the present script with the trapezoidal rule gave the benches' code 7 (zero at 7.45).
+
+The delay step was interpolated between codes 9 and 12, because the script takes one bracketing step only. FF1's setup time at its pins is -17.4 ps for rising data and +85.1 ps for falling data (33.8 ps mean), so by the setup offset alone the asynchronous null would lie 2.2 codes after the null in lock. It lies before it instead: the benches' null in lock is at 11.20 at pump code 7 and at 10.48 at pump code 8 (three hand runs of the delay deck at the bench's clock phase), 1.3 codes after the asynchronous null at the same pump code. In the trapezoidal run at pump code 7 the two nulls were 10.10 and 11.12, which set the datasheet's offset of 1.0 code. At the same delay code the charge of a transition with asynchronous data was 0.82 to 0.87 fC lower than with the clock at bit centre (codes 10 and 12 of that run), and a straight-line fit of the charge against each transition's wait for its capturing edge left residuals of up to 1.2 fC, high in the middle of the period and low at its ends. The charge therefore does not grow in proportion to the wait, and the mean over all phases is not the charge at the mean wait. The setup offset alone gives code 7, four codes early.
+
+With the procedure's codes (band 2, pump 8, delay 10) the transistor loop at tt, run from the ``loop`` bench's start for the preset below, locked at 155 ns with no bit error, and its sampling edge sat 7.7 ps from bit centre with 21.9 ps of jitter, against 15.0 and 17.9 ps with the benches' codes (hand run of the CI run's ``loop_below`` deck with the codes changed). The procedure was also started at ss_cold and ff_hot. Their pump steps chose code 8 (zero at 7.60) and code 7 (zero at 6.98), one code above the benches' 7 and 6.
