@@ -102,4 +102,4 @@ Choose the three codes once per part, at 1.8 V and 27 C, with ``vctrl_test`` hig
 2. Pump. Keep 0.9 V on ``vctrl_pin`` and drive ``data_in`` with a 1010 pattern near 200 Mb/s that is not locked to ``clock_out``, so that over the averaging time the data edges meet every phase of the clock evenly. Measure the mean current that the force supplies at ``vctrl_pin`` and divide it by the transition rate, which gives the charge of one transition. Take this reading with the chosen band and with the adjacent band nearer 500 MHz, at pump codes 4 and 12. A weight error gives a charge that grows with the clock period, while the data-path delay gives one that does not, so the two readings agree at the code where the weights balance. Interpolate that code from the difference of the readings, which is linear in the code, then read the two codes on either side of it and interpolate again.
 3. Delay. With the same set-up, the chosen band and the pump code of step 2, read the charge at delay codes 8 and 12 and then at the two codes on either side of the interpolated zero, and interpolate the code at which the charge is zero. Add 1.0 code to it and take the nearest code. With data that is not locked to the clock, this null lies 1.0 to 1.3 codes before the null in lock (simulated on the extracted core at 1.8 V and 27 C of the tt process). FF1's setup offset, 33.8 ps as the mean of -17.4 ps for rising data and +85.1 ps for falling data, would put it 2.2 codes after the null in lock, but the pump's charge does not grow in proportion to the wait for the sampling edge, so the setup offset alone does not give the correction.
 
-These steps were simulated at 1.8 V and 27 C of the tt process on the extracted core (``make trim-procedure``) and compared with the codes that the benches choose on the blocks. The procedure chose band 2, pump code 8 and delay code 10, and the benches band 2, pump code 7 and delay code 11. The pump step's zero lies at code 7.83, and at pump code 8 the benches' own null in lock lies at delay code 10.48, so the two sets of codes are consistent with each other. With the procedure's codes the loop's sampling edge sits 7.7 ps from bit centre at tt (one ``loop`` deck run from the start of the preset below), against 15.0 ps with the benches' codes. The design notes give the runs.
+These steps were simulated at 1.8 V and 27 C of the tt process on the extracted core (``make trim-procedure``) and compared with the codes that the benches choose on the blocks. The procedure chose band 2, pump code 8 and delay code 10, and the benches band 2, pump code 7 and delay code 11. The pump step's zero lies at code 7.83, and at pump code 8 the benches' own null in lock lies at delay code 10.48, so the two sets of codes are consistent with each other. With the procedure's codes the loop's sampling edge sits 7.7 ps from bit centre at tt (one ``loop`` deck run from the start of the preset below), against 15.0 ps with the benches' codes. At the ss and ff processes the procedure chose band 2, pump 8 and delay 10, and band 1, pump 7 and delay 12, against the benches' 2, 7 and 11, and 1, 6 and 12. The design notes give the runs.

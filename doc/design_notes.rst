@@ -128,13 +128,13 @@ Attempts
 
 With attempt 4 the transistors read, from the model's worst start and rotation for each preset sign (``signoff sim signoff/dulce.toml loop`` at the three corners):
 
-=========  ==================  ==================  ===============  ===============
-Corner     Schematic core (ps) Extracted core (ps) Model (ps)       Lock, extracted
-=========  ==================  ==================  ===============  ===============
-tt         33.9 and 19.9       37.0 and 20.6       25.1 and 23.8    175 ns
-ss_cold    27.9 and 13.4       33.1 and 33.6       26.0, no value   202 ns
-ff_hot     13.8 and 13.8       20.1 and 20.1       21.3 and 21.6    164 ns
-=========  ==================  ==================  ===============  ===============
+=======  ===================  ===================  ==============  ===============
+Corner   Schematic core (ps)  Extracted core (ps)  Model (ps)      Lock, extracted
+=======  ===================  ===================  ==============  ===============
+tt       33.9 and 19.9        37.0 and 20.6        25.1 and 23.8   175 ns
+ss_cold  27.9 and 13.4        33.1 and 33.6        26.0, no value  202 ns
+ff_hot   13.8 and 13.8        20.1 and 20.1        21.3 and 21.6   164 ns
+=======  ===================  ===================  ==============  ===============
 
 The model's figures are those of the extracted run's own block parameters. There was no bit error in any run. The row is met at ff_hot, and missed at tt by 7 ps and at ss_cold by 3.6 ps on the extracted core, so ``dulce:spec:jitter`` stays in ``signoff/pending``. The transistors stay worse than the model after a cycle slip. At tt from the worst start (preset above), the transistors' swings follow the model's but 15 to 20 ns later, and a wander of about 30 ps peak to peak is left in the window, against about 17 ps in the model. At ss_cold with the extracted core's slower detector, one start of the model (preset below, 0.8945 UI, rotation 32) was still slipping at 300 ns, with the clock 3 to 6% slow, so its jitter has no value. The transistors at that start locked at 202 ns and read 33.6 ps. From the five starts of ``make model-compare`` at ss_cold the transistors read up to 42.0 ps (see the model against transistors below), so the model's worst start does not find the transistors' worst on the extracted core.
 
@@ -380,15 +380,15 @@ The locked vctrl agrees within 1.7 mV at every corner (``vctrl_error_mv``), beca
 
 ``make model-compare`` runs the transistor loop at ss_cold from five starts beside the model at the same start, with the model's parameters from the same bench's block runs (the filter of attempt 4, the lag in the model, the extracted core):
 
-=============  ===================  ==============  ================  ===========  ==============
-Start, preset  Transistors (ps)     Model (ps)      Lock, transistors Lock, model  Offset, T and M
-=============  ===================  ==============  ================  ===========  ==============
-0.00, above    42.0                 15.5            182 ns            173 ns       68 and 348 ps
-0.25, below    34.0                 12.7            106 ns            114 ns       70 and 350 ps
-0.50, above    30.1                 12.7            141 ns            185 ns       71 and 350 ps
-0.75, below    30.2                 16.7            185 ns            195 ns       73 and 352 ps
-0.95, below    31.2                 18.9            198 ns            204 ns       75 and 353 ps
-=============  ===================  ==============  ================  ===========  ==============
+=============  ================  ==========  =================  ===========  ===============
+Start, preset  Transistors (ps)  Model (ps)  Lock, transistors  Lock, model  Offset, T and M
+=============  ================  ==========  =================  ===========  ===============
+0.00, above    42.0              15.5        182 ns             173 ns       68 and 348 ps
+0.25, below    34.0              12.7        106 ns             114 ns       70 and 350 ps
+0.50, above    30.1              12.7        141 ns             185 ns       71 and 350 ps
+0.75, below    30.2              16.7        185 ns             195 ns       73 and 352 ps
+0.95, below    31.2              18.9        198 ns             204 ns       75 and 353 ps
+=============  ================  ==========  =================  ===========  ===============
 
 The locked vctrl agrees within 1 mV, and so does the lock time within about 40 ns, but the transistors' jitter is 12 to 27 ps higher at every start, and the model's sampling edge sits 280 ps later than the transistors'. With the extracted core the model's offset error grew from 46 to 94 ps to about 280 ps at ss_cold and 210 ps at tt, so its starts no longer map onto the transistors' and its worst start is not the transistors' worst (42.0 ps here against 33.6 ps at the ``loop`` bench's start). The cause is in the model's detector, whose delays are measured as single numbers per path and lack the XORs' input-dependent delays and the pump switches' response. It stays open in ``signoff/pending`` as ``model_offset``.
 
@@ -423,4 +423,14 @@ The band agrees. The pump step's difference between bands 2 and 1 moves from -0.
 
 The delay step was interpolated between codes 9 and 12, because the script takes one bracketing step only. FF1's setup time at its pins is -17.4 ps for rising data and +85.1 ps for falling data (33.8 ps mean), so by the setup offset alone the asynchronous null would lie 2.2 codes after the null in lock. It lies before it instead: the benches' null in lock is at 11.20 at pump code 7 and at 10.48 at pump code 8 (three hand runs of the delay deck at the bench's clock phase), 1.3 codes after the asynchronous null at the same pump code. In the trapezoidal run at pump code 7 the two nulls were 10.10 and 11.12, which set the datasheet's offset of 1.0 code. At the same delay code the charge of a transition with asynchronous data was 0.82 to 0.87 fC lower than with the clock at bit centre (codes 10 and 12 of that run), and a straight-line fit of the charge against each transition's wait for its capturing edge left residuals of up to 1.2 fC, high in the middle of the period and low at its ends. The charge therefore does not grow in proportion to the wait, and the mean over all phases is not the charge at the mean wait. The setup offset alone gives code 7, four codes early.
 
-With the procedure's codes (band 2, pump 8, delay 10) the transistor loop at tt, run from the ``loop`` bench's start for the preset below, locked at 155 ns with no bit error, and its sampling edge sat 7.7 ps from bit centre with 21.9 ps of jitter, against 15.0 and 17.9 ps with the benches' codes (hand run of the CI run's ``loop_below`` deck with the codes changed). The procedure was also started at ss_cold and ff_hot. Their pump steps chose code 8 (zero at 7.60) and code 7 (zero at 6.98), one code above the benches' 7 and 6.
+With the procedure's codes (band 2, pump 8, delay 10) the transistor loop at tt, run from the ``loop`` bench's start for the preset below, locked at 155 ns with no bit error, and its sampling edge sat 7.7 ps from bit centre with 21.9 ps of jitter, against 15.0 and 17.9 ps with the benches' codes (hand run of the CI run's ``loop_below`` deck with the codes changed). The same target at 1.8 V and 27 C of the ss and ff processes gave:
+
+=======  =============================  ===========================  =========  ===============================
+Process  Procedure (band, pump, delay)  Benches (band, pump, delay)  Pump zero  Nulls, asynchronous and in lock
+=======  =============================  ===========================  =========  ===============================
+tt       2, 8, 10                       2, 7, 11                     7.83       9.22 and 11.20
+ss       2, 8, 10                       2, 7, 11                     7.60       9.47 and 11.22
+ff       1, 7, 12                       1, 6, 12                     6.98       10.63 and 12.14
+=======  =============================  ===========================  =========  ===============================
+
+The benches' null in lock is taken at their own pump code. The band agrees at every process. The pump step lands one code above the benches' search at every process, which balances the sink against twice the mean source in steady current at 0.9 V, while the procedure balances the charge of whole transitions. A pump code one higher moves the null in lock down by about 0.7 code (tt), so the delay codes follow the pump codes. The loop was run at the procedure's codes at tt only, so the offset row at the procedure's codes is known there alone.
