@@ -57,7 +57,7 @@ It builds the netlists, chooses the trim codes and simulates the whole loop at t
 make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its run on a clean clone of commit 46a94f8 took 38 minutes and 206.7 CPU-minutes on 8 cores shared with other work, over the budget of 150. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
+CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its run on a clean clone of commit 46a94f8 took 38 minutes and 206.7 CPU-minutes on 8 cores shared with other work, and a run of commit e689c0f, with the same code, took 28 minutes and 187.0 CPU-minutes on the same machine otherwise idle. Both are over the budget of 150. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
 
 ## Tools
 
