@@ -101,6 +101,9 @@ Run time of the whole loop
 CI run time
    The last ``.ci/run`` before the following changes took 217.2 CPU-minutes. The ``vco`` bench now runs the VCO with its bias and lumped clock loads instead of the whole CDR, 16 CPU-seconds at tt against about 300, with its frequencies within 0.2% of the whole CDR's. The model's VCO rows moved to a short ``model_vco`` bench, so the planted VCO fault reruns about 125 CPU-seconds a corner instead of the whole model bench. The command benches share identical ngspice runs through a store keyed by the digest of their inputs, so the ``model`` bench fell from 1080 to 146 CPU-seconds over the three corners, and the faults from 640 to 269 s of wall time. Gear's method costs 16% more than the trapezoidal rule on the whole loop (a 100 ns hand run, 135 against 116 CPU-seconds). The CI run of commit 46a94f8 took 206.7 CPU-minutes in 38 minutes on a machine that also ran other work, and the ``loop`` bench alone took 133 of them (8006 CPU-seconds over the three corners). The run of commit e689c0f, with the same code on the same machine otherwise idle, took 187.0 CPU-minutes in 28 minutes. The budget of 150 therefore cannot be met while the ``loop`` bench makes three whole-loop transistor runs of the extracted core at each corner, and it stays open in ``signoff/pending``.
 
+Run store missed repeated runs
+   The first version of the run store took its digest over every file in a run's folder, outputs included, so a run repeated in the same folder never matched its stored copy. Its unit tests (``tests/test_cdr.py``) found this before any bench used it. The digest now covers the deck, ``settings.sp`` and the included files alone, with the header and netlist read by content and their comment lines, which name the bench, left out.
+
 Band chosen by the ``vco`` bench at ss_cold
    At 1.8 V and 27 C of the ss process, bands 2 and 3 lie about the same distance from 500 MHz at vctrl 0.9 V. The ``vco`` bench read 483.0 and 515.5 MHz and kept band 3, while the trim of the ``loop`` bench read 484.3 and 516.7 MHz and kept band 2, because the two decks count their periods from different times after the start. Both bands meet the VCO rows at ss_cold.
 
