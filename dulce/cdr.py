@@ -1,7 +1,5 @@
 """Trim searches and whole-loop runs of the CDR."""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -28,10 +26,6 @@ LEAD = 16e-9
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "decks"
-
-# Benches at the same corner run the same trim and block decks. Each run is kept under the digest of
-# everything it reads, and a bench that asks for the same run again takes the stored outputs.
-RUNS = ROOT / "build" / "spice_runs"
 
 # Probes in the core are named as in its extracted netlist, which is flat: the detector's net xdet/n is xdet_n.
 CLOCK_NODE = "xcdr.xcore.xdet_sample_clock"
@@ -86,57 +80,16 @@ class Conditions:
         return folder
 
     def simulate(self, deck, name, sources="", parameters=None, variables=None, trim=False, folder=None, files=None):
-        """Run a deck at the corner, or at 1.8 V and 27 C of the same process for a trim search, and return its log.
-
-        A run whose inputs match one already made, by this bench or another, takes that run's outputs."""
+        """Run a deck at the corner, or at 1.8 V and 27 C of the same process for a trim search, and return its log."""
         folder = self.prepare(deck, name, sources, parameters, variables, trim, folder, files)
-        inputs = [deck, "settings.sp", *(files or {})]
-        stored = RUNS / self.digest(folder, inputs)
-        stored.parent.mkdir(parents=True, exist_ok=True)
-        with open(f"{stored}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if stored.is_dir():
-                print(f"  ngspice {name}/{deck}: outputs of an earlier run with the same inputs", flush=True)
-                for path in stored.iterdir():
-                    shutil.copyfile(path, folder / path.name)
-                return (folder / f"{Path(deck).stem}.log").read_text()
-
-            print(f"  ngspice {name}/{deck}", flush=True)
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-            log = done.stdout + done.stderr
-            (folder / f"{Path(deck).stem}.log").write_text(log)
-            bad = [line.strip() for line in log.splitlines() if spice.ERRORS.search(line) and "measure" not in line.lower()]
-            if done.returncode != 0 or bad:
-                raise spice.SimulationError(f"{folder / deck}: {bad[0] if bad else f'exit code {done.returncode}'}")
-
-            # store the outputs under a temporary name, then rename it in one step
-            partial = stored.with_suffix(".partial")
-            shutil.rmtree(partial, ignore_errors=True)
-            partial.mkdir()
-            for path in folder.iterdir():
-                if path.name not in inputs:
-                    shutil.copyfile(path, partial / path.name)
-            partial.rename(stored)
+        print(f"  ngspice {name}/{deck}", flush=True)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{Path(deck).stem}.log").write_text(log)
+        bad = [line.strip() for line in log.splitlines() if spice.ERRORS.search(line) and "measure" not in line.lower()]
+        if done.returncode != 0 or bad:
+            raise spice.SimulationError(f"{folder / deck}: {bad[0] if bad else f'exit code {done.returncode}'}")
         return log
-
-    def digest(self, folder, inputs):
-        """Digest of a prepared run: its deck, settings and files, with the header and netlist read through
-        their paths, and the project's SPICE sources that the deck reaches through the sourcepath."""
-        digest = hashlib.sha256()
-        for path in sorted(folder / name for name in inputs):
-            text = path.read_bytes()
-            for included in (self.header, self.netlist):
-                text = text.replace(included.encode(), source_digest(included).encode())
-            digest.update(path.name.encode() + b"\0" + text + b"\0")
-        for path in sorted((ROOT / "spice").glob("*.spice")):
-            digest.update(path.read_bytes() + b"\0")
-        return digest.hexdigest()
-
-
-def source_digest(path):
-    """Digest of a SPICE file without its comment lines, which name the bench that wrote it."""
-    lines = [line for line in Path(path).read_bytes().splitlines() if not line.startswith(b"*")]
-    return hashlib.sha256(b"\n".join(lines)).hexdigest()
 
 
 def flat_core(netlist):

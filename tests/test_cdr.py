@@ -8,6 +8,7 @@ import pytest
 
 from dulce import cdr
 from dulce.prbs import prbs7
+from dulce.spice import SimulationError
 from dulce.waveform import MeasureError
 
 PERIOD = cdr.PERIOD
@@ -502,7 +503,7 @@ def test_null_offset_refuses_a_charge_that_falls_with_offset(monkeypatch):
         cdr.null_offset(cdr.Conditions(1.8, 27.0, Path(".")), 8, 8, 1e-9, "test")
 
 
-DIVIDER = """Divider for the run store
+DIVIDER = """Divider
 .include settings.sp
 r1 top out 1k
 r2 out 0 {lower}
@@ -520,7 +521,6 @@ def divider(tmp_path, monkeypatch):
     decks.mkdir()
     (decks / "divider.sp").write_text(DIVIDER)
     monkeypatch.setattr(cdr, "DECKS", decks)
-    monkeypatch.setattr(cdr, "RUNS", tmp_path / "runs")
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text(f"* {name} of one bench\n")
     return cdr.Conditions(1.8, 27.0, tmp_path / "bench", str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"))
@@ -531,24 +531,15 @@ def divider_output(conditions, name, lower):
     return (conditions.folder / name / "divider.txt").read_text()
 
 
-def test_same_inputs_take_the_stored_run(divider, capsys):
+def test_a_repeated_run_simulates_again(divider, tmp_path, capsys):
     first = divider_output(divider, "first", "1k")
     assert "9.00000000e-01" in first
     (divider.folder / "first" / "divider.txt").unlink()
     assert divider_output(divider, "first", "1k") == first
-    assert "outputs of an earlier run" in capsys.readouterr().out
+    assert capsys.readouterr().out.count("ngspice first/divider.sp") == 2
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bench", "cells.spice", "decks", "header.spice"]
 
 
-def test_another_bench_comment_still_takes_the_stored_run(divider, tmp_path, capsys):
-    divider_output(divider, "first", "1k")
-    (tmp_path / "cells.spice").write_text("* cells.spice of another bench\n")
-    divider_output(divider, "first", "1k")
-    assert "outputs of an earlier run" in capsys.readouterr().out
-
-
-def test_changed_input_runs_again(divider, tmp_path, capsys):
-    divider_output(divider, "first", "1k")
-    assert "6.00000000e-01" in divider_output(divider, "second", "500")
-    (tmp_path / "cells.spice").write_text("r3 out 0 1meg\n")
-    divider_output(divider, "first", "1k")
-    assert "outputs of an earlier run" not in capsys.readouterr().out
+def test_a_failed_run_raises(divider):
+    with pytest.raises(SimulationError):
+        divider_output(divider, "broken", "{missing}")
