@@ -7,29 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dulce.measure import crossings  # noqa: E402
+from dulce.measure import crossings, half_period_error  # noqa: E402
 from dulce.waveform import MeasureError, read_table  # noqa: E402
 
 START = 5e-9
 CYCLES = 8
-
-
-def half_period_error(time, clock, clock_b, level):
-    """Mean distance of each clock_b rising edge from the midpoint of the clock rising edges around it.
-
-    This is the skew that the triwave detector sees, because FF2 samples on clock_b between FF1 and FF3."""
-    rising = [edge for edge in crossings(time, clock, level) if edge >= START]
-    rising_b = [edge for edge in crossings(time, clock_b, level) if edge >= START]
-    errors = []
-    for first, second in zip(rising, rising[1:]):
-        between = [edge for edge in rising_b if first < edge < second]
-        if len(between) != 1:
-            raise MeasureError(f"{len(between)} clock_b rising edges between clock edges at {first * 1e9:.3f} "
-                               f"and {second * 1e9:.3f} ns")
-        errors.append(between[0] - (first + second) / 2)
-    if len(errors) < CYCLES:
-        raise MeasureError(f"{len(errors)} clock periods after {START * 1e9:g} ns, and {CYCLES} are needed")
-    return sum(errors) / len(errors)
 
 
 def crossing_offset(time, clock, clock_b, level):

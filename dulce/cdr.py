@@ -102,8 +102,10 @@ def flat_core(netlist):
 
 
 def simulated(names, flat):
-    """Probe names as ngspice knows them. A core simulated from its schematic keeps xdet as an instance."""
-    return names if flat else [name.replace("xcore.xdet_", "xcore.xdet.") for name in names]
+    """Probe names as ngspice knows them. A core simulated from its schematic keeps xdet and xpump as instances."""
+    if flat:
+        return names
+    return [name.replace("xcore.xdet_", "xcore.xdet.").replace("xcore.xpump_", "xcore.xpump.") for name in names]
 
 
 def detector(core, flat):
@@ -318,6 +320,39 @@ def core_point(conditions, label, phase, delay, pump, trim):
     offset, charge = sampling_offset(table, supply), charge_per_transition(table, *CHARGE_WINDOW)
     print(f"  {label}: edge {offset * 1e12:+.1f} ps from bit centre, {charge * 1e15:+.3f} fC a transition", flush=True)
     return offset, charge
+
+
+# Packets of isolated transitions: the core alone, vctrl forced, a 500 MHz bench clock and data whose
+# transitions lie four bits apart, so that no two packets overlap
+
+PACKET_PATTERN = [1, 1, 1, 1, 0, 0, 0, 0]
+PACKET_CYCLES = 4
+PACKET_START = 4e-9
+PACKET_END = PACKET_START + len(PACKET_PATTERN) * PACKET_CYCLES * PERIOD
+PACKET_NETS = ["v(clock)", "v(clock_b)"]
+PACKET_NETS += [f"v(xcore.xdet_{net})" for net in ("sample_clock", "sample_clock_b", "sample_data", "data_delayed", "q1", "q2", "q3")]
+PACKET_NETS += [f"v(xcore.{net})" for net in ("xor1", "xor1_b", "xor2", "xor2_b", "xor3", "xor3_b")]
+PACKET_NETS += [f"v(xcore.xpump_{net})" for net in ("xarm1_nsteer", "xarm3_nsteer", "xsink_nsteer", "vbp", "vbpc", "vbnc")]
+PACKET_NETS += ["v(bias_pump)", "i(vforce)"]
+
+
+def packet_transitions(vdd=TRIM_VDD):
+    """Times of the data transitions at the 50 ohm source, each at the middle of its 100 ps edge."""
+    bits = PACKET_PATTERN * PACKET_CYCLES
+    return [PACKET_START + index * PERIOD + 50e-12 for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
+
+
+def packet_run(conditions, label, level, phase, codes):
+    """Waveforms of the core at the corner with vctrl forced at level and the bench clock at phase,
+    keyed by the names of PACKET_NETS whatever the netlist."""
+    bias, files = core_bias(conditions)
+    data = pwl(PACKET_PATTERN * PACKET_CYCLES, PERIOD, 100e-12, conditions.vdd, start=PACKET_START)
+    sources = "\n".join([forced_supply(level), fast_clock_lines(phase),
+                         f"vdata_source data_source 0 pwl({pwl_text(data)})\nrdata data_source data_in 50"])
+    prefixes = {"detector": detector("xcore", conditions.flat), "pump": simulated(["xcore.xpump_"], conditions.flat)[0]}
+    conditions.simulate("packet.sp", label, sources, {"delay_code": codes.delay, "pump_code": codes.pump} | bias,
+                        prefixes | {"run_end": f"{PACKET_END * 1e9:.3f}n"}, files=files)
+    return read_probes(conditions.folder / label / "packet.txt", PACKET_NETS, conditions.flat)
 
 
 def delay_search(conditions, pump_code):

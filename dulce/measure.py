@@ -177,3 +177,21 @@ def response_lag(edges, step, before, after, minimum=8):
     cycles_at_step = (step - start_early) / period_early
     deficit = cycles_at_step - (step - start_late) / period_late
     return deficit / change
+
+
+def half_period_error(time, clock, clock_b, level, start=5e-9, cycles=8):
+    """Mean distance of each clock_b rising edge from the midpoint of the clock rising edges around it.
+
+    This is the skew that the triwave detector sees, because FF2 samples on clock_b between FF1 and FF3."""
+    rising = [edge for edge in crossings(time, clock, level) if edge >= start]
+    rising_b = [edge for edge in crossings(time, clock_b, level) if edge >= start]
+    errors = []
+    for first, second in zip(rising, rising[1:]):
+        between = [edge for edge in rising_b if first < edge < second]
+        if len(between) != 1:
+            raise MeasureError(f"{len(between)} clock_b rising edges between clock edges at {first * 1e9:.3f} "
+                               f"and {second * 1e9:.3f} ns")
+        errors.append(between[0] - (first + second) / 2)
+    if len(errors) < cycles:
+        raise MeasureError(f"{len(errors)} clock periods after {start * 1e9:g} ns, and {cycles} are needed")
+    return sum(errors) / len(errors)
