@@ -89,18 +89,19 @@ crossings: netlists layout
 		grep -E "^(row |$$bench $$corner:)" build/crossings/$${bench}_$$corner.log | sed "s/^/  /"; \
 	done; done
 
-# transistor loop against the model at five starts, outside CI
+# transistor loop against the model at four starts at tt and ss_cold, outside CI
+COMPARE_CORNERS ?= tt ss_cold
 model-compare: netlists layout
 	@mkdir -p build/compare
-	signoff sim benches/crossings.toml compare --corner ss_cold | tee build/compare/ss_cold.log
+	@for corner in $(COMPARE_CORNERS); do \
+		echo "signoff sim benches/crossings.toml compare --corner $$corner"; \
+		signoff sim benches/crossings.toml compare --corner $$corner --out build/signoff/compare.$$corner \
+			> build/compare/$$corner.log 2>&1 || { tail -n 20 build/compare/$$corner.log; exit 1; }; \
+		grep -E "_(error|transistors|model) = " build/compare/$$corner.log; \
+	done
 
 clean:
 	rm -rf build
-
-# loop model with its block runs at the typical corner
-.PHONY: model
-model: netlists layout
-	signoff sim signoff/dulce.toml model --corner tt
 
 # sampling offset of the core in 20 mismatch samples at tt, outside CI
 offset-mismatch: netlists layout

@@ -12,26 +12,6 @@ from dulce import cdr, model  # noqa: E402
 from dulce.spice import SimulationError  # noqa: E402
 from dulce.waveform import MeasureError  # noqa: E402
 
-# The forced-vctrl frequency depends on the tuning curve alone, so the pump and delay codes stay at 1000
-# and their searches are left to the model bench.
-PUMP_LEVEL = 0.9
-
-
-def parameters_at_band(conditions, band):
-    """Model parameters from block runs at the corner: the held band's tuning curve, and the other blocks at 1000."""
-    codes = cdr.Codes(band=band)
-    tuning = cdr.vco_frequencies(conditions, band, model.VCO_LEVELS, "model_vco")
-    currents = cdr.pump_currents(conditions, codes.pump, PUMP_LEVEL, trim=False, name="model_pump")
-    points = [(level, tuning[level]) for level in model.VCO_LEVELS]
-    centre = min(max(model.level_for(points, model.NOMINAL_RATE), model.VCO_LEVELS[0]), model.VCO_LEVELS[-1])
-    lag = model.vco_lag(conditions, band, centre)
-    delays = model.core_delays(conditions, codes)
-    return model.Parameters(band, codes.pump, codes.delay, points,
-                            [(PUMP_LEVEL, currents["arm1"], currents["sink"], currents["arm3"])],
-                            delays["input_delay"], delays["data_delay"],
-                            {name: delays[name] for name in ("ff1", "ff2", "ff3")}, model.filter_values(conditions), lag)
-
-
 def main():
     conditions = cdr.Conditions.from_environment()
     print(f"model VCO bench at {os.environ.get('SIGNOFF_CORNER', '?')}: {conditions.vdd} V, {conditions.temp} C", flush=True)
@@ -40,7 +20,8 @@ def main():
         # band at 1.8 V and 27 C, then the model with vctrl forced through its test pin
         band, _ = cdr.band_search(conditions)
         print(f"band_code = {band}")
-        parameters = parameters_at_band(conditions, band)
+        # The forced-vctrl frequency depends on the tuning curve alone, so the other codes stay at 1000.
+        parameters = model.measure_parameters(conditions, cdr.Codes(band=band))
         parameters.write(conditions.folder / "model_parameters.txt")
         figures["f_low_mhz"] = model.vco_frequency(parameters, 0.6) / 1e6
         figures["f_high_mhz"] = model.vco_frequency(parameters, 1.2) / 1e6

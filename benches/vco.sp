@@ -20,7 +20,7 @@ cclock_out clock_out 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save clock_out
+save clock_out clock clock_b
 
 * Each run starts from the symmetric operating point and counts ten periods from 5 ns.
 * The band choice reads the same ten periods, so vco_post.py can repeat it from the files.
@@ -54,7 +54,7 @@ foreach level 0.6 1.2
   alterparam level = $level
   reset
   tran 4p 38n 0 40p
-  wrdata corner_{$chosen}_{$level}.txt v(clock_out)
+  wrdata corner_{$chosen}_{$level}.txt v(clock_out) v(clock) v(clock_b)
 end
 .endc
 .end

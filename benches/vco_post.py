@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dulce.cdr import nearest_band  # noqa: E402
-from dulce.measure import crossings, frequency  # noqa: E402
+from dulce.measure import crossings, frequency, half_period_error  # noqa: E402
 from dulce.waveform import MeasureError, read_table  # noqa: E402
 
 TRIM_VDD = 1.8
@@ -43,14 +43,16 @@ def main():
         stray = sorted(path.name for path in folder.glob("corner_*.txt") if not path.name.startswith(f"corner_{band}_"))
         if stray:
             raise MeasureError(f"the deck ran another band than band {band}: {', '.join(stray)}")
-        results = {}
+        results, skews = {}, {}
         for level in ("0.6", "1.2"):
-            table = clock_table(folder / f"corner_{band}_{level}.txt")
+            table = read_table(folder / f"corner_{band}_{level}.txt", ["v(clock_out)", "v(clock)", "v(clock_b)"])
             results[level] = frequency(table["time"], table["v(clock_out)"], vdd / 2, after=START, cycles=PERIODS)
+            skews[level] = half_period_error(table["time"], table["v(clock)"], table["v(clock_b)"], vdd / 2, start=START)
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco: no value: {error}", file=sys.stderr)
         print("f_low_mhz = nan")
         print("f_high_mhz = nan")
+        print("skew_ps = nan")
         return 1
 
     for number, value in sorted(trim.items()):
@@ -59,6 +61,9 @@ def main():
     print(f"f_low_mhz = {results['0.6'] / 1e6:.2f}")
     print(f"f_high_mhz = {results['1.2'] / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {(results['1.2'] - results['0.6']) / 0.6 / 1e6:.1f}")
+    for level, skew in skews.items():
+        print(f"skew_{level.replace('.', 'v')}_signed_ps = {skew * 1e12:.2f}")
+    print(f"skew_ps = {max(abs(skew) for skew in skews.values()) * 1e12:.2f}")
     return 0
 
 

@@ -27,6 +27,30 @@ Replica of the flip-flop output stage
 Wiring of the drawn detector
    The drawn detector is 77 by 32 um, and its longer nets carry several times the wire capacitance that the schematic estimated: 15.7 and 16.7 fF on q1 and q2 (3 fF estimated), 12 and 13 fF on the two clock trees (3 fF), 10.4 fF on the delayed data (2 fF) and 9.7 fF on each XOR output (5 fF), all from the extracted core. At tt with the bias block the delay line's delay rose from 127 to 263 ps, FF1's clock-to-Q from about 125 to 230 ps and the input buffer's from 135 to 175 ps. The delay trim still finds its null, at code 1011 at tt and ss_cold and 1100 at ff_hot, against 1001 and 1010 on the schematic. The flip-flops were not resized for the new loads.
 
+Packets at the pump
+-------------------
+
+Each data transition leaves a packet of pump current, +I from arm1, then -2I from the sink, then +I from arm3, each for about half a period. Its charge and its area (the integral of its running charge, which sets the phase step that the transition leaves on the VCO) should both be zero. A Hogge packet has an area of I·T²/4. Write B0 to B3 for the current edges at the pump, where the data, q1, q2 and q3 act. Once the charge is nulled the area is about 1.5·T·I·x, with x = 2·B2 - B1 - B3, so an x of 10 ps is 3% of a Hogge packet. The middle flip-flop's delay, the skew of clock_b against clock and each XOR's delay from one input against the other all enter x twice.
+
+The ``packet`` bench measures this on the extracted core alone (``benches/packet.py``, ``dulce/packet.py``). It trims at 1.8 V and 27 C, forces vctrl at the corner's locked level, and drives the core with a 500 MHz bench clock from 50 ohm and data whose transitions lie four bits apart. The clock is placed where the mean net charge of the two polarities is zero, by a step of the first run's mean charge over the arm current, and a third run at the slope of the first two where more than 0.05 fC is left. Each edge is the time of the step between the plateau levels around it that carries the same charge, so a switching spike moves an edge by its charge, not its height.
+
+The run at tt (``signoff sim signoff/dulce.toml packet --corner tt``) gave:
+
+=========================  ==============  ==============
+Figure                     Rising data     Falling data
+=========================  ==============  ==============
+Area, transistors (%)      -1.21           -12.18
+Area, model (%)            +1.26           -14.80
+Charge, transistors (fC)   +0.064          -0.046
+Charge, model (fC)         -0.110          +0.004
+x, transistors (ps)        +51.3           -8.4
+x, model (ps)              +50.1           -7.2
+=========================  ==============  ==============
+
+The steering nodes moved by up to 318 mV (arm3), 289 mV (sink) and 227 mV (arm1) at the edges, against the 50 mV of the project's row, because both switches of an arm are off for a moment at every edge. The pump's bias lines were back within 0.3 mV one bit after each packet. FF2's clock-to-Q from the core's clock pin is 405/342 ps (q rising/falling) against 350/325 and 347/327 ps for FF1 and FF3. The rising packet's x of 51 ps comes mostly from FF2's slow rising edge and the XORs, and the falling packet's area of 12% with an x of only -8 ps shows that x alone does not describe this core: in a packet the sink carries about 1.93 times a source arm, against 2.01 in the steady currents of the pump trim, and each polarity keeps a charge of its own. The rows ``packet_area`` and ``packet_steering`` are therefore missed at tt, and they stay in ``signoff/pending`` for the change of the detector and its switch drive.
+
+The model takes its detector timing from one packet run of the same deck at the corner, and its x agrees with the transistors' within 1.2 ps at tt. Its charge per polarity does not, because the model gives both polarities the same arm currents, while in the transistors' packets the sink and arm3 carry 49.5 and 26.5 uA after a rising data edge against 48.3 and 24.9 uA after a falling one (middle half of each plateau, the same run).
+
 Charge pump
 -----------
 
@@ -70,7 +94,7 @@ Supply pushing
    The frequency fell 7% for a supply 5% high. A resistor from the control mirror to ground adds a current that rises with the supply, and the drift is now 2.7% for 5%.
 
 Clock skew
-   ``clock`` and ``clock_b`` were 53 ps apart, and the first buffer inverter moved the skew by 64 ps for 0.4 um of PMOS width. A cross-coupled pair between the buffers' middle nodes now holds the phases together. At tt the skew is 2.6 ps, and at ss_cold and ff_hot it is 15 and 13 ps, which is still above the 5 ps of the budget.
+   ``clock`` and ``clock_b`` were 53 ps apart, and the first buffer inverter moved the skew by 64 ps for 0.4 um of PMOS width. A cross-coupled pair between the buffers' middle nodes now holds the phases together. On the VCO as it was before its latches were enlarged the skew was 2.6 ps at tt and 15 and 13 ps at ss_cold and ff_hot. The present VCO, with its bias and 50 fF on each clock output, reads 2.15, 0.45 and 1.80 ps at tt, ss_cold and ff_hot, the worse of vctrl 0.6 and 1.2 V (``vco`` bench, row ``vco_skew``), and the whole CDR with the extracted core and vctrl forced at 0.9 V reads 0.15, 1.02 and 0.52 ps (``skew`` bench of ``benches/crossings.toml``, run by hand at the three corners).
 
 Ring latched in its common mode
    For the common mode, each single-ended ring of the VCO is an even loop of four inverters, so it has a static state (ring_a1 and ring_b1 high, ring_a2 and ring_b2 low, and so on) that only the cross-coupled latches can make unstable. After the ring was resized for its wire loads, with the latches at 0.3 of the switch width, the whole loop at ff_hot fell into that state 2 ns after start (ring_a1 = ring_b1 = 1.44 V, ring_a2 = ring_b2 = 0.35 V), no clock ran, and vctrl rose to the rail (``loop`` bench, ff_hot, both trimmed runs). The ``vco`` bench had passed at ff_hot, because its runs from the symmetric operating point happened to leave that point differentially. Runs of the VCO alone at ff_hot, started from the latched state with a 10 mV differential kick, stayed latched at vctrl 1.0 and 1.3 V with latches at 0.3 and 0.35 of the switch, and escaped with 0.4 and 0.5, but 0.5 slowed the ring so far that no band reached 500 MHz.
@@ -115,7 +139,9 @@ Loop dynamics
 
 The loop filter is R = 12 kohm, C1 = 6 pF and C2 = 1 pF. The pump (25 uA a source arm, 50 uA in the sink) and the VCO gain (about 300 MHz/V at the held band) keep the values of the first cut. The VCO follows vctrl through a lag of 3.1, 3.6 and 2.5 ns at tt, ss_cold and ff_hot (``model`` bench, a 20 mV step of vctrl about the locked level, VCO with its bias and clock loads), which the real-number model now carries as a first-order pole.
 
-With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 2.5e7 rad/s (4.0 MHz) and the damping (R/2)·sqrt(0.5·I·Kvco·C1) is 0.9. The zero lies at 2.2 MHz and the C2 pole at 15.5 MHz. With the VCO's lag the crossover lies at 4.7, 6.4 and 7.3 MHz at ss_cold, tt and ff_hot, with 42.5, 41.3 and 41.8 degrees of phase margin, against 32 to 34 degrees for the filter of 16 kohm, 4 pF and 1 pF. The slowest closed-loop mode of the continuous-time loop with the lag decays at 2.3e7 per second or faster at each of the three corners, with a damping of at least 0.61, so a 1 ns excursion shrinks below 5 ps within the 250 ns that lock allows (figures from the loop's characteristic polynomial at each corner's arm current, Kvco, lag and passives).
+With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 2.5e7 rad/s (4.0 MHz). The zero lies at 2.2 MHz and the C2 pole at 15.5 MHz. With the VCO's lag the crossover lies at 4.7, 6.4 and 7.3 MHz at ss_cold, tt and ff_hot, with 42.5, 41.3 and 41.8 degrees of phase margin, against 32 to 34 degrees for the filter of 16 kohm, 4 pF and 1 pF.
+
+The second-order formula (R/2)·sqrt(0.5·I·Kvco·C1) gives a damping of 0.9, but it leaves out C2 and the lag, and it does not describe this loop. A phase margin near 42 degrees goes with a damping near 0.4, and that is what the transistors show: the swings of the phase error fall by about 0.35 a half cycle, and the lock plot of the datasheet overshoots by about half of its first excursion. The slowest closed-loop mode of the continuous-time loop with the lag decays at 2.3e7 per second or faster at each of the three corners, so a 1 ns excursion still shrinks below 5 ps within the 250 ns that lock allows (figures from the loop's characteristic polynomial at each corner's arm current, Kvco, lag and passives). The review of the drawn core (case D6 of the design review) reports a study of 89 filters on the model at a CI run's block parameters, with the loop gain held at tt's value, with the VCO's lag cut to 1 ns and with the present spread of loop gain, in which none read more than 2 ps better than this filter at its worst start, and holding the loop gain over the corners raised the worst start at ss_cold from 20.0 to 29.6 ps even with matched flip-flops. That study was not repeated here. The filter stays, and the jitter floor is set by the area of each transition's packet (see the packet measurement below).
 
 C2 sets two things against each other. Each packet's first segment moves vctrl by I·(T/2)/C2 (25 mV with 1 pF), and the sampling edge inside the packet moves with it, so a smaller C2 gives more jitter once the loop has settled. In the model, settled and at a benign start, this jitter reads 14.3, 10.0 and 18.2 ps at tt, ss_cold and ff_hot with this filter, and 31, 20 and 43 ps with 18 kohm, 3 pF and 0.5 pF. A larger C2 lowers the phase margin. For a given natural frequency and ratio of C1 to C2 the ripple is fixed, so the remaining freedom is the zero, and a lower R keeps the crossover away from the VCO's lag.
 
@@ -207,6 +233,18 @@ Model recompiled under a thread pool
 
 Start of the transistor runs
    The first version of the ``loop`` bench placed the data on the phase of the VCO measured in a separate 14 ns run without data. The VCO starts from its symmetric state, and its start-up moved by up to 535 ps between that run and the loop run, because the data disturbed it. At ss_cold the model's worst start then landed 0.24 UI away on the transistors (``loop`` bench, ss_cold). The data now stays idle for the first 16 ns in both runs, so the two runs are the same until the data starts, and the model holds its data idle for the same time.
+
+Detector timing in the model
+   The model had ideal XORs and pump switches, and took its flip-flop delays from the core's internal clock nets, so its sampling edge sat 210 ps (tt) and 280 ps (ss_cold) from the transistors'. It now takes every detector delay from one packet run of the core at the corner: the input buffer, the data delay, the two clock buffers, the three flip-flops, each XOR's delay from input a and from input b for a rising and a falling input (to the mean of its true and inverted outputs' crossings), and the source and sink arms' turn-on and turn-off at the pump for each polarity of the data. The VCO's skew of clock_b against clock comes from a VCO run at the locked level. An XOR edge that would overtake the one still pending cancels both, as a pulse too narrow for the gate does.
+
+Steady arm currents in the model
+   With the arm currents of the pump trim's steady runs, the model placed its zero-charge sampling edge 28.0 ps after bit centre at tt, against -7.6 ps for the transistor packet run at the same codes and level. In a packet the arms carry about 1% more than in the steady runs (24.57, -48.64 and 24.68 uA against 24.28, -48.21 and 23.66 uA at tt), which moves a transition's charge by about 0.25 fC. The pump table is now scaled, arm by arm, to the currents inside the packets at the packet run's level, and a hand run of the model with those currents placed its edge at -7.4 ps.
+
+Packet windows refused the model's transitions
+   The first ``packet`` bench run with the model beside the transistors gave the model no value, because the model's transitions (its sample_data) lay 2.6 ps closer than four bits, by the input buffer's rise and fall difference, and the packet measurement refused windows that overlap. Windows may now overlap by 2% of a period, where the current is idle.
+
+Clock placement of the packet runs
+   One step of the mean charge over the arm current left +0.199 fC at ss_cold, because the charge there grows by 20.5 uA per unit of clock delay against an arm current of 17.8 uA. A residual charge q moves the area by about q times the packet's length, which is 3% at ss_cold. A third run now steps by the slope of the first two where more than 0.05 fC is left.
 
 Crossed corners
 ---------------

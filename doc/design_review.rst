@@ -213,3 +213,48 @@ The filter of 12 kohm, 6 pF and 1 pF and the model with the VCO's lag were given
      - minor
      - The notes give 14.3, 10.0 and 18.2 ps for this filter.
      - None needed.
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model and the datasheet were run whole on a clean clone, the six loop waveforms were measured again with code of the review's own (agreeing within 0.01 ps), and the model was run with its block parameters changed one at a time. The cases D1 to D6 are that review's. It found the cause of the jitter in the drawn detector's timing, not in the loop filter, so these fixes measure that timing and teach it to the model before the detector is changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - FF2's clock-to-Q on the extracted core is 285/222 ps (rising/falling) against FF1's 231/206 at tt, and 370/264 against 297/253 at ss_cold. An FF2 late by δ widens XOR2 by δ and narrows XOR3 by δ, the delay trim then widens XOR1 by 3δ, and each packet keeps an area of about 3·T·δ·I, up to a third of a Hogge packet. The loop wanders with the data (36.6 ps at tt, 41.3 ps at ss_cold, a floor of 23 to 35 ps in the last 64 bits at ss_cold), and the model with matched flip-flops reads 17.5, 20.0 and 11.8 ps.
+     - serious
+     - The packet's area is now measured at the pump on the extracted core alone, with the flip-flops' clock-to-Q from the core's clock pins, and the clock_b skew is printed from the VCO. The detector itself is changed in later work. The area rows are open in ``signoff/pending`` with their figures.
+     - ``packet`` bench rows ``packet_area``, ``packet_charge`` and ``packet_steering``; ``vco`` bench row ``vco_skew``.
+   * - D2
+     - q2 reaches both of its XORs on input b, while q1 and q3 arrive on input a, so each XOR's delay from b against a weighs as much as δ, and an edge on b reaches y and y_b up to 80 ps apart. The model had ideal XORs, its sampling edge sat 210 ps (tt) and 280 ps (ss_cold) from the transistors', and at the starts of ``make model-compare`` it read 12.7 to 18.9 ps where the transistors read 30.1 to 42.0 ps.
+     - serious
+     - The model takes each XOR's delay from each input for rising and falling inputs, each arm's current turn-on and turn-off at the pump, the clock buffers and the VCO's clock_b skew, all from one packet run of the core at the corner, and the ``packet`` bench prints the model's charge and area beside the transistors'.
+     - ``packet`` bench, model against transistors; ``make model-compare`` at tt and ss_cold.
+   * - D3
+     - y and y_b cross at vdd/2 while the source switches' common source sits near 1.03 V, so both PMOS switches of an arm are off for 60 to 140 ps at each edge, the steering node jumps by 230 to 290 mV and the pump's bias lines are still 9 to 19 mV off 2 ns after a transition.
+     - serious
+     - Measured here, mended with the detector's drive in later work. The ``packet`` bench prints each steering node's largest excursion and each bias line's error one bit after the packet.
+     - ``packet`` bench row ``packet_steering``.
+   * - D4
+     - In a CI run the ``loop`` bench's model sweep at ss_cold had a start that never locked (0.8047 UI, rotation 96, preset 10 mV below), printed as nan, while the transistors locked there at 175 ns. The ``model`` bench, with rotation 0 alone, hid it.
+     - serious
+     - The ``loop`` bench counts every start of its whole sweep (every rotation, both presets and the refined starts) that locks later than 300 ns or never, and a start that cannot be measured counts as one. A start that never locks is the worst start of its preset, so the transistors are run there.
+     - ``loop`` bench row ``lock_every_start``; ``tests/test_sweep.py``.
+   * - D5
+     - A run store under ``build/spice_runs`` handed ngspice runs from one bench to another, against the rule that benches share no results and write no cache.
+     - serious
+     - The store and its tests are removed, the ``model`` bench is merged into the ``loop`` bench (which prints the model's acquisition), and the untrimmed offset comes from a short run of the core alone at the corner with codes 1000 instead of a third whole loop.
+     - The CPU time printed at the end of ``.ci/run``; ``test_a_repeated_run_simulates_again``.
+   * - D6
+     - The design notes gave a damping of 0.9 from the formula that leaves out C2. With C2 and the VCO's lag the phase margin is about 42 degrees, which is what the transistors' ringing shows. A study of 89 filters on the model gained at most 2 ps.
+     - moderate
+     - The filter stays, and the notes give the phase margin and the damping that goes with it.
+     - The loop dynamics in the design notes.

@@ -18,6 +18,7 @@ TRIM_TEMP = 27.0
 NOMINAL_CODE = 8
 WINDOW_START = 300e-9
 WINDOW_BITS = 127
+FLOOR_BITS = 64
 RUN_END = 570e-9
 PRESET_OFFSET = 0.010
 
@@ -518,6 +519,7 @@ def loop_figures(path, vdd, window_start=WINDOW_START, flat=True):
         "lock_ns": locked * 1e9,
         "bit_errors": measure.bit_errors(received, prbs7(WINDOW_BITS)),
         "ddj_ps": measure.peak_to_peak(window, PERIOD) * 1e12,
+        "floor_ps": measure.peak_to_peak(window[-FLOOR_BITS:], PERIOD) * 1e12,
         "offset_ps": measure.bit_centre_offset(window, transitions, PERIOD) * 1e12,
         "power_mw": measure.mean_power(time, table["i(vdd)"], vdd, window[0], stop) * 1e3,
         "vctrl_v": measure.mean(time, table["v(xcdr.vctrl)"], window[0], stop),

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import cdr, measure
+from . import cdr, measure, packet
 from .prbs import prbs7, pwl, pwl_text
 from .spice import SimulationError
 from .waveform import MeasureError, read_table
@@ -30,7 +30,6 @@ PROCESSES = 4
 
 VCO_LEVELS = (0.5, 0.6, 0.75, 0.9, 1.05, 1.2, 1.3)
 PUMP_LEVELS = (0.6, 0.9, 1.2)
-CORE_LEVEL = 0.9
 LAG_STEP = 0.02
 LAG_AT = 30e-9
 # the two frequencies of filter.sp
@@ -39,12 +38,17 @@ FILTER_MID_HZ = 2.5e6
 PATTERN_START = 4e-9
 CLOCK_PHASE = 1e-9
 SETTLED = 10e-9
+# the 0-100% edge of the bench's data source
+SOURCE_EDGE = 100e-12
+SKEW_START = 8e-9
+PACKET_LEAD = 4e-9
+GATES = {"xor1": ("q1", "data_delayed"), "xor2": ("q1", "q2"), "xor3": ("q3", "q2")}
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "dulce_cdr_model.sv", ROOT / "model" / "dulce_cdr_model_tb.sv")
 TESTBENCH = "dulce_cdr_model_tb"
 DETECTOR = "xcore.xdet_"
-FIGURES = ("lock_ns", "bit_errors", "ddj_ps", "offset_ps", "vctrl_v")
+FIGURES = ("lock_ns", "bit_errors", "ddj_ps", "floor_ps", "offset_ps", "vctrl_v")
 
 
 COMPILED = {}
@@ -57,7 +61,12 @@ class ModelError(SimulationError):
 
 @dataclass
 class Parameters:
-    """Block values at one corner and trim, in volts, amperes, hertz, seconds, ohms and farads."""
+    """Block values at one corner and trim, in volts, amperes, hertz, seconds, ohms and farads.
+
+    clock_buffers maps clock and clock_b to (rise, fall), gates maps xor1 to xor3 to their delays from
+    input a and from input b, each for a rising and a falling input (a_rise, a_fall, b_rise, b_fall), and
+    arms maps source and sink to their delays from the XOR output to the current edge (on after a rising
+    input, on after a falling one, off after a rising one, off after a falling one)."""
 
     band: int
     pump_code: int
@@ -69,15 +78,26 @@ class Parameters:
     flops: dict
     filter: tuple
     vco_lag: float
+    clock_buffers: dict
+    clock_skew: float
+    gates: dict
+    arms: dict
 
     def text(self):
+        def numbers(values):
+            return " ".join(f"{value:.9e}" for value in values)
+
         lines = [f"band {self.band}", f"pump_code {self.pump_code}", f"delay_code {self.delay_code}"]
         lines += [f"vco {level:.6f} {frequency:.9e}" for level, frequency in self.vco]
-        lines += ["pump " + " ".join(f"{value:.9e}" for value in point) for point in self.pump]
-        lines.append(f"input_delay {self.input_delay[0]:.9e} {self.input_delay[1]:.9e}")
-        lines.append(f"data_delay {self.data_delay[0]:.9e} {self.data_delay[1]:.9e}")
-        lines += [f"{name} {self.flops[name][0]:.9e} {self.flops[name][1]:.9e}" for name in ("ff1", "ff2", "ff3")]
-        lines.append("filter " + " ".join(f"{value:.9e}" for value in self.filter))
+        lines += ["pump " + numbers(point) for point in self.pump]
+        lines.append("input_delay " + numbers(self.input_delay))
+        lines.append("data_delay " + numbers(self.data_delay))
+        lines += [f"{name}_buffer " + numbers(self.clock_buffers[name]) for name in ("clock", "clock_b")]
+        lines.append(f"clock_skew {self.clock_skew:.9e}")
+        lines += [f"{name} " + numbers(self.flops[name]) for name in ("ff1", "ff2", "ff3")]
+        lines += [f"{name} " + numbers(self.gates[name]) for name in GATES]
+        lines += [f"{name}_arm " + numbers(self.arms[name]) for name in ("source", "sink")]
+        lines.append("filter " + numbers(self.filter))
         lines.append(f"vco_lag {self.vco_lag:.9e}")
         return "\n".join(lines) + "\n"
 
@@ -88,7 +108,9 @@ class Parameters:
     def parse(cls, text, source="parameters"):
         """Parameters from the text that text() writes. Anything missing, unknown or malformed fails."""
         counts = {"band": 1, "pump_code": 1, "delay_code": 1, "vco": 2, "pump": 4, "input_delay": 2,
-                  "data_delay": 2, "ff1": 2, "ff2": 2, "ff3": 2, "filter": 3, "vco_lag": 1}
+                  "data_delay": 2, "clock_buffer": 2, "clock_b_buffer": 2, "clock_skew": 1, "ff1": 2, "ff2": 2,
+                  "ff3": 2, "xor1": 4, "xor2": 4, "xor3": 4, "source_arm": 4, "sink_arm": 4, "filter": 3,
+                  "vco_lag": 1}
         found = {"vco": [], "pump": []}
         for number, line in enumerate(text.splitlines(), 1):
             words = line.split()
@@ -116,7 +138,9 @@ class Parameters:
             raise ModelError(f"{source}: two vco points and one pump point at least are needed")
         return cls(int(found["band"][0]), int(found["pump_code"][0]), int(found["delay_code"][0]), found["vco"],
                    found["pump"], found["input_delay"], found["data_delay"],
-                   {name: found[name] for name in ("ff1", "ff2", "ff3")}, found["filter"], found["vco_lag"][0])
+                   {name: found[name] for name in ("ff1", "ff2", "ff3")}, found["filter"], found["vco_lag"][0],
+                   {name: found[f"{name}_buffer"] for name in ("clock", "clock_b")}, found["clock_skew"][0],
+                   {name: found[name] for name in GATES}, {name: found[f"{name}_arm"] for name in ("source", "sink")})
 
     @classmethod
     def read(cls, path):
@@ -186,20 +210,195 @@ def pattern_boundaries(pattern, start):
     return [start + index * PERIOD for index in range(1, len(pattern)) if pattern[index] != pattern[index - 1]]
 
 
-def core_delays(conditions, codes):
-    """Input buffer, data delay and clock-to-Q of the three flip-flops from one core run at the corner."""
-    print("flip-flop and data-path delays at the corner", flush=True)
-    pattern = [1, 1, 0, 0] * 12
-    data = (f"vdata_source data_source 0 pwl({pwl_text(pwl(pattern, PERIOD, 100e-12, conditions.vdd, start=PATTERN_START))})\n"
-            "rdata data_source data_in 50")
-    nets = ["sample_clock", "sample_clock_b", "sample_data", "data_delayed", "q1", "q2", "q3"]
-    vectors = [f"v({DETECTOR}{net})" for net in nets]
-    sources = "\n".join([cdr.forced_supply(CORE_LEVEL), cdr.fast_clock_lines(CLOCK_PHASE), data])
-    conditions.simulate("delay.sp", "model_delays", sources, {"delay_code": codes.delay, "pump_code": codes.pump},
-                        {"detector": cdr.detector("xcore", conditions.flat)},
-                        files={"bias.sp": (cdr.DECKS / "bias_block.sp").read_text()})
-    table = cdr.read_probes(conditions.folder / "model_delays" / "delay.txt", vectors, conditions.flat)
-    return delays_from_table(table, conditions.vdd, pattern_boundaries(pattern, PATTERN_START))
+def pump_at(points, level, index):
+    """One column of the pump table at a control voltage, interpolated as the model does."""
+    points = sorted(points)
+    if len(points) == 1 or level <= points[0][0]:
+        return points[0][index]
+    if level >= points[-1][0]:
+        return points[-1][index]
+    position = bisect.bisect_right([point[0] for point in points], level) - 1
+    low, high = points[position], points[position + 1]
+    return low[index] + (level - low[0]) / (high[0] - low[0]) * (high[index] - low[index])
+
+
+def arm_current(points, level):
+    """Mean of the two source arms at a control voltage, interpolated in the pump table as the model does."""
+    return (pump_at(points, level, 1) + pump_at(points, level, 3)) / 2
+
+
+def gate_outputs(time, true, inverted, level, longest=PERIOD / 4):
+    """Switching times of a gate with true and inverted outputs, each the mean of the two crossings of level.
+
+    Returns the times at which the true output rises and those at which it falls."""
+    found = {"rise": [], "fall": []}
+    for direction, opposite in (("rise", "fall"), ("fall", "rise")):
+        partners = measure.crossings(time, inverted, level, opposite)
+        for moment in measure.crossings(time, true, level, direction):
+            if not partners:
+                raise MeasureError("the inverted output never switches")
+            partner = min(partners, key=lambda other: abs(other - moment))
+            if abs(partner - moment) > longest:
+                raise MeasureError(f"the inverted output does not follow the edge at {moment * 1e9:.4f} ns")
+            found[direction].append((moment + partner) / 2)
+    return found["rise"], found["fall"]
+
+
+def gate_delays(a, b, outputs, longest):
+    """Mean delays of a gate's output from input a and from input b, for a rising and a falling input.
+
+    a and b are (rising, falling) edge lists. Each output is put down to the latest input edge before it."""
+    causes = [(edge, key) for key, edges in (("a_rise", a[0]), ("a_fall", a[1]), ("b_rise", b[0]), ("b_fall", b[1]))
+              for edge in edges]
+    causes.sort()
+    times = [edge for edge, _ in causes]
+    delays = {"a_rise": [], "a_fall": [], "b_rise": [], "b_fall": []}
+    for output in outputs:
+        index = bisect.bisect_right(times, output) - 1
+        if index < 0:
+            raise MeasureError(f"no input edge before the output at {output * 1e9:.4f} ns")
+        edge, key = causes[index]
+        if output - edge > longest:
+            raise MeasureError(f"the output at {output * 1e9:.4f} ns comes {(output - edge) * 1e12:.1f} ps after its input")
+        delays[key].append(output - edge)
+    for key, values in delays.items():
+        if len(values) < 2:
+            raise MeasureError(f"{len(values)} outputs follow input {key.replace('_', ' ')}, and 2 are needed")
+    return tuple(sum(values) / len(values) for values in delays.values())
+
+
+def nearest(edges, moment, longest=PERIOD / 2):
+    if not edges:
+        raise MeasureError("no XOR output edge")
+    found = min(edges, key=lambda edge: abs(edge - moment))
+    if abs(found - moment) > longest:
+        raise MeasureError(f"no XOR output edge within {longest * 1e12:.0f} ps of the current edge at {moment * 1e9:.4f} ns")
+    return found
+
+
+def arm_delays(grouped, outputs):
+    """Turn-on and turn-off of the source and sink arms, from the XOR outputs to the current edges.
+
+    found maps the direction of the data transitions (rise or fall) to their packets. Every XOR input
+    edge in a packet goes the data's way, so each delay is kept for both. The source arms' come from B0
+    (arm1 on) and B3 (arm3 off). B1 joins arm1 turning off with the sink turning on, and B2 the sink
+    turning off with arm3 turning on, each weighted by its own step, so the sink's follow from them once
+    the source arms' are known."""
+    def mean(values):
+        return sum(values) / len(values)
+
+    delays = {}
+    for direction in ("rise", "fall"):
+        group = grouped[direction]
+        if not group:
+            raise MeasureError(f"no packet of a {direction} in the data")
+        source_on = mean([found.times[0] - nearest(outputs["xor1"][0], found.times[0]) for found in group])
+        source_off = mean([found.times[3] - nearest(outputs["xor3"][1], found.times[3]) for found in group])
+        sink_on, sink_off = [], []
+        for found in group:
+            first, sink, third = found.levels
+            if first <= 0 or third <= 0 or sink >= 0:
+                raise MeasureError(f"the packet's levels {', '.join(f'{level * 1e6:.2f}' for level in found.levels)} "
+                                   "uA are not those of +I, -2I and +I")
+            arm1_off = nearest(outputs["xor1"][1], found.times[1]) + source_off
+            arm3_on = nearest(outputs["xor3"][0], found.times[2]) + source_on
+            turned_on = (found.times[1] * (first - sink) - first * arm1_off) / -sink
+            turned_off = (found.times[2] * (third - sink) - third * arm3_on) / -sink
+            sink_on.append(turned_on - nearest(outputs["xor2"][0], found.times[1]))
+            sink_off.append(turned_off - nearest(outputs["xor2"][1], found.times[2]))
+        delays[direction] = {"source": (source_on, source_off), "sink": (mean(sink_on), mean(sink_off))}
+    return {name: (delays["rise"][name][0], delays["fall"][name][0], delays["rise"][name][1], delays["fall"][name][1])
+            for name in ("source", "sink")}
+
+
+def timing_from_table(table, vdd, transitions, arm):
+    """Every detector delay from a packet run, keyed as cdr.PACKET_NETS names its waveforms.
+
+    transitions are the middles of the data source's edges, and arm the source arm current."""
+    time, level, half = table["time"], vdd / 2, PERIOD / 2
+
+    def wave(net):
+        return table[f"v(xcore.xdet_{net})"]
+
+    def edges(name, direction="both"):
+        return measure.crossings(time, table[name], level, direction)
+
+    def inputs(net):
+        return tuple([edge for edge in edges(f"v(xcore.xdet_{net})", direction) if edge > SETTLED]
+                     for direction in ("rise", "fall"))
+
+    sample_data = edges("v(xcore.xdet_sample_data)")
+    found = {
+        "input_delay": rise_and_fall([moment - SOURCE_EDGE / 2 for moment in transitions], time, wave("sample_data"),
+                                     level, SETTLED, half),
+        "data_delay": rise_and_fall(sample_data, time, wave("data_delayed"), level, SETTLED, half),
+        "clock_buffer": rise_and_fall(edges("v(clock)"), time, wave("sample_clock"), level, SETTLED, half),
+        "clock_b_buffer": rise_and_fall(edges("v(clock_b)"), time, wave("sample_clock_b"), level, SETTLED, half),
+        "ff1": rise_and_fall(edges("v(xcore.xdet_sample_clock)", "rise"), time, wave("q1"), level, SETTLED, half),
+        "ff2": rise_and_fall(edges("v(xcore.xdet_sample_clock_b)", "rise"), time, wave("q2"), level, SETTLED, half),
+        "ff3": rise_and_fall(edges("v(xcore.xdet_sample_clock)", "rise"), time, wave("q3"), level, SETTLED, half),
+    }
+
+    # XOR outputs, each the mean of its true and inverted crossings
+    outputs = {}
+    for name, (a, b) in GATES.items():
+        rising, falling = gate_outputs(time, table[f"v(xcore.{name})"], table[f"v(xcore.{name}_b)"], level)
+        outputs[name] = ([edge for edge in rising if edge > SETTLED], [edge for edge in falling if edge > SETTLED])
+        found[name] = gate_delays(inputs(a), inputs(b), sorted(outputs[name][0] + outputs[name][1]), half)
+
+    # arms, from the packets' current edges, each packet put down to the direction of its data
+    kept = [moment for moment in transitions if moment > SETTLED]
+    rising = [value > level for value in measure.sample(time, wave("sample_data"), [moment + half for moment in kept])]
+    found_packets = packet.measure_packets(time, table["i(vforce)"], kept, rising, edges("v(xcore.xdet_sample_clock)", "rise"), arm)
+    found |= arm_delays({"rise": [item for item in found_packets if item.rising],
+                         "fall": [item for item in found_packets if not item.rising]}, outputs)
+    found["plateaus"] = plateau_currents(found_packets)
+    return found
+
+
+def plateau_currents(group):
+    """Mean currents of arm1, the sink and arm3 inside the packets, each above the idle level."""
+    if not group:
+        raise MeasureError("no packet to take the arm currents from")
+    return tuple(sum(item.levels[index] for item in group) / len(group) for index in range(3))
+
+
+def packet_pump(pump, level, plateaus):
+    """The pump table scaled, arm by arm, so that at the packet run's level it gives the currents
+    inside the packets. A steady arm current lies about 1% below its level in a packet, which moves
+    the charge of a transition by about 0.25 fC and the model's offset by tens of picoseconds."""
+    steady = [pump_at(pump, level, index) for index in (1, 2, 3)]
+    for value in steady:
+        if value == 0:
+            raise MeasureError("the pump table gives no current at the packet run's level")
+    scales = [inside / value for inside, value in zip(plateaus, steady)]
+    for scale in scales:
+        if not 0.8 < scale < 1.25:
+            raise MeasureError(f"the packet's arm currents differ from the pump table's by a factor of {scale:.3f}")
+    return [(point[0], *(value * scale for value, scale in zip(point[1:], scales))) for point in pump]
+
+
+def detector_timing(conditions, codes, level, arm, phase=CLOCK_PHASE):
+    """Buffer, flip-flop, XOR and arm delays of the detector from one packet run of the core at the corner."""
+    print(f"detector timing from a packet run at vctrl {level:.4f} V", flush=True)
+    table = cdr.packet_run(conditions, "model_packet", level, phase, codes)
+    found = timing_from_table(table, conditions.vdd, cdr.packet_transitions(), arm)
+    for name, values in found.items():
+        if name != "plateaus":
+            print(f"  {name}: {', '.join(f'{value * 1e12:.1f}' for value in values)} ps", flush=True)
+    print(f"  arm1, sink and arm3 in a packet: {', '.join(f'{value * 1e6:.3f}' for value in found['plateaus'])} uA",
+          flush=True)
+    return found
+
+
+def clock_skew(conditions, band, level):
+    """Skew of clock_b against clock at the VCO's outputs, with vctrl forced at a level."""
+    conditions.simulate("vco.sp", "model_vco_clocks", cdr.forced_supply(level), {"band": band})
+    table = read_table(conditions.folder / "model_vco_clocks" / "vco.txt", ["v(clock)", "v(clock_b)"])
+    skew = measure.half_period_error(table["time"], table["v(clock)"], table["v(clock_b)"], conditions.vdd / 2,
+                                     start=SKEW_START)
+    print(f"  clock_b skew {skew * 1e12:+.2f} ps at {level:.4f} V", flush=True)
+    return skew
 
 
 def delays_from_table(table, vdd, boundaries):
@@ -278,8 +477,10 @@ def vco_lag(conditions, band, level):
     return measure.response_lag(edges, LAG_AT + 5e-11, 8e-9, LAG_AT + 20e-9)
 
 
-def measure_parameters(conditions, codes):
-    """Every model parameter from block runs at the corner, at the given trim codes."""
+def measure_parameters(conditions, codes, timing=None):
+    """Every model parameter from block runs at the corner, at the given trim codes.
+
+    timing, from timing_from_table, stands in for the detector's own packet run where a bench has made one."""
     print(f"VCO tuning curve in band {codes.band}", flush=True)
     tuning = cdr.vco_frequencies(conditions, codes.band, VCO_LEVELS, "model_vco")
     for level in VCO_LEVELS:
@@ -296,11 +497,15 @@ def measure_parameters(conditions, codes):
     lag = vco_lag(conditions, codes.band, centre)
     print(f"  VCO lag {lag * 1e9:.3f} ns about {centre:.3f} V", flush=True)
 
-    delays = core_delays(conditions, codes)
+    skew = clock_skew(conditions, codes.band, centre)
+    if timing is None:
+        timing = detector_timing(conditions, codes, centre, arm_current(pump, centre))
+    pump = packet_pump(pump, centre, timing["plateaus"])
     resistance, c1, c2 = filter_values(conditions)
-    return Parameters(codes.band, codes.pump, codes.delay, [(level, tuning[level]) for level in VCO_LEVELS], pump,
-                      delays["input_delay"], delays["data_delay"], {name: delays[name] for name in ("ff1", "ff2", "ff3")},
-                      (resistance, c1, c2), lag)
+    return Parameters(codes.band, codes.pump, codes.delay, points, pump, timing["input_delay"], timing["data_delay"],
+                      {name: timing[name] for name in ("ff1", "ff2", "ff3")}, (resistance, c1, c2), lag,
+                      {name: timing[f"{name}_buffer"] for name in ("clock", "clock_b")}, skew,
+                      {name: timing[name] for name in GATES}, {name: timing[name] for name in ("source", "sink")})
 
 
 # Icarus runs
@@ -331,12 +536,15 @@ def compile_model(hogge=False):
 
 @dataclass
 class Events:
-    """What a model run logs: sampling edges, vctrl and its integral, data and retimed data."""
+    """What a model run logs: sampling edges, vctrl and its integral, data, retimed data and, if asked
+    for, each change of the pump current."""
 
     rising: list = field(default_factory=list)
     areas: list = field(default_factory=list)
     transitions: list = field(default_factory=list)
+    data_levels: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
+    pump: list = field(default_factory=list)
     stop: float = math.nan
 
 
@@ -353,7 +561,7 @@ def parse_events(text, source="model output"):
             values = [float(word) for word in words[2:]]
         except (IndexError, ValueError):
             raise ModelError(f"{source}:{number}: cannot read {line!r}") from None
-        wanted = {"rise": 2, "fall": 2, "data": 1, "out": 1, "done": 0}.get(tag)
+        wanted = {"rise": 2, "fall": 2, "data": 1, "out": 1, "pump": 1, "done": 0}.get(tag)
         if wanted is None or len(values) != wanted or not all(map(math.isfinite, [moment, *values])):
             raise ModelError(f"{source}:{number}: cannot read {line!r}")
         if moment < last:
@@ -369,6 +577,9 @@ def parse_events(text, source="model output"):
             events.areas.append((moment, values[1]))
         elif tag == "data":
             events.transitions.append(moment)
+            events.data_levels.append(int(values[0]))
+        elif tag == "pump":
+            events.pump.append((moment, values[0]))
         else:
             events.outputs.append((moment, int(values[0])))
     if math.isnan(events.stop):
@@ -377,15 +588,20 @@ def parse_events(text, source="model output"):
 
 
 def run(parameters, start, vctrl_initial, stop, hogge=False, force=None, step=None, folder=None, lead=cdr.LEAD,
-        rotation=0):
+        rotation=0, pattern=None, pump=False):
     """One model run with PRBS7 data whose bit boundaries lie start UI after the sampling grid.
 
-    force holds vctrl at a level through the test pin, and step = (time, UI) delays the data from a time."""
+    force holds vctrl at a level through the test pin, step = (time, UI) delays the data from a time,
+    pattern (bits such as "11110000") repeats in place of PRBS7, and pump logs the pump current."""
     settings = {"dulce_vctrl_initial": f"{vctrl_initial:.9f}", "start": f"{start:.9f}", "stop": f"{stop:.9e}",
                 "lead": f"{lead:.9e}", "rotation": rotation,
                 "band": parameters.band, "pump_code": parameters.pump_code, "delay_code": parameters.delay_code}
     if force is not None:
         settings["force"] = f"{force:.9f}"
+    if pattern is not None:
+        settings["pattern"] = pattern
+    if pump:
+        settings["pump_log"] = 1
     if step is not None:
         settings["step_at"], settings["step"] = f"{step[0]:.9e}", f"{step[1]:.9f}"
     with tempfile.TemporaryDirectory(prefix="dulce_run_") as scratch:
@@ -449,6 +665,7 @@ def figures(events, window_start=WINDOW_START):
     take("bit_errors", lambda: measure.bit_errors([level_at(events.outputs, edge + PERIOD / 2) for edge in window],
                                                   prbs7(WINDOW_BITS)))
     take("ddj_ps", lambda: measure.peak_to_peak(window, PERIOD) * 1e12)
+    take("floor_ps", lambda: measure.peak_to_peak(window[-cdr.FLOOR_BITS:], PERIOD) * 1e12)
     take("offset_ps", lambda: measure.bit_centre_offset(window, events.transitions, PERIOD) * 1e12)
     take("vctrl_v", lambda: mean_from_area(events.areas, window[0], stop))
     found["reasons"] = reasons
@@ -544,3 +761,65 @@ def edge_rate(edges, after=0.0, cycles=10):
 def vco_frequency(parameters, level, stop=100e-9):
     """Frequency of the model's sampling clock with vctrl forced through the test pin."""
     return edge_rate(run(parameters, 0.0, level, stop, force=level).rising)
+
+
+# Packets of isolated transitions, as cdr.packet_run gives them for the transistors
+
+@dataclass
+class PacketRun:
+    """Pump current of a packet run as a step waveform, with its data transitions, whether each rises,
+    and the sampling edges."""
+
+    start: float
+    time: list
+    current: list
+    transitions: list
+    rising: list
+    edges: list
+
+
+def step_waveform(changes, stop):
+    """Time and value lists of a signal that starts at zero and steps at each (time, value) change."""
+    time, values = [0.0], [0.0]
+    for moment, value in changes:
+        time += [moment, moment]
+        values += [values[-1], value]
+    time.append(stop)
+    values.append(values[-1])
+    return time, values
+
+
+def packet_run(parameters, start, level, folder=None):
+    """One model run of 11110000 repeated with vctrl forced at a level and its pump current logged."""
+    pattern = "".join(map(str, cdr.PACKET_PATTERN))
+    end = PACKET_LEAD + (start + len(pattern) * cdr.PACKET_CYCLES) * PERIOD
+    events = run(parameters, start, level, end + 2 * PERIOD, force=level, folder=folder, lead=PACKET_LEAD,
+                 pattern=pattern, pump=True)
+    time, current = step_waveform(events.pump, events.stop)
+
+    # the pattern's first bit is set at time zero, and the bits after the last cycle leave no whole packet
+    kept = [(moment, level == 1) for moment, level in zip(events.transitions, events.data_levels)
+            if PACKET_LEAD < moment < end]
+    return PacketRun(start, time, current, [moment for moment, _ in kept], [rising for _, rising in kept], events.rising)
+
+
+def packet_waveform(parameters, start, level, null=True):
+    """The model's packets with vctrl forced at a level and data 11110000 whose bit boundaries lie start UI
+    after the sampling grid.
+
+    The VCO runs at the model's own frequency for the level, so the grid stays put only near the nominal
+    control voltage. With null set, a second run moves the data by the mean packet charge over the source
+    arm current, which puts the clock where that charge is zero, as the transistor packet runs do."""
+    found = packet_run(parameters, start, level)
+    if not found.transitions:
+        raise MeasureError("the model's packet run logged no data transition")
+    if not null:
+        return found
+    arm = arm_current(parameters.pump, level)
+    charge = sum(item.charge for item in model_packets(found, arm)) / len(found.transitions)
+    return packet_run(parameters, start + charge / arm / PERIOD, level)
+
+
+def model_packets(found, arm):
+    """The packets of a model packet run, measured as the transistors' are."""
+    return packet.measure_packets(found.time, found.current, found.transitions, found.rising, found.edges, arm)

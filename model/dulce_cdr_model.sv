@@ -2,13 +2,53 @@
 
 `timescale 1s / 1fs
 
-module dulce_model_delay (
+module dulce_model_switch #(
+    parameter bit START = 1'b0
+) (
+    input  logic [1:0] drive,
+    input  real        on_rising,
+    input  real        on_falling,
+    input  real        off_rising,
+    input  real        off_falling,
+    output logic       y = START
+);
+    real due = 0.0;
+    int  serial = 0, dropped = -1;
+
+    task automatic follow(input logic value, input real wait_time, input int mine);
+        #(wait_time) if (mine != dropped) y = value;
+    endtask
+
+    // drive[0] is the input and drive[1] the direction of the edge that set it. An edge that would reach
+    // the output at or before the edge still pending cancels both, because a pulse narrower than the
+    // difference of the two delays does not pass a real gate.
+    always @(drive[0]) begin : schedule
+        real at;
+        if (drive[0]) at = $realtime + (drive[1] ? on_rising : on_falling);
+        else at = $realtime + (drive[1] ? off_rising : off_falling);
+        if (at <= due) begin
+            dropped = serial;
+            due = $realtime;
+        end else begin
+            serial++;
+            due = at;
+            fork
+                follow(drive[0], at - $realtime, serial);
+            join_none
+        end
+    end
+endmodule
+
+module dulce_model_delay #(
+    parameter bit START = 1'b0
+) (
     input  logic a,
     input  real  rise,
     input  real  fall,
-    output logic y = 1'b0
+    output logic y
 );
-    always @(a) y <= #(a ? rise : fall) a;
+    dulce_model_switch #(.START(START)) edge_delay (.drive({1'b0, a}), .on_rising(rise), .on_falling(rise), .off_rising(fall),
+                                                    .off_falling(fall), .y(y));
 endmodule
 
 module dulce_model_flop (
@@ -19,6 +59,30 @@ module dulce_model_flop (
     output logic q = 1'b0
 );
     always @(posedge clock) q <= #(d ? rise : fall) d;
+endmodule
+
+module dulce_model_xor (
+    input  logic       a,
+    input  logic       b,
+    input  real        a_rise,
+    input  real        a_fall,
+    input  real        b_rise,
+    input  real        b_fall,
+    output logic [1:0] y = 2'b00
+);
+    logic a_late, b_late, a_seen = 1'b0, b_seen = 1'b0, rising = 1'b0;
+
+    dulce_model_delay from_a (.a(a), .rise(a_rise), .fall(a_fall), .y(a_late));
+    dulce_model_delay from_b (.a(b), .rise(b_rise), .fall(b_fall), .y(b_late));
+
+    // Set the output and the direction of the input edge that set it together, so that an arm reads both.
+    always @(a_late, b_late) begin
+        if (a_late !== a_seen) rising = a_late;
+        if (b_late !== b_seen) rising = b_late;
+        a_seen = a_late;
+        b_seen = b_late;
+        y = {rising, a_late ^ b_late};
+    end
 endmodule
 
 module dulce_cdr_model #(
@@ -50,15 +114,33 @@ module dulce_cdr_model #(
     real vco_level[POINTS], vco_frequency[POINTS];
     real pump_level[POINTS], arm1_current[POINTS], sink_current[POINTS], arm3_current[POINTS];
     real input_rise, input_fall, delay_rise, delay_fall;
+    real clock_rise, clock_fall, clock_b_rise, clock_b_fall, clock_skew;
     real ff1_rise, ff1_fall, ff2_rise, ff2_fall, ff3_rise, ff3_fall;
+    real xor1_a_rise, xor1_a_fall, xor1_b_rise, xor1_b_fall;
+    real xor2_a_rise, xor2_a_fall, xor2_b_rise, xor2_b_fall;
+    real xor3_a_rise, xor3_a_fall, xor3_b_rise, xor3_b_fall;
+    real source_on_rising, source_on_falling, source_off_rising, source_off_falling;
+    real sink_on_rising, sink_on_falling, sink_off_rising, sink_off_falling;
     real resistance, c1, c2;
     real vco_lag;
     bit  loaded = 1'b0;
 
+    // The arms may switch before their XOR outputs cross mid-rail, which a delay element cannot model.
+    // The largest lead is therefore moved from the gates to the arms. Nothing else reads the XOR outputs,
+    // so only the sum along each path counts.
+    real margin = 0.0;
+
+    // clock buffers, clock_b skewed against clock at the VCO
+    logic clock = 1'b1, clock_b = 1'b0;
+    logic sample_clock, sample_clock_b;
+
+    dulce_model_delay #(.START(1'b1)) clock_buffer (.a(clock), .rise(clock_rise), .fall(clock_fall), .y(sample_clock));
+    dulce_model_delay clock_b_buffer (.a(clock_b), .rise(clock_skew + clock_b_rise), .fall(clock_skew + clock_b_fall),
+                                      .y(sample_clock_b));
+
     // detector
     logic sample_data, data_delayed, q1, q2, q3;
-    logic sample_clock = 1'b1, sample_clock_b = 1'b0;
-    logic xor1, xor2, xor3;
+    logic [1:0] xor1, xor2, xor3;
 
     dulce_model_delay input_buffer (.a(data_in), .rise(input_rise), .fall(input_fall), .y(sample_data));
     dulce_model_delay data_delay (.a(sample_data), .rise(delay_rise), .fall(delay_fall), .y(data_delayed));
@@ -67,25 +149,35 @@ module dulce_cdr_model #(
     dulce_model_flop ff2 (.clock(sample_clock_b), .d(q1), .rise(ff2_rise), .fall(ff2_fall), .q(q2));
     dulce_model_flop ff3 (.clock(sample_clock), .d(q2), .rise(ff3_rise), .fall(ff3_fall), .q(q3));
 
-    assign xor1 = data_delayed ^ q1;
-    assign xor2 = q1 ^ q2;
-    assign xor3 = q2 ^ q3;
+    dulce_model_xor gate1 (.a(q1), .b(data_delayed), .a_rise(xor1_a_rise - margin), .a_fall(xor1_a_fall - margin),
+                           .b_rise(xor1_b_rise - margin), .b_fall(xor1_b_fall - margin), .y(xor1));
+    dulce_model_xor gate2 (.a(q1), .b(q2), .a_rise(xor2_a_rise - margin), .a_fall(xor2_a_fall - margin),
+                           .b_rise(xor2_b_rise - margin), .b_fall(xor2_b_fall - margin), .y(xor2));
+    dulce_model_xor gate3 (.a(q3), .b(q2), .a_rise(xor3_a_rise - margin), .a_fall(xor3_a_fall - margin),
+                           .b_rise(xor3_b_rise - margin), .b_fall(xor3_b_fall - margin), .y(xor3));
 
     assign data_out = q1;
-    assign clock_out = sample_clock;
+    assign clock_out = clock;
 
-    // pump arms, with arm 3 on XOR2 in the Hogge connection
+    // pump arms, each switching after its XOR output by a delay that depends on the direction of the
+    // input edge behind it, with arm 3 on XOR2 in the Hogge connection
     logic arm1_on, sink_on, arm3_on;
 
-    assign arm1_on = xor1;
-    assign sink_on = xor2;
-    assign arm3_on = HOGGE ? xor2 : xor3;
+    dulce_model_switch arm1_switch (.drive(xor1), .on_rising(source_on_rising + margin), .on_falling(source_on_falling + margin),
+                                    .off_rising(source_off_rising + margin), .off_falling(source_off_falling + margin),
+                                    .y(arm1_on));
+    dulce_model_switch sink_switch (.drive(xor2), .on_rising(sink_on_rising + margin), .on_falling(sink_on_falling + margin),
+                                    .off_rising(sink_off_rising + margin), .off_falling(sink_off_falling + margin),
+                                    .y(sink_on));
+    dulce_model_switch arm3_switch (.drive(HOGGE ? xor2 : xor3), .on_rising(source_on_rising + margin),
+                                    .on_falling(source_on_falling + margin), .off_rising(source_off_rising + margin),
+                                    .off_falling(source_off_falling + margin), .y(arm3_on));
 
     // read the parameter file
     task automatic load(input string path);
         int file, count, seen;
         string line, key, extra;
-        real first, second, third, fourth;
+        real first, second, third, fourth, shortest;
 
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "dulce_cdr_model: cannot open the parameter file %s", path);
@@ -129,6 +221,55 @@ module dulce_cdr_model #(
                 delay_rise = first;
                 delay_fall = second;
                 seen |= 16;
+            end else if (key == "clock_buffer") begin
+                require(key, count, 2);
+                clock_rise = first;
+                clock_fall = second;
+                seen |= 1024;
+            end else if (key == "clock_b_buffer") begin
+                require(key, count, 2);
+                clock_b_rise = first;
+                clock_b_fall = second;
+                seen |= 2048;
+            end else if (key == "clock_skew") begin
+                require(key, count, 1);
+                clock_skew = first;
+                seen |= 4096;
+            end else if (key == "xor1") begin
+                require(key, count, 4);
+                xor1_a_rise = first;
+                xor1_a_fall = second;
+                xor1_b_rise = third;
+                xor1_b_fall = fourth;
+                seen |= 8192;
+            end else if (key == "xor2") begin
+                require(key, count, 4);
+                xor2_a_rise = first;
+                xor2_a_fall = second;
+                xor2_b_rise = third;
+                xor2_b_fall = fourth;
+                seen |= 16384;
+            end else if (key == "xor3") begin
+                require(key, count, 4);
+                xor3_a_rise = first;
+                xor3_a_fall = second;
+                xor3_b_rise = third;
+                xor3_b_fall = fourth;
+                seen |= 32768;
+            end else if (key == "source_arm") begin
+                require(key, count, 4);
+                source_on_rising = first;
+                source_on_falling = second;
+                source_off_rising = third;
+                source_off_falling = fourth;
+                seen |= 65536;
+            end else if (key == "sink_arm") begin
+                require(key, count, 4);
+                sink_on_rising = first;
+                sink_on_falling = second;
+                sink_off_rising = third;
+                sink_off_falling = fourth;
+                seen |= 131072;
             end else if (key == "ff1") begin
                 require(key, count, 2);
                 ff1_rise = first;
@@ -159,7 +300,7 @@ module dulce_cdr_model #(
         $fclose(file);
 
         // check the tables
-        if (seen != 1023) $fatal(1, "dulce_cdr_model: %s lacks a parameter (found mask %0d of 1023)", path, seen);
+        if (seen != 262143) $fatal(1, "dulce_cdr_model: %s lacks a parameter (found mask %0d of 262143)", path, seen);
         if (vco_count < 2) $fatal(1, "dulce_cdr_model: %s has %0d vco points, and two are needed", path, vco_count);
         if (pump_count < 1) $fatal(1, "dulce_cdr_model: %s has no pump point", path);
         for (int k = 1; k < vco_count; k++)
@@ -169,7 +310,29 @@ module dulce_cdr_model #(
             if (pump_level[k] <= pump_level[k - 1]) $fatal(1, "dulce_cdr_model: the pump levels must rise");
         if (resistance <= 0 || c1 <= 0 || c2 <= 0) $fatal(1, "dulce_cdr_model: the filter values must be positive");
         if (vco_lag < 0) $fatal(1, "dulce_cdr_model: the VCO lag must not be negative");
+
+        // check the delays, with the arms' lead moved onto the gates
+        margin = -least(least(source_on_rising, source_on_falling, source_off_rising, source_off_falling),
+                        least(sink_on_rising, sink_on_falling, sink_off_rising, sink_off_falling), 0.0, 0.0);
+        shortest = least(least(xor1_a_rise, xor1_a_fall, xor1_b_rise, xor1_b_fall),
+                         least(xor2_a_rise, xor2_a_fall, xor2_b_rise, xor2_b_fall),
+                         least(xor3_a_rise, xor3_a_fall, xor3_b_rise, xor3_b_fall), margin);
+        if (shortest < margin)
+            $fatal(1, "dulce_cdr_model: an XOR delay of %g s cannot take the arms' lead of %g s", shortest, margin);
+        if (least(input_rise, input_fall, delay_rise, delay_fall) < 0 || least(clock_rise, clock_fall, ff1_rise, ff1_fall) < 0
+            || least(ff2_rise, ff2_fall, ff3_rise, ff3_fall) < 0)
+            $fatal(1, "dulce_cdr_model: the buffer and flip-flop delays must not be negative");
+        if (clock_skew + clock_b_rise < 0 || clock_skew + clock_b_fall < 0)
+            $fatal(1, "dulce_cdr_model: the clock_b skew of %g s leads its buffer delay", clock_skew);
     endtask
+
+    function automatic real least(input real first, input real second, input real third, input real fourth);
+        real found = first;
+        if (second < found) found = second;
+        if (third < found) found = third;
+        if (fourth < found) found = fourth;
+        return found;
+    endfunction
 
     task automatic require(input string key, input int count, input int wanted);
         if (count != wanted) $fatal(1, "dulce_cdr_model: '%s' takes %0d numbers, and %0d were read", key, wanted, count);
@@ -227,6 +390,9 @@ module dulce_cdr_model #(
     bit  forced = 1'b0;
     real forced_level;
     real vctrl_area = 0.0;
+    logic [2:0] arms_used = 3'b000;
+    logic test_used = 1'b0;
+    real  pin_used = 0.0;
 
     function automatic real total();
         return c1 + c2;
@@ -326,6 +492,15 @@ module dulce_cdr_model #(
         return 0.0;
     endfunction
 
+    // vctrl and its integral at the present time, for a testbench to log between events
+    function automatic real vctrl_now();
+        return vctrl_after($realtime - last_event);
+    endfunction
+
+    function automatic real area_now();
+        return vctrl_area + area_after($realtime - last_event);
+    endfunction
+
     // move the state to the present time
     task automatic advance();
         real dt, new_vctrl, new_zero, new_tune;
@@ -345,6 +520,9 @@ module dulce_cdr_model #(
     // Take the pump current and the tuning segment at each event. A breakpoint crossed between
     // events, at most half a period apart, is therefore seen at the next event.
     task automatic update();
+        arms_used = {arm1_on, sink_on, arm3_on};
+        test_used = vctrl_test;
+        pin_used = vctrl_pin;
         forced = vctrl_test === 1'b1;
         forced_level = vctrl_pin;
         if (forced) vctrl_node = forced_level;
@@ -372,9 +550,10 @@ module dulce_cdr_model #(
         tune_node = initial_level;
         update();
 
-        // The clock starts high at phase zero, so the sampling edges lie on a grid through t = 0.
+        // The VCO's clock starts high at phase zero, so its edges lie on a grid through t = 0.
         // Count the half cycles rather than rounding the phase, so that a pump event a femtosecond
-        // before an edge cannot skip it.
+        // before an edge cannot skip it. Wait on the inputs' levels against those last taken, because
+        // two arms can switch at one time from separate processes, and an edge wait could miss the second.
         forever begin
             target = (half_cycles + 1) / 2.0;
             wait_time = time_to(target);
@@ -385,15 +564,16 @@ module dulce_cdr_model #(
                     disable waiting;
                 end
                 begin
-                    @(arm1_on, sink_on, arm3_on, vctrl_test, vctrl_pin) disable waiting;
+                    wait ({arm1_on, sink_on, arm3_on} !== arms_used || vctrl_test !== test_used || vctrl_pin != pin_used);
+                    disable waiting;
                 end
             join
             advance();
             update();
             if (edge_due) begin
                 half_cycles++;
-                sample_clock = half_cycles % 2 == 0;
-                sample_clock_b = !sample_clock;
+                clock = half_cycles % 2 == 0;
+                clock_b = !clock;
             end
         end
     end

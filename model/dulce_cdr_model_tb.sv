@@ -1,4 +1,4 @@
-// DULCE model testbench with PRBS7 data
+// DULCE model testbench
 
 `timescale 1s / 1fs
 
@@ -25,7 +25,8 @@ module dulce_cdr_model_tb;
     real   start, stop, lead;
     real   step_at = 0.0, step = 0.0;
     int    band_code, pump_code, delay_code, rotation;
-    string output_path;
+    int    pump_log = 0;
+    string output_path, pattern = "";
 
     // read the run settings and open the event file
     initial begin
@@ -41,6 +42,13 @@ module dulce_cdr_model_tb;
         if ($value$plusargs("step=%f", step) && !$value$plusargs("step_at=%f", step_at))
             $fatal(1, "testbench: +step=UI needs +step_at=SECONDS");
         if (step < 0.0 || step >= 1.0) $fatal(1, "testbench: the phase step must lie in [0, 1) UI");
+        if ($value$plusargs("pattern=%s", pattern)) begin
+            if (pattern.len() < 2) $fatal(1, "testbench: +pattern needs two bits at least");
+            for (int index = 0; index < pattern.len(); index++)
+                if (pattern[index] != "0" && pattern[index] != "1")
+                    $fatal(1, "testbench: +pattern=%s holds a character other than 0 and 1", pattern);
+        end
+        if (!$value$plusargs("pump_log=%d", pump_log)) pump_log = 0;
         band = band_code[1:0];
         pump_trim = pump_code[3:0];
         delay_trim = delay_code[3:0];
@@ -49,20 +57,24 @@ module dulce_cdr_model_tb;
         $fdisplay(file, "dulce model run, start %.6f UI, hogge %0d", start, HOGGE);
     end
 
-    // PRBS7 (x^7 + x^6 + 1 from state 1111111, rotated), idle until lead, bit boundaries at start UI
-    // on the sampling grid and later by the phase step from step_at
+    // PRBS7 (x^7 + x^6 + 1 from state 1111111), or the +pattern bits repeated, rotated by +rotation bits
+    // and idle until lead. The bit boundaries lie start UI after the grid of rising sampling edges, and
+    // later by the phase step from step_at.
     initial begin : source
         logic [6:0] state;
         logic bit_value;
         real  boundary;
         state = 7'h7f;
-        wait (file != 0);
+        wait (file != 0 && dut.loaded);
         for (int index = 0; index < rotation; index++)
             state = {state[5:0], state[6] ^ state[5]};
         for (int index = 0; (start + index) * PERIOD + lead < stop; index++) begin
-            bit_value = state[6] ^ state[5];
-            state = {state[5:0], bit_value};
-            boundary = (start + index) * PERIOD + lead;
+            if (pattern.len() > 0) bit_value = pattern[(index + rotation) % pattern.len()] == "1";
+            else begin
+                bit_value = state[6] ^ state[5];
+                state = {state[5:0], bit_value};
+            end
+            boundary = (start + index) * PERIOD + lead + dut.clock_rise;
             if (boundary >= step_at) boundary += step * PERIOD;
             if (index == 0) data_in = bit_value;
             else if (bit_value != data_in) begin
@@ -71,16 +83,20 @@ module dulce_cdr_model_tb;
         end
     end
 
-    // log sampling edges with vctrl and its integral, data transitions and retimed data
+    // log sampling edges with vctrl and its integral, data transitions, retimed data and the pump current
     always @(dut.sample_clock)
         if ($realtime > 0)
-            $fdisplay(file, "%s %.6f %.9f %.9e", dut.sample_clock ? "rise" : "fall", $realtime * 1e12, vctrl, dut.vctrl_area);
+            $fdisplay(file, "%s %.6f %.9f %.9e", dut.sample_clock ? "rise" : "fall", $realtime * 1e12, dut.vctrl_now(),
+                      dut.area_now());
 
     always @(dut.sample_data)
         if ($realtime > 0) $fdisplay(file, "data %.6f %0d", $realtime * 1e12, dut.sample_data);
 
     always @(data_out)
         if ($realtime > 0) $fdisplay(file, "out %.6f %0d", $realtime * 1e12, data_out);
+
+    always @(dut.current)
+        if (pump_log != 0 && $realtime > 0) $fdisplay(file, "pump %.6f %.9e", $realtime * 1e12, dut.current);
 
     // stop
     initial begin

@@ -87,7 +87,8 @@ def test_pin_sources_decode_every_code_most_significant_bit_first(deck):
             assert level == (value >> bit) & 1, (pin, value)
 
 
-def synthetic_loop(path, offset=40e-12, ripple=0.0, settle=0.0, error_bit=None, vdd=1.8, end=570e-9, step=20e-12):
+def synthetic_loop(path, offset=40e-12, ripple=0.0, settle=0.0, error_bit=None, vdd=1.8, end=570e-9, step=20e-12,
+                   halving=10):
     """A waveform table as the loop bench writes it: known offset, jitter and lock."""
     count = int(end / PERIOD) + 2
     sent = prbs7(count)
@@ -96,7 +97,7 @@ def synthetic_loop(path, offset=40e-12, ripple=0.0, settle=0.0, error_bit=None, 
 
     def edge_time(index):
         wobble = ripple if index % 2 else 0.0
-        start = settle * 2.0 ** (-index / 10.0)
+        start = settle * 2.0 ** (-index / halving)
         return data_phase + PERIOD / 2 + offset + index * PERIOD + wobble + start
 
     edges = [edge_time(index) for index in range(count)]
@@ -157,6 +158,19 @@ def test_loop_figures_see_an_early_edge(tmp_path):
 def test_loop_figures_see_jitter(tmp_path):
     synthetic_loop(tmp_path / "loop.txt", ripple=12e-12)
     assert cdr.loop_figures(tmp_path / "loop.txt", 1.8)["ddj_ps"] == pytest.approx(12, abs=1)
+
+
+def test_floor_leaves_out_the_settling_tail(tmp_path):
+    # 1 ns halving every 30 bits: about 31 ps at the window's first bit and 7 ps at the floor's
+    synthetic_loop(tmp_path / "loop.txt", settle=PERIOD / 2, halving=30)
+    figures = cdr.loop_figures(tmp_path / "loop.txt", 1.8)
+    assert figures["ddj_ps"] == pytest.approx(29.4, abs=1.5)
+    assert figures["floor_ps"] == pytest.approx(5.6, abs=1)
+
+
+def test_floor_sees_jitter_that_lasts(tmp_path):
+    synthetic_loop(tmp_path / "loop.txt", ripple=12e-12)
+    assert cdr.loop_figures(tmp_path / "loop.txt", 1.8)["floor_ps"] == pytest.approx(12, abs=1)
 
 
 def test_loop_figures_count_a_wrong_bit(tmp_path):

@@ -14,27 +14,30 @@ from vco_post import trim_frequency  # noqa: E402
 from dulce.waveform import MeasureError  # noqa: E402
 
 
+def clock_level(moment, period, high):
+    """A clock with linear edges of a tenth of a period."""
+    position = (moment / period) % 1
+    if position < 0.1:
+        return position / 0.1 * high
+    if position < 0.5:
+        return high
+    if position < 0.6:
+        return (1 - (position - 0.5) / 0.1) * high
+    return 0.0
+
+
 def clock_rows(frequency_hz, stop=34e-9, high=1.8, steps=50):
-    """A clock with linear edges of a tenth of a period, as time and value rows."""
     period = 1 / frequency_hz
-    rows = []
-    for index in range(int(stop / period * steps) + 1):
-        moment = index * period / steps
-        position = (moment / period) % 1
-        if position < 0.1:
-            level = position / 0.1
-        elif position < 0.5:
-            level = 1.0
-        elif position < 0.6:
-            level = 1 - (position - 0.5) / 0.1
-        else:
-            level = 0.0
-        rows.append((moment, level * high))
-    return rows
+    return [(index * period / steps, clock_level(index * period / steps, period, high))
+            for index in range(int(stop / period * steps) + 1)]
 
 
-def write_clock(path, frequency_hz, high=1.8):
-    lines = ["time v(clock_out)"] + [f"{moment:.9e} {value:.6f}" for moment, value in clock_rows(frequency_hz, high=high)]
+def write_clock(path, frequency_hz, high=1.8, skew=0.0):
+    """clock_out, with clock beside it and clock_b half a period later plus skew."""
+    period = 1 / frequency_hz
+    lines = ["time v(clock_out) v(clock) v(clock_b)"]
+    for moment, value in clock_rows(frequency_hz, high=high):
+        lines.append(f"{moment:.9e} {value:.6f} {value:.6f} {clock_level(moment - period / 2 - skew, period, high):.6f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -109,3 +112,24 @@ def test_post_fails_on_a_garbled_waveform(tmp_path):
     assert code != 0
     assert "f_high_mhz = nan" in out
     assert "not a number" in err
+
+
+def test_post_reports_the_worse_clock_b_skew_in_either_order(tmp_path):
+    for low, high, worse in ((-4e-12, 8e-12, "8.00"), (8e-12, -4e-12, "8.00"), (-9e-12, 2e-12, "9.00")):
+        write_trims(tmp_path, (430e6, 480e6, 530e6, 580e6))
+        write_clock(tmp_path / "corner_1_0.6.txt", 400e6, high=1.71, skew=low)
+        write_clock(tmp_path / "corner_1_1.2.txt", 500e6, high=1.71, skew=high)
+        code, out, err = run_post(tmp_path)
+        assert code == 0, err
+        assert f"skew_ps = {worse}" in out
+        assert f"skew_0v6_signed_ps = {low * 1e12:.2f}" in out
+
+
+def test_post_fails_without_clock_b(tmp_path):
+    write_trims(tmp_path, (430e6, 480e6, 530e6, 580e6))
+    write_clock(tmp_path / "corner_1_0.6.txt", 420e6, high=1.71)
+    (tmp_path / "corner_1_1.2.txt").write_text("time v(clock_out)\n" + "".join(
+        f"{moment:.9e} {value:.6f}\n" for moment, value in clock_rows(600e6, high=1.71)))
+    code, out, err = run_post(tmp_path)
+    assert code != 0
+    assert "skew_ps = nan" in out

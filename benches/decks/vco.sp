@@ -22,8 +22,8 @@ cclock_out clock_out 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clock_out)
+save v(clock_out) v(clock) v(clock_b)
 tran 4p 50n 0 20p
-wrdata vco.txt v(clock_out)
+wrdata vco.txt v(clock_out) v(clock) v(clock_b)
 .endc
 .end

@@ -76,15 +76,15 @@ The SKY130 kit is read from `$PDK_ROOT/sky130A`.
 
 ## Benches
 
-Every bench runs at tt, ss_cold and ff_hot. The command benches print their CPU time as `cpu_s`. Every transient deck integrates with Gear's method. The command benches keep each ngspice run under `build/spice_runs`, keyed by the digest of everything that the run reads, so a bench that asks for a run that another bench has already made (the trim searches and block runs of `loop`, `model`, `model_vco` and `hogge` at the same corner) takes its outputs instead of simulating again.
+Every bench runs at tt, ss_cold and ff_hot. The command benches print their CPU time as `cpu_s`. Every transient deck integrates with Gear's method. Each bench makes its own ngspice runs in its own folder, and no bench reads another's results.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `loop` | Trim at 1.8 V and 27 C (band on the VCO alone, pump code from the arm currents, delay code from the net charge with the clock at bit centre), the model's parameters from block runs at the corner, a model sweep of 32 starts, both presets and four rotations of the sequence, refined near the worst start, then three transistor loops side by side: the model's worst start for each preset sign, and the untrimmed codes from the model's quickest start | lock_time, bit_errors, bit_errors_typical, jitter, offset, offset_untrimmed, power, model_vctrl |
-| `model` | The same trim and block runs, then the model alone: a sweep of 32 starts with both presets, and acquisition from 0.5% off 500 MHz | model_acquisition |
+| `loop` | Trim at 1.8 V and 27 C (band on the VCO alone, pump code from the arm currents, delay code from the net charge with the clock at bit centre), the model's parameters from block runs at the corner, a model sweep of 32 starts, both presets and four rotations of the sequence, refined near the worst start of each preset, then two transistor loops side by side from the model's worst start for each preset sign. While they run, the model's acquisition from 0.5% off 500 MHz and the core's offset at the untrimmed codes (the zero of its net charge at the corner, from three short runs of the core alone) | lock_time, bit_errors, bit_errors_typical, jitter, offset, offset_untrimmed, power, model_vctrl, model_acquisition, lock_every_start |
 | `model_vco` | The band search, the VCO's tuning curve and the other block runs at codes 1000, then the model's frequency with vctrl forced at 0.6 and 1.2 V | model_vco_low, model_vco_high |
 | `weights` | Pump code from two or three short runs of the core, then the ratio of the sink to each source arm at vctrl 0.6, 0.9 and 1.2 V, each arm on alone under a 50 MHz clock | pump_ratio, pump_ratio_mismatch |
-| `vco` | VCO with its bias and the loads of its clock outputs, vctrl forced, the band chosen at 1.8 V and 27 C of the same process and held at the corner | vco_low, vco_high |
+| `vco` | VCO with its bias and the loads of its clock outputs, vctrl forced, the band chosen at 1.8 V and 27 C of the same process and held at the corner, with the skew of clock_b against clock | vco_low, vco_high, vco_skew |
+| `packet` | The trim, then the core alone at the corner with vctrl forced at the locked level, a 500 MHz bench clock placed where the mean net charge of a transition is zero, and data whose transitions lie four bits apart. For each polarity of the data it gives the packet's charge and area, the current edges B0 to B3 at the pump, the flip-flops' clock-to-Q, the steering nodes' excursion and the bias lines' error one bit after the packet, and the model's charge and area at the same codes beside them | packet_area, packet_charge, packet_steering |
 | `vco_latch` | VCO started from its common-mode latched state with a small differential kick | vco_latch_escape |
 | `startup` | Bias with diode loads on a 1 us supply ramp, against a second bias on a steady supply | bias_start |
 | `buffer` | Loop gain of the dump buffer broken at its input, vctrl 0.6 to 1.2 V in 50 mV steps, with the dump node's tracking error | buffer_margin |
@@ -97,7 +97,7 @@ Benches run outside CI are declared in `benches/crossings.toml`, which adds the 
 | Target | What it runs |
 |---|---|
 | `make crossings` | The short benches (`vco`, `weights`, `startup`, `buffer`, `vco_latch`) at the eight crossed corners |
-| `make model-compare` | The transistor loop at ss_cold from five starts, each beside the model at the same start |
+| `make model-compare` | The transistor loop at tt and ss_cold from four starts each (the model's worst start for each preset and two others), each beside the model at the same start, with the floor of the last 64 bits and the offset compared |
 | `make offset-mismatch` | The core's sampling offset in 20 fixed-seed mismatch samples at tt |
 | `make trim-procedure` | The datasheet's trim procedure at the pins at 1.8 V and 27 C of each process corner, beside the benches' own searches (`benches/trim.toml`) |
 | `make skew-mismatch` | The skew between `clock` and `clock_b` in 20 fixed-seed mismatch samples at tt |
