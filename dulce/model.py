@@ -41,6 +41,8 @@ SETTLED = 10e-9
 # the 0-100% edge of the bench's data source
 SOURCE_EDGE = 100e-12
 SKEW_START = 8e-9
+# largest share by which an arm in a packet may differ from its steady current and still be read
+LEVEL_SPREAD = 0.05
 PACKET_LEAD = 4e-9
 GATES = {"xor1": ("q1", "data_delayed"), "xor2": ("q1", "q2"), "xor3": ("q3", "q2")}
 
@@ -363,20 +365,25 @@ def plateau_currents(group):
     return tuple(sum(item.levels[index] for item in group) / len(group) for index in range(3))
 
 
-def packet_pump(pump, level, plateaus):
+def packet_pump(pump, level, plateaus, spread=LEVEL_SPREAD):
     """The pump table scaled, arm by arm, so that at the packet run's level it gives the currents
-    inside the packets. A steady arm current lies about 1% below its level in a packet, which moves
-    the charge of a transition by about 0.25 fC and the model's offset by tens of picoseconds."""
-    steady = [pump_at(pump, level, index) for index in (1, 2, 3)]
-    for value in steady:
-        if value == 0:
-            raise MeasureError("the pump table gives no current at the packet run's level")
-    scales = [inside / value for inside, value in zip(plateaus, steady)]
-    for scale in scales:
-        if not 0.8 < scale < 1.25:
-            raise MeasureError(f"the packet's arm currents differ from the pump table's by a factor of {scale:.3f}")
-    return [(point[0], *(value * scale for value, scale in zip(point[1:], scales))) for point in pump]
+    inside the packets.
 
+    A steady arm current lies about 1% below its level in a packet, which moves the charge of a
+    transition by about 0.25 fC and the model's offset by tens of picoseconds. Where an arm's plateau
+    lies more than spread from its steady current, the plateaus are not level enough to read (at
+    ss_cold arm3 turns on before the sink turns off, and the spikes of the switching fall inside them),
+    so the steady table is kept and the factors are printed."""
+    steady = [pump_at(pump, level, index) for index in (1, 2, 3)]
+    if steady[0] <= 0 or steady[2] <= 0 or steady[1] >= 0:
+        raise MeasureError("the pump table's arms do not source, sink and source at the packet run's level")
+    scales = [inside / value for inside, value in zip(plateaus, steady)]
+    print(f"  arm1, sink and arm3 in a packet over steady: {', '.join(f'{scale:.4f}' for scale in scales)}", flush=True)
+    if any(abs(scale - 1) > spread for scale in scales):
+        print(f"  the packets' plateaus lie more than {spread:.0%} from the steady currents: steady currents kept",
+              flush=True)
+        return pump
+    return [(point[0], *(value * scale for value, scale in zip(point[1:], scales))) for point in pump]
 
 def detector_timing(conditions, codes, level, arm, phase=CLOCK_PHASE):
     """Buffer, flip-flop, XOR and arm delays of the detector from one packet run of the core at the corner."""

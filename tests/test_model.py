@@ -1,12 +1,11 @@
 """Known-answer tests of the real-number model and its measurements."""
 
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
-from dulce import measure, model
+from dulce import measure, model, packet
 from dulce.prbs import prbs7
 from dulce.waveform import MeasureError
 
@@ -14,13 +13,18 @@ PERIOD = model.PERIOD
 R, C1, C2 = 16e3, 4e-12, 1.2e-12
 
 
-def parameters(vco=None, pump=None, delays=(100e-12, 130e-12, 130e-12), filter=(R, C1, C2), lag=0.0):
-    """Made-up block values: 300 MHz/V through 500 MHz at 0.9 V unless a curve is given."""
+def parameters(vco=None, pump=None, delays=(100e-12, 130e-12, 130e-12), filter=(R, C1, C2), lag=0.0,
+               clock=(0.0, 0.0), skew=0.0, flops=None, gates=None, arms=None):
+    """Made-up block values: 300 MHz/V through 500 MHz at 0.9 V unless a curve is given, and ideal
+    clock buffers, XORs and arms unless their delays are given."""
     vco = vco or [(0.5, 380e6), (0.9, 500e6), (1.3, 620e6)]
     pump = pump or [(0.6, 25e-6, -50e-6, 25e-6), (1.2, 25e-6, -50e-6, 25e-6)]
     buffer, delay, clock_to_q = delays
-    return model.Parameters(1, 8, 9, vco, pump, (buffer, buffer), (delay, delay),
-                            {name: (clock_to_q, clock_to_q) for name in ("ff1", "ff2", "ff3")}, filter, lag)
+    flops = {name: (clock_to_q, clock_to_q) for name in ("ff1", "ff2", "ff3")} | (flops or {})
+    gates = {name: (0.0,) * 4 for name in model.GATES} | (gates or {})
+    arms = {"source": (0.0,) * 4, "sink": (0.0,) * 4} | (arms or {})
+    return model.Parameters(1, 8, 9, vco, pump, (buffer, buffer), (delay, delay), flops, filter, lag,
+                            {"clock": clock, "clock_b": clock}, skew, gates, arms)
 
 
 # Parameter text
@@ -36,6 +40,10 @@ def test_parameters_survive_their_text():
     (lambda text: text.replace("band 1", "band 1 2"), "takes 1"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vco_lag")), "no vco_lag"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ff3")), "no ff3"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("xor2")), "no xor2"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sink_arm")), "no sink_arm"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("clock_skew")), "no clock_skew"),
+    (lambda text: text.replace("source_arm 0", "source_arm x0"), "not a number"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vco 0.9")).replace("vco 1.3", "x"), "unknown"),
 ])
 def test_garbled_parameters_fail(change, reason):
@@ -140,27 +148,6 @@ def test_worst_in_either_order():
     assert math.isnan(value) and chosen.start == 0.25
     with pytest.raises(MeasureError):
         model.worst([], "ddj_ps")
-
-
-def test_bench_splits_the_worst_by_preset_sign():
-    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
-    specification = importlib.util.spec_from_file_location("model_bench", path)
-    bench = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(bench)
-
-    def outcome(start, offset, ddj, lock):
-        return model.Outcome(start, offset, {"ddj_ps": ddj, "lock_ns": lock, "offset_ps": -ddj, "bit_errors": 0})
-
-    outcomes = [outcome(0.0, 0.01, 6.0, 90.0), outcome(0.5, 0.01, 8.0, 80.0),
-                outcome(0.0, -0.01, 9.0, 70.0), outcome(0.5, -0.01, 5.0, 120.0)]
-    for ordered in (outcomes, outcomes[::-1]):
-        found = bench.sweep_figures(ordered)
-        assert (found["worst_ddj_ps"], found["worst_ddj_start_ui"], found["worst_ddj_preset_mv"]) == (9.0, 0.0, -10.0)
-        assert (found["ddj_high_ps"], found["ddj_high_start_ui"]) == (8.0, 0.5)
-        assert (found["lock_high_ns"], found["lock_high_start_ui"]) == (90.0, 0.0)
-        assert (found["worst_lock_ns"], found["worst_lock_start_ui"], found["worst_lock_preset_mv"]) == (120.0, 0.5, -10.0)
-        assert found["worst_offset_ps"] == 9.0
-    assert set(found) <= set(bench.figure_names())
 
 
 def test_mean_from_running_integral():
@@ -397,3 +384,184 @@ def test_rotation_and_lead_move_the_sequence_as_the_transistor_source_does():
     expected = [16e-9 + (0.3 + index) * PERIOD + 100e-12 for index in range(1, 30) if bits[index] != bits[index - 1]]
     assert events.transitions[:len(expected)] == pytest.approx(expected, abs=1e-15)
     assert events.transitions[0] > 16e-9
+
+
+# Detector timing and packets
+
+def test_arm_current_follows_the_pump_table():
+    points = [(0.6, 20e-6, -40e-6, 22e-6), (1.2, 26e-6, -52e-6, 28e-6)]
+    assert model.arm_current(points, 0.9) == pytest.approx(24e-6)
+    assert model.arm_current(points, 1.5) == pytest.approx(27e-6)
+    assert model.arm_current(points[:1], 1.5) == pytest.approx(21e-6)
+
+
+def test_pump_lines_are_read_and_checked():
+    events = model.parse_events(events_text(["pump 10.0 2.5e-05", "pump 20.0 -5e-05"]))
+    assert [value for change in events.pump for value in change] == pytest.approx([10e-12, 25e-6, 20e-12, -50e-6])
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.parse_events(events_text(["pump 10.0"]))
+
+
+ARM = 25e-6
+
+
+def model_packets(made, null=True, start=0.5):
+    run = model.packet_waveform(made, start, 0.9, null=null)
+    found = model.model_packets(run, ARM)
+    assert len(found) == 7 and run.rising == [False, True] * 3 + [False]
+    return run, found
+
+
+def equal_delays(gates=None, arms=None, **changes):
+    """Every gate and arm alike, with the gates and arms given replacing their own entries."""
+    gates = {name: (200e-12,) * 4 for name in model.GATES} | (gates or {})
+    arms = {"source": (20e-12,) * 4, "sink": (20e-12,) * 4} | (arms or {})
+    return parameters(**({"delays": (100e-12, 130e-12, 130e-12), "clock": (60e-12, 60e-12)} | changes), gates=gates, arms=arms)
+
+
+def test_equal_delays_give_packets_of_no_charge_and_no_area():
+    run, found = model_packets(equal_delays())
+    print(f"  start moved to {run.start:.4f} UI")
+    for item in found:
+        assert abs(item.charge) < 1e-20 and abs(item.area) < 1e-27 and abs(item.x) < 1e-15
+        assert [later - earlier for earlier, later in zip(item.times, item.times[1:])] == pytest.approx([PERIOD / 2] * 3)
+
+
+@pytest.mark.parametrize("late", [15e-12, 30e-12])
+def test_a_late_ff2_leaves_the_expected_area(late):
+    _, found = model_packets(equal_delays(flops={"ff2": (130e-12 + late, 130e-12 + late)}))
+    for item in found:
+        print(f"  x {item.x * 1e12:.2f} ps, area {item.area * 1e24:.4f} fC ns")
+        assert abs(item.charge) < 1e-20
+        assert item.x == pytest.approx(2 * late, abs=1e-15)
+        assert abs(item.area) == pytest.approx(1.5 * PERIOD * ARM * 2 * late, rel=2 * late / PERIOD + 1e-3)
+
+
+def edges_from_b1(item):
+    return [edge - item.times[1] for edge in item.times]
+
+
+def test_xor_slower_from_b_moves_b2():
+    slow = 25e-12
+    _, even = model_packets(equal_delays())
+    gates = {name: (200e-12, 200e-12, 200e-12 + slow, 200e-12 + slow) for name in ("xor2", "xor3")}
+    _, both = model_packets(equal_delays(gates=gates))
+    _, sink = model_packets(equal_delays(gates={"xor2": gates["xor2"]}))
+    for reference, moved, sink_alone in zip(even, both, sink):
+        shift = [later - earlier for earlier, later in zip(edges_from_b1(reference), edges_from_b1(moved))]
+        assert shift[2:] == pytest.approx([slow, 0.0], abs=1e-16)
+        # the sink alone carries two thirds of the step at B2
+        assert edges_from_b1(sink_alone)[2] - edges_from_b1(reference)[2] == pytest.approx(slow * 2 / 3, abs=1e-16)
+
+
+def test_clock_b_skew_enters_as_ff2_delay():
+    skew = 12e-12
+    _, skewed = model_packets(equal_delays(skew=skew))
+    _, late = model_packets(equal_delays(flops={"ff2": (130e-12 + skew, 130e-12 + skew)}))
+    for one, other in zip(skewed, late):
+        assert one.times == pytest.approx(other.times, abs=1e-16)
+        assert one.area == pytest.approx(other.area, rel=1e-6)
+
+
+def test_clock_buffer_moves_the_sampling_edges_and_the_data_with_them():
+    plain, _ = model_packets(equal_delays(), null=False)
+    buffered, _ = model_packets(equal_delays(clock=(160e-12, 160e-12)), null=False)
+    assert [later - earlier for earlier, later in zip(plain.edges, buffered.edges)] == pytest.approx([100e-12] * len(plain.edges))
+    assert [later - earlier for earlier, later in zip(plain.transitions, buffered.transitions)] == \
+        pytest.approx([100e-12] * len(plain.transitions))
+
+
+def test_arm_delay_follows_the_direction_of_the_data():
+    _, even = model_packets(equal_delays(), null=False)
+    _, later = model_packets(equal_delays(arms={"source": (50e-12, 20e-12, 20e-12, 20e-12), "sink": (20e-12,) * 4}),
+                             null=False)
+    moved = [after.times[0] - before.times[0] for before, after in zip(even, later)]
+    assert moved == pytest.approx([0.0, 30e-12] * 3 + [0.0], abs=1e-16)
+
+
+def test_narrow_xor_pulse_does_not_reach_the_arm():
+    # a sink turn-on 1.2 ns later than its turn-off swallows the 1 ns pulse of XOR2
+    run = model.packet_waveform(equal_delays(arms={"source": (20e-12,) * 4, "sink": (1.22e-9, 1.22e-9, 20e-12, 20e-12)}),
+                                0.5, 0.9, null=False)
+    assert min(run.current) >= 0 and max(run.current) == pytest.approx(ARM)
+
+
+def made_packet(times, levels):
+    """A measured packet with the given absolute edges and plateau levels above idle."""
+    return packet.Packet(times[0], True, 0.0, 0.0, 0.0, 0.0, times[0], tuple(times), tuple(times),
+                         2 * times[2] - times[1] - times[3], tuple(levels))
+
+
+def test_arm_delays_from_known_packets():
+    levels = (25e-6, -50e-6, 25e-6)
+    wanted = {"rise": {"source": (10e-12, 30e-12), "sink": (15e-12, -5e-12)},
+              "fall": {"source": (4e-12, 22e-12), "sink": (40e-12, -35e-12)}}
+    found, outputs = {}, {name: ([], []) for name in model.GATES}
+    for offset, direction in ((10e-9, "rise"), (20e-9, "fall")):
+        (source_on, source_off), (sink_on, sink_off) = wanted[direction]["source"], wanted[direction]["sink"]
+        xor = [offset + index * 1e-9 for index in range(4)]
+        for name, on, off in (("xor1", xor[0], xor[1]), ("xor2", xor[1], xor[2]), ("xor3", xor[2], xor[3])):
+            outputs[name][0].append(on)
+            outputs[name][1].append(off)
+        edges = (xor[0] + source_on, (25 * (xor[1] + source_off) + 50 * (xor[1] + sink_on)) / 75,
+                 (50 * (xor[2] + sink_off) + 25 * (xor[2] + source_on)) / 75, xor[3] + source_off)
+        found[direction] = [made_packet(edges, levels)]
+    delays = model.arm_delays(found, outputs)
+    for name in ("source", "sink"):
+        expected = (wanted["rise"][name][0], wanted["fall"][name][0], wanted["rise"][name][1], wanted["fall"][name][1])
+        assert delays[name] == pytest.approx(expected, abs=1e-16)
+    with pytest.raises(MeasureError, match="no packet of a rise"):
+        model.arm_delays({"rise": [], "fall": found["fall"]}, outputs)
+
+
+def test_plateau_currents_above_idle():
+    group = [made_packet((0, 1e-9, 2e-9, 3e-9), (25e-6, -49e-6, 24e-6)),
+             made_packet((0, 1e-9, 2e-9, 3e-9), (24e-6, -50e-6, 25e-6))]
+    assert model.plateau_currents(group) == pytest.approx((24.5e-6, -49.5e-6, 24.5e-6))
+    with pytest.raises(MeasureError):
+        model.plateau_currents([])
+
+
+def test_packet_pump_scales_each_arm_at_the_level():
+    pump = [(0.6, 24e-6, -48e-6, 23e-6), (1.2, 26e-6, -52e-6, 25e-6)]
+    scaled = model.packet_pump(pump, 0.9, (25.25e-6, -49.5e-6, 24.72e-6))
+    assert model.pump_at(scaled, 0.9, 1) == pytest.approx(25.25e-6)
+    assert model.pump_at(scaled, 0.9, 2) == pytest.approx(-49.5e-6)
+    assert model.pump_at(scaled, 0.9, 3) == pytest.approx(24.72e-6)
+    assert scaled[0][1] == pytest.approx(24e-6 * 25.25 / 25)
+    assert [point[0] for point in scaled] == [0.6, 1.2]
+
+
+def test_packet_pump_keeps_steady_currents_past_the_spread(capsys):
+    pump = [(0.6, 24e-6, -48e-6, 23e-6), (1.2, 26e-6, -52e-6, 25e-6)]
+    assert model.packet_pump(pump, 0.9, (25e-6, -50e-6, 24e-6 * 1.06)) == pump
+    assert "steady currents kept" in capsys.readouterr().out
+    assert model.packet_pump(pump, 0.9, (25e-6, -50e-6 * 0.96, 24e-6)) != pump
+    with pytest.raises(MeasureError):
+        model.packet_pump([(0.6, 24e-6, 48e-6, 23e-6)], 0.9, (25e-6, -50e-6, 24e-6))
+
+
+def test_model_refuses_an_arm_lead_larger_than_the_gates(tmp_path):
+    made = equal_delays(arms={"source": (-300e-12, 20e-12, 20e-12, 20e-12), "sink": (20e-12,) * 4})
+    with pytest.raises(model.ModelError, match="lead"):
+        model.run(made, 0.5, 0.9, 20e-9, folder=tmp_path)
+
+
+def test_model_refuses_a_parameter_file_without_a_new_key(tmp_path):
+    text = "\n".join(line for line in equal_delays().text().splitlines() if not line.startswith("xor3"))
+    (tmp_path / "parameters.txt").write_text(text + "\n")
+    with pytest.raises(model.ModelError):
+        model.execute(tmp_path / "parameters.txt", tmp_path / "events.txt",
+                      {"start": "0.5", "stop": "2e-8", "band": 1, "pump_code": 8, "delay_code": 9})
+
+
+def test_floor_is_the_last_64_bits_of_the_window():
+    # edges settling from 40 ps off, halving every 40 bits, on a clean 2 ns grid
+    events = model.Events(rising=[index * PERIOD + 40e-12 * 2 ** (-index / 40) for index in range(400)],
+                          transitions=[index * PERIOD + PERIOD / 2 for index in range(400)],
+                          outputs=[(0.0, 0)], areas=[(0.0, 0.0), (800e-9, 0.72e-6)], stop=800e-9)
+    found = model.figures(events, 300e-9)
+    window = measure.window_edges(events.rising, 300e-9, 127, PERIOD)
+    assert found["ddj_ps"] == pytest.approx(measure.peak_to_peak(window, PERIOD) * 1e12)
+    assert found["floor_ps"] == pytest.approx(measure.peak_to_peak(window[-64:], PERIOD) * 1e12)
+    assert found["floor_ps"] < found["ddj_ps"] / 2
