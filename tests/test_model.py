@@ -565,3 +565,29 @@ def test_floor_is_the_last_64_bits_of_the_window():
     assert found["ddj_ps"] == pytest.approx(measure.peak_to_peak(window, PERIOD) * 1e12)
     assert found["floor_ps"] == pytest.approx(measure.peak_to_peak(window[-64:], PERIOD) * 1e12)
     assert found["floor_ps"] < found["ddj_ps"] / 2
+
+
+def test_gate_outputs_are_the_mean_of_true_and_inverted_crossings():
+    # true output rises at 2 ns and falls at 5 ns, the inverted one 40 ps earlier each time
+    time, true = step_wave([(2e-9, 1), (5e-9, 0)], 8e-9)
+    _, inverted = step_wave([(0.0, 1), (1.96e-9, 0), (4.96e-9, 1)], 8e-9)
+    rising, falling = model.gate_outputs(time, true, inverted, 0.9)
+    assert rising == pytest.approx([1.98e-9], abs=0.5e-12)
+    assert falling == pytest.approx([4.98e-9], abs=0.5e-12)
+    with pytest.raises(MeasureError, match="never switches"):
+        model.gate_outputs(time, true, [1.8] * len(time), 0.9)
+
+
+def test_gate_delays_put_each_output_down_to_its_latest_input():
+    a = ([1e-9, 21e-9], [11e-9, 31e-9])
+    b = ([6e-9, 26e-9], [16e-9, 36e-9])
+    delays = {"a_rise": 100e-12, "a_fall": 150e-12, "b_rise": 250e-12, "b_fall": 300e-12}
+    outputs = sorted([edge + delays["a_rise"] for edge in a[0]] + [edge + delays["a_fall"] for edge in a[1]]
+                     + [edge + delays["b_rise"] for edge in b[0]] + [edge + delays["b_fall"] for edge in b[1]])
+    assert model.gate_delays(a, b, outputs, 1e-9) == pytest.approx(tuple(delays.values()), abs=1e-18)
+    swapped = model.gate_delays(b, a, outputs, 1e-9)
+    assert swapped == pytest.approx((250e-12, 300e-12, 100e-12, 150e-12), abs=1e-18)
+    with pytest.raises(MeasureError, match="2 are needed"):
+        model.gate_delays(a, b, outputs[:-1], 1e-9)
+    with pytest.raises(MeasureError, match="after its input"):
+        model.gate_delays(a, b, outputs, 50e-12)
