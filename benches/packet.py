@@ -32,14 +32,17 @@ MODEL_FIGURES = [f"model_{name}_{polarity}_{unit}" for name, unit in (("area", "
                  for polarity in POLARITIES]
 
 
-def packets_of(table, vdd, arm):
-    """Packets of a packet run, each polarity told by sample_data one half period after its transition."""
+def packets_of(table, vdd, currents):
+    """Packets of a packet run, each polarity told by sample_data one half period after its transition, with the
+    arms' own currents (arm1, sink, arm3) between the edges."""
+    arm = (currents[0] + currents[2]) / 2
     time = packet.column(table, "time")
     transitions = cdr.packet_transitions()
     data = packet.column(table, "v(xcore.xdet_sample_data)", len(time))
     rising = [level > vdd / 2 for level in measure.sample(time, data, [moment + cdr.PERIOD / 2 for moment in transitions])]
     clock = measure.crossings(time, packet.column(table, "v(xcore.xdet_sample_clock)", len(time)), vdd / 2)
-    found = packet.measure_packets(time, packet.column(table, "i(vforce)", len(time)), transitions, rising, clock, arm)
+    found = packet.measure_packets(time, packet.column(table, "i(vforce)", len(time)), transitions, rising, clock, arm,
+                                   currents=currents)
     return found, packet.polarity_means(found, SKIP)
 
 
@@ -84,17 +87,19 @@ def run_figures(table, found, summaries, vdd):
     return figures
 
 
-def model_figures(conditions, codes, table, arm):
+def model_figures(conditions, codes, table, currents):
     """The model's packets at the same codes, its clock also placed for zero mean charge.
 
     Its VCO runs at 500 MHz at its own nominal control voltage, so vctrl is forced there."""
     figures = dict.fromkeys(MODEL_FIGURES, math.nan)
     try:
-        timing = model.timing_from_table(table, conditions.vdd, cdr.packet_transitions(), arm)
+        timing = model.timing_from_table(table, conditions.vdd, cdr.packet_transitions(), currents)
         parameters = model.measure_parameters(conditions, codes, timing)
         parameters.write(conditions.folder / "model_parameters.txt")
-        run = model.packet_waveform(parameters, 0.5, model.nominal_vctrl(parameters))
-        summaries = packet.polarity_means(model.model_packets(run, arm), SKIP)
+        level = model.nominal_vctrl(parameters)
+        run = model.packet_waveform(parameters, 0.5, level)
+        arm = (currents[0] + currents[2]) / 2
+        summaries = packet.polarity_means(model.model_packets(run, parameters, level, arm), SKIP)
     except MeasureError as error:
         print(f"packet: the model gives no value: {error}", flush=True)
         return figures
@@ -121,15 +126,16 @@ def main():
         print(f"delay_code = {codes.delay}")
         level = cdr.locked_vctrl(conditions, codes.band)
         print(f"vctrl_v = {level:.4f}")
-        currents = cdr.pump_currents(conditions, codes.pump, level, trim=False, name="corner")
-        arm = (currents["arm1"] + currents["arm3"]) / 2
+        steady = cdr.pump_currents(conditions, codes.pump, level, trim=False, name="corner")
+        currents = (steady["arm1"], steady["sink"], steady["arm3"])
+        arm = (currents[0] + currents[2]) / 2
         print(f"arm_ua = {arm * 1e6:.4f}")
 
         # first run at the trim's phase
         phase = codes.notes["phase"]
         print(f"packet run at phase {phase * 1e9:.4f} ns", flush=True)
         table = cdr.packet_run(conditions, "packet_0", level, phase, codes)
-        charge = report(*packets_of(table, conditions.vdd, arm))
+        charge = report(*packets_of(table, conditions.vdd, currents))
         first = table
 
         # Move the clock by the mean charge over the arm current. A later clock lengthens arm1's pulse
@@ -143,7 +149,7 @@ def main():
             shift += step
             print(f"packet run at phase {phase * 1e9:.4f} ns, {shift * 1e12:+.3f} ps from the trim's", flush=True)
             table = cdr.packet_run(conditions, f"packet_{attempt}", level, phase, codes)
-            found, summaries = packets_of(table, conditions.vdd, arm)
+            found, summaries = packets_of(table, conditions.vdd, currents)
             residual = report(found, summaries)
             if abs(residual) <= RESIDUAL or attempt == 2:
                 break
@@ -154,7 +160,7 @@ def main():
         figures = run_figures(table, found, summaries, conditions.vdd)
 
         # the model beside them, its detector timing from the first run
-        figures |= model_figures(conditions, codes, first, arm)
+        figures |= model_figures(conditions, codes, first, currents)
     except SimulationError as error:
         print(f"packet: {error}", file=sys.stderr)
         return 1

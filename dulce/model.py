@@ -41,8 +41,6 @@ SETTLED = 10e-9
 # the 0-100% edge of the bench's data source
 SOURCE_EDGE = 100e-12
 SKEW_START = 8e-9
-# largest share by which an arm in a packet may differ from its steady current and still be read
-LEVEL_SPREAD = 0.05
 PACKET_LEAD = 4e-9
 GATES = {"xor1": ("q1", "data_delayed"), "xor2": ("q1", "q2"), "xor3": ("q3", "q2")}
 
@@ -229,6 +227,11 @@ def arm_current(points, level):
     return (pump_at(points, level, 1) + pump_at(points, level, 3)) / 2
 
 
+def arm_currents(points, level):
+    """Currents of arm1, the sink and arm3 at a control voltage, as the model takes them."""
+    return tuple(pump_at(points, level, index) for index in (1, 2, 3))
+
+
 def gate_outputs(time, true, inverted, level, longest=PERIOD / 4):
     """Switching times of a gate with true and inverted outputs, each the mean of the two crossings of level.
 
@@ -313,10 +316,12 @@ def arm_delays(grouped, outputs):
             for name in ("source", "sink")}
 
 
-def timing_from_table(table, vdd, transitions, arm):
+def timing_from_table(table, vdd, transitions, currents):
     """Every detector delay from a packet run, keyed as cdr.PACKET_NETS names its waveforms.
 
-    transitions are the middles of the data source's edges, and arm the source arm current."""
+    transitions are the middles of the data source's edges, and currents those of arm1, the sink and
+    arm3 at the run's level, between which the current edges are taken as charge-equivalent steps."""
+    arm = (currents[0] + currents[2]) / 2
     time, level, half = table["time"], vdd / 2, PERIOD / 2
 
     def wave(net):
@@ -351,50 +356,20 @@ def timing_from_table(table, vdd, transitions, arm):
     # arms, from the packets' current edges, each packet put down to the direction of its data
     kept = [moment for moment in transitions if moment > SETTLED]
     rising = [value > level for value in measure.sample(time, wave("sample_data"), [moment + half for moment in kept])]
-    found_packets = packet.measure_packets(time, table["i(vforce)"], kept, rising, edges("v(xcore.xdet_sample_clock)", "rise"), arm)
+    found_packets = packet.measure_packets(time, table["i(vforce)"], kept, rising, edges("v(xcore.xdet_sample_clock)", "rise"),
+                                           arm, currents=currents)
     found |= arm_delays({"rise": [item for item in found_packets if item.rising],
                          "fall": [item for item in found_packets if not item.rising]}, outputs)
-    found["plateaus"] = plateau_currents(found_packets)
     return found
 
 
-def plateau_currents(group):
-    """Mean currents of arm1, the sink and arm3 inside the packets, each above the idle level."""
-    if not group:
-        raise MeasureError("no packet to take the arm currents from")
-    return tuple(sum(item.levels[index] for item in group) / len(group) for index in range(3))
-
-
-def packet_pump(pump, level, plateaus, spread=LEVEL_SPREAD):
-    """The pump table scaled, arm by arm, so that at the packet run's level it gives the currents
-    inside the packets.
-
-    A steady arm current lies about 1% below its level in a packet, which moves the charge of a
-    transition by about 0.25 fC and the model's offset by tens of picoseconds. Where an arm's plateau
-    lies more than spread from its steady current, the plateaus are not level enough to read (at
-    ss_cold arm3 turns on before the sink turns off, and the spikes of the switching fall inside them),
-    so the steady table is kept and the factors are printed."""
-    steady = [pump_at(pump, level, index) for index in (1, 2, 3)]
-    if steady[0] <= 0 or steady[2] <= 0 or steady[1] >= 0:
-        raise MeasureError("the pump table's arms do not source, sink and source at the packet run's level")
-    scales = [inside / value for inside, value in zip(plateaus, steady)]
-    print(f"  arm1, sink and arm3 in a packet over steady: {', '.join(f'{scale:.4f}' for scale in scales)}", flush=True)
-    if any(abs(scale - 1) > spread for scale in scales):
-        print(f"  the packets' plateaus lie more than {spread:.0%} from the steady currents: steady currents kept",
-              flush=True)
-        return pump
-    return [(point[0], *(value * scale for value, scale in zip(point[1:], scales))) for point in pump]
-
-def detector_timing(conditions, codes, level, arm, phase=CLOCK_PHASE):
+def detector_timing(conditions, codes, level, currents, phase=CLOCK_PHASE):
     """Buffer, flip-flop, XOR and arm delays of the detector from one packet run of the core at the corner."""
     print(f"detector timing from a packet run at vctrl {level:.4f} V", flush=True)
     table = cdr.packet_run(conditions, "model_packet", level, phase, codes)
-    found = timing_from_table(table, conditions.vdd, cdr.packet_transitions(), arm)
+    found = timing_from_table(table, conditions.vdd, cdr.packet_transitions(), currents)
     for name, values in found.items():
-        if name != "plateaus":
-            print(f"  {name}: {', '.join(f'{value * 1e12:.1f}' for value in values)} ps", flush=True)
-    print(f"  arm1, sink and arm3 in a packet: {', '.join(f'{value * 1e6:.3f}' for value in found['plateaus'])} uA",
-          flush=True)
+        print(f"  {name}: {', '.join(f'{value * 1e12:.1f}' for value in values)} ps", flush=True)
     return found
 
 
@@ -506,8 +481,7 @@ def measure_parameters(conditions, codes, timing=None):
 
     skew = clock_skew(conditions, codes.band, centre)
     if timing is None:
-        timing = detector_timing(conditions, codes, centre, arm_current(pump, centre))
-    pump = packet_pump(pump, centre, timing["plateaus"])
+        timing = detector_timing(conditions, codes, centre, arm_currents(pump, centre))
     resistance, c1, c2 = filter_values(conditions)
     return Parameters(codes.band, codes.pump, codes.delay, points, pump, timing["input_delay"], timing["data_delay"],
                       {name: timing[name] for name in ("ff1", "ff2", "ff3")}, (resistance, c1, c2), lag,
@@ -823,10 +797,14 @@ def packet_waveform(parameters, start, level, null=True):
     if not null:
         return found
     arm = arm_current(parameters.pump, level)
-    charge = sum(item.charge for item in model_packets(found, arm)) / len(found.transitions)
+    charge = sum(item.charge for item in model_packets(found, parameters, level)) / len(found.transitions)
     return packet_run(parameters, start + charge / arm / PERIOD, level)
 
 
-def model_packets(found, arm):
-    """The packets of a model packet run, measured as the transistors' are."""
-    return packet.measure_packets(found.time, found.current, found.transitions, found.rising, found.edges, arm)
+def model_packets(found, parameters, level, arm=None):
+    """The packets of a model packet run at a level, measured as the transistors' are, with the model's own
+    arm currents between the edges. arm scales the area, and defaults to the model's source arm current."""
+    currents = arm_currents(parameters.pump, level)
+    arm = arm or (currents[0] + currents[2]) / 2
+    return packet.measure_packets(found.time, found.current, found.transitions, found.rising, found.edges, arm,
+                                  currents=currents)

@@ -160,16 +160,20 @@ def check_levels(levels, arm):
         raise MeasureError(f"the sink draws {-sink * 1e6:.3g} uA against {2 * arm * 1e6:.3g} uA")
 
 
-def step_edges(trace, idle, start, stop, arm, period, passes=40, tolerance=0.05e-12):
-    """B0 to B3, each the time of the step between its two plateau levels that carries the same charge.
+def step_edges(trace, idle, start, stop, arm, period, currents=None, passes=40, tolerance=0.05e-12):
+    """B0 to B3, each the time of the step between its two levels that carries the same charge, and the levels.
 
-    Each edge is found over the span from the middle of the plateau before it to the middle of the
-    one after, so a spike's net charge, not its height, moves an edge: by its charge over the step."""
+    The levels are the arms' own currents where currents (arm1, sink, arm3) are given, and otherwise the
+    plateaus found between the edges. Each edge is found over the span from the middle of the level
+    before it to the middle of the one after, so a spike's net charge, not its height, moves an edge: by
+    its charge over the step. Plateaus found between the edges are not level where an arm turns on
+    before its neighbour turns off and the switching spikes fall inside them (ss_cold), so the benches
+    give the currents."""
     edges = rough_edges(trace, idle, start, stop, arm, period)
 
-    # refine until the plateaus found from the edges no longer move them
+    # refine until neither the levels nor the spans move the edges
     for _ in range(passes):
-        levels = plateaus(trace, idle, edges, period)
+        levels = list(currents) if currents is not None else plateaus(trace, idle, edges, period)
         check_levels(levels, arm)
         levels = [0.0, *levels, 0.0]
         bounds = [max(start, edges[0] - period / 4), *((first + second) / 2 for first, second in zip(edges, edges[1:])),
@@ -214,23 +218,24 @@ def capturing_edge(clock_edges, transition, period):
     return clock_edges[index]
 
 
-def measure_packet(trace, transition, rising, clock_edges, arm, period=PERIOD):
+def measure_packet(trace, transition, rising, clock_edges, arm, period=PERIOD, currents=None):
     """Charge, area and edges of the packet that follows one transition, its edges from the clock edge that captures it."""
     if not arm > 0:
         raise MeasureError(f"source arm current {arm!r} A is not positive")
     idle = trace.mean(transition + IDLE[0] * period, transition + IDLE[1] * period)
     start, stop = transition + PACKET[0] * period, transition + PACKET[1] * period
-    times, levels = step_edges(trace, idle, start, stop, arm, period)
+    times, levels = step_edges(trace, idle, start, stop, arm, period, currents)
     charge, area = charge_and_area(trace, start, stop, idle, times[3])
     clock = capturing_edge(clock_edges, transition, period)
     return Packet(transition, rising, idle, charge, area, 100 * area / hogge_area(arm, period), clock,
                   tuple(times), tuple(time - clock for time in times), 2 * times[2] - times[1] - times[3], tuple(levels))
 
 
-def measure_packets(time, current, transitions, rising, clock_edges, arm, period=PERIOD):
+def measure_packets(time, current, transitions, rising, clock_edges, arm, period=PERIOD, currents=None):
     """Every transition's packet, from the pump current into the control node (positive when it sources).
 
-    rising tells the polarity of each transition and clock_edges lists the sampling clock's rising edges."""
+    rising tells the polarity of each transition and clock_edges lists the sampling clock's rising edges.
+    currents, the arms' own currents (arm1, sink, arm3), set the levels between the edges."""
     trace = Trace(time, current)
     if len(transitions) != len(rising):
         raise MeasureError(f"{len(transitions)} transitions against {len(rising)} polarities")
@@ -240,7 +245,7 @@ def measure_packets(time, current, transitions, rising, clock_edges, arm, period
         if later - earlier < (SPACING - OVERLAP) * period:
             raise MeasureError(f"transitions at {earlier * 1e9:.3f} and {later * 1e9:.3f} ns are too close for two packets")
     edges = sorted(clock_edges)
-    return [measure_packet(trace, moment, bool(polarity), edges, arm, period)
+    return [measure_packet(trace, moment, bool(polarity), edges, arm, period, currents)
             for moment, polarity in zip(transitions, rising)]
 
 

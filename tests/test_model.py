@@ -407,7 +407,7 @@ ARM = 25e-6
 
 def model_packets(made, null=True, start=0.5):
     run = model.packet_waveform(made, start, 0.9, null=null)
-    found = model.model_packets(run, ARM)
+    found = model.model_packets(run, made, 0.9)
     assert len(found) == 7 and run.rising == [False, True] * 3 + [False]
     return run, found
 
@@ -487,7 +487,7 @@ def test_narrow_xor_pulse_does_not_reach_the_arm():
 
 
 def made_packet(times, levels):
-    """A measured packet with the given absolute edges and plateau levels above idle."""
+    """A measured packet with the given absolute edges and the arm currents between them."""
     return packet.Packet(times[0], True, 0.0, 0.0, 0.0, 0.0, times[0], tuple(times), tuple(times),
                          2 * times[2] - times[1] - times[3], tuple(levels))
 
@@ -514,31 +514,9 @@ def test_arm_delays_from_known_packets():
         model.arm_delays({"rise": [], "fall": found["fall"]}, outputs)
 
 
-def test_plateau_currents_above_idle():
-    group = [made_packet((0, 1e-9, 2e-9, 3e-9), (25e-6, -49e-6, 24e-6)),
-             made_packet((0, 1e-9, 2e-9, 3e-9), (24e-6, -50e-6, 25e-6))]
-    assert model.plateau_currents(group) == pytest.approx((24.5e-6, -49.5e-6, 24.5e-6))
-    with pytest.raises(MeasureError):
-        model.plateau_currents([])
-
-
-def test_packet_pump_scales_each_arm_at_the_level():
-    pump = [(0.6, 24e-6, -48e-6, 23e-6), (1.2, 26e-6, -52e-6, 25e-6)]
-    scaled = model.packet_pump(pump, 0.9, (25.25e-6, -49.5e-6, 24.72e-6))
-    assert model.pump_at(scaled, 0.9, 1) == pytest.approx(25.25e-6)
-    assert model.pump_at(scaled, 0.9, 2) == pytest.approx(-49.5e-6)
-    assert model.pump_at(scaled, 0.9, 3) == pytest.approx(24.72e-6)
-    assert scaled[0][1] == pytest.approx(24e-6 * 25.25 / 25)
-    assert [point[0] for point in scaled] == [0.6, 1.2]
-
-
-def test_packet_pump_keeps_steady_currents_past_the_spread(capsys):
-    pump = [(0.6, 24e-6, -48e-6, 23e-6), (1.2, 26e-6, -52e-6, 25e-6)]
-    assert model.packet_pump(pump, 0.9, (25e-6, -50e-6, 24e-6 * 1.06)) == pump
-    assert "steady currents kept" in capsys.readouterr().out
-    assert model.packet_pump(pump, 0.9, (25e-6, -50e-6 * 0.96, 24e-6)) != pump
-    with pytest.raises(MeasureError):
-        model.packet_pump([(0.6, 24e-6, 48e-6, 23e-6)], 0.9, (25e-6, -50e-6, 24e-6))
+def test_arm_currents_at_a_level():
+    points = [(0.6, 20e-6, -40e-6, 22e-6), (1.2, 26e-6, -52e-6, 28e-6)]
+    assert model.arm_currents(points, 0.9) == pytest.approx((23e-6, -46e-6, 25e-6))
 
 
 def test_model_refuses_an_arm_lead_larger_than_the_gates(tmp_path):

@@ -491,3 +491,33 @@ def test_transitions_a_buffer_skew_apart_are_kept():
     with pytest.raises(MeasureError, match="too close"):
         measure_packets(time, current, [TRANSITIONS[0], TRANSITIONS[0] + 4 * PERIOD - 60e-12], [True, False],
                         CLOCK_EDGES, ARM)
+
+
+def charge_spike(edges, after_edge, charge, width=20e-12, levels=LEVELS):
+    """Steps with a square spike of the given charge just after one edge, inside the level that follows it."""
+    points = steps(edges, levels)
+    edge = edges[after_edge]
+    height = charge / width
+    level = (*levels, 0.0)[after_edge]
+    extra = [(edge + 30e-12, level), (edge + 30e-12, level + height), (edge + 30e-12 + width, level + height),
+             (edge + 30e-12 + width, level)]
+    index = points.index((edge, level)) + 1
+    return points[:index] + extra + points[index:]
+
+
+def test_given_currents_put_a_spike_into_its_edge():
+    # 0.5 fC after B2 moves B2 earlier by its charge over the 75 uA step, whatever the plateau looks like
+    time, current = waveform([charge_spike(ideal_edges(transition), 2, 0.5e-15) for transition in TRANSITIONS])
+    found = measure_packets(time, current, TRANSITIONS, RISING, CLOCK_EDGES, ARM, currents=LEVELS)
+    for item, transition in zip(found, TRANSITIONS):
+        wanted = ideal_edges(transition)
+        assert item.times[2] == pytest.approx(wanted[2] - 0.5e-15 / (LEVELS[2] - LEVELS[1]), abs=0.01e-12)
+        assert [item.times[index] for index in (0, 1, 3)] == pytest.approx([wanted[index] for index in (0, 1, 3)],
+                                                                            abs=0.01e-12)
+        assert item.levels == LEVELS
+
+
+def test_given_currents_must_be_those_of_a_packet():
+    time, current = packets_of()
+    with pytest.raises(MeasureError):
+        measure_packets(time, current, TRANSITIONS, RISING, CLOCK_EDGES, ARM, currents=(ARM, 2 * ARM, ARM))
