@@ -97,7 +97,7 @@ model-compare: netlists layout
 		echo "signoff sim benches/crossings.toml compare --corner $$corner"; \
 		signoff sim benches/crossings.toml compare --corner $$corner --out build/signoff/compare.$$corner \
 			> build/compare/$$corner.log 2>&1 || { tail -n 20 build/compare/$$corner.log; exit 1; }; \
-		grep -E "_(error|transistors|model) = " build/compare/$$corner.log; \
+		grep -E "_(error|transistors|model) = " build/signoff/compare.$$corner/spec/compare/$$corner/command.log; \
 	done
 
 clean:

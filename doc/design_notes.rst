@@ -32,7 +32,7 @@ Packets at the pump
 
 Each data transition leaves a packet of pump current, +I from arm1, then -2I from the sink, then +I from arm3, each for about half a period. Its charge and its area (the integral of its running charge, which sets the phase step that the transition leaves on the VCO) should both be zero. A Hogge packet has an area of I·T²/4. Write B0 to B3 for the current edges at the pump, where the data, q1, q2 and q3 act. Once the charge is nulled the area is about 1.5·T·I·x, with x = 2·B2 - B1 - B3, so an x of 10 ps is 3% of a Hogge packet. The middle flip-flop's delay, the skew of clock_b against clock and each XOR's delay from one input against the other all enter x twice.
 
-The ``packet`` bench measures this on the extracted core alone (``benches/packet.py``, ``dulce/packet.py``). It trims at 1.8 V and 27 C, forces vctrl at the corner's locked level, and drives the core with a 500 MHz bench clock from 50 ohm and data whose transitions lie four bits apart. The clock is placed where the mean net charge of the two polarities is zero, by a step of the first run's mean charge over the arm current, and a third run at the slope of the first two where more than 0.05 fC is left. Each edge is the time of the step between the plateau levels around it that carries the same charge, so a switching spike moves an edge by its charge, not its height.
+The ``packet`` bench measures this on the extracted core alone (``benches/packet.py``, ``dulce/packet.py``). It trims at 1.8 V and 27 C, forces vctrl at the corner's locked level, and drives the core with a 500 MHz bench clock from 50 ohm and data whose transitions lie four bits apart. The clock is placed where the mean net charge of the two polarities is zero, by a step of the first run's mean charge over the arm current, and a third run at the slope of the first two where more than 0.05 fC is left. Each edge is the time of the step between the arms' own steady currents at the corner and level (from the pump trim's deck) that carries the same charge, so a switching spike moves an edge by its charge, not its height.
 
 The run at tt (``signoff sim signoff/dulce.toml packet --corner tt``) gave:
 
@@ -237,8 +237,8 @@ Start of the transistor runs
 Detector timing in the model
    The model had ideal XORs and pump switches, and took its flip-flop delays from the core's internal clock nets, so its sampling edge sat 210 ps (tt) and 280 ps (ss_cold) from the transistors'. It now takes every detector delay from one packet run of the core at the corner: the input buffer, the data delay, the two clock buffers, the three flip-flops, each XOR's delay from input a and from input b for a rising and a falling input (to the mean of its true and inverted outputs' crossings), and the source and sink arms' turn-on and turn-off at the pump for each polarity of the data. The VCO's skew of clock_b against clock comes from a VCO run at the locked level. An XOR edge that would overtake the one still pending cancels both, as a pulse too narrow for the gate does.
 
-Steady arm currents in the model
-   With the arm currents of the pump trim's steady runs, the model placed its zero-charge sampling edge 28.0 ps after bit centre at tt, against -7.6 ps for the transistor packet run at the same codes and level. In a packet the arms carry about 1% more than in the steady runs (24.57, -48.64 and 24.68 uA against 24.28, -48.21 and 23.66 uA at tt), which moves a transition's charge by about 0.25 fC. The pump table is now scaled, arm by arm, to the currents inside the packets at the packet run's level, and a hand run of the model with those currents placed its edge at -7.4 ps.
+Arm currents of the model's packets
+   The first model with detector timing took the arm currents of the pump trim's steady runs, and found its current edges between the plateaus measured inside the packets. In a packet the arms carry about 1% more than in the steady runs at tt (24.57, -48.64 and 24.68 uA against 24.28, -48.21 and 23.66 uA), so each segment fell about 0.25 fC short, and the model placed its zero-charge sampling edge 28.0 ps after bit centre against -7.6 ps for the transistor packet run at the same codes and level. Scaling the pump table to the plateaus mended tt (-7.4 ps in a hand run of the model) but read arm3 41% high at ss_cold, where an arm turns on before its neighbour turns off and the switching spikes fall inside the plateaus, and the ``make model-compare`` run there stopped on it. The current edges are now the charge-equivalent steps between the arms' own steady currents at the run's level, in the ``packet`` bench and in the model's timing alike, so each segment of the model's packet carries the transistors' charge and no plateau is read.
 
 Packet windows refused the model's transitions
    The first ``packet`` bench run with the model beside the transistors gave the model no value, because the model's transitions (its sample_data) lay 2.6 ps closer than four bits, by the input buffer's rise and fall difference, and the packet measurement refused windows that overlap. Windows may now overlap by 2% of a period, where the current is idle.
