@@ -48,16 +48,16 @@ Trim codes                              chosen once at 1.8 V and 27 C, then held
 Performance
 -----------
 
-The figures below come from the last CI run of the sign-off (``signoff run signoff/dulce.toml`` and ``signoff run signoff/dulce_core.toml``, commit 46a94f8). The detector and pump are the extracted layout, and the filter, VCO and bias are schematics. Every transient run integrates with Gear's method. Each loop figure is the worse of two runs, one for each preset sign, from the start that gave the model's worst jitter at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low), with the codes chosen at 1.8 V and 27 C of each process.
+The figures below come from the last CI run of the sign-off (``signoff run signoff/dulce.toml`` and ``signoff run signoff/dulce_core.toml``, commit c86d773). The detector and pump are the extracted layout, and the filter, VCO and bias are schematics. Every transient run integrates with Gear's method. Each loop figure is the worse of two runs, one for each preset sign, from the start that gave the model's worst jitter at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low), with the codes chosen at 1.8 V and 27 C of each process.
 
 ==============================================  ==============  ==============  ==============  ==============
 Parameter                                       Limit           tt              ss_cold         ff_hot
 ==============================================  ==============  ==============  ==============  ==============
-Lock time from a 10 mV preset (ns)              at most 300     180.9           190.4           164.7
+Lock time from a 10 mV preset (ns)              at most 300     180.9           162.1           147.5
 Bit errors in 127 bits after lock               0               0               0               0
-Data-dependent jitter, peak to peak (ps)        at most 30      36.6            41.3            19.8
-Sampling edge from bit centre, trimmed (ps)     -100 to 100     15.0            70.7            -2.7
-Sampling edge from bit centre, untrimmed (ps)   printed         -57.7           -44.8           -56.7
+Data-dependent jitter, peak to peak (ps)        at most 30      36.6            50.4            25.0
+Sampling edge from bit centre, trimmed (ps)     -100 to 100     15.0            70.7            -11.1
+Sampling edge from bit centre, untrimmed (ps)   printed         -60.1           -28.0           -42.2
 Locked supply power (mW)                        at most 5 (tt)  3.26            2.45            4.53
 Sink over each source arm, vctrl 0.6 to 1.2 V   1.90 to 2.10    1.984 to 2.040  1.997 to 2.047  1.951 to 2.003
 VCO at 0.6 V, band held (MHz)                   at most 475     419.1           424.0           401.1
@@ -65,7 +65,7 @@ VCO at 1.2 V, band held (MHz)                   at least 525    604.1           
 Bias start after the supply passes 1.71 V (ns)  at most 200     0               0               0
 ==============================================  ==============  ==============  ==============  ==============
 
-The jitter limit is not met at tt and ss_cold. At ss_cold the recovered clock wanders with the data's transition density, because the charge of a transition alternates with the data's polarity. In 20 mismatch samples at tt the sink over each source arm lies between 1.956 and 2.056. The band codes chosen were 2, 2 and 1, the pump codes 7, 7 and 6 and the delay codes 11, 11 and 12 at tt, ss_cold and ff_hot. The VCO rows at ss_cold are those of band 3, which the VCO's own bench keeps there because bands 2 and 3 lie as near 500 MHz.
+The jitter limit is not met at tt and ss_cold. The recovered clock wanders with the data, because each transition's packet of pump current keeps an area of up to a third of a Hogge packet's on this core. The untrimmed edge is taken from the core alone at the corner, where its net charge is zero. In 20 mismatch samples at tt the sink over each source arm lies between 1.956 and 2.056. The band codes chosen were 2, 2 and 1, the pump codes 7, 7 and 6 and the delay codes 11, 11 and 12 at tt, ss_cold and ff_hot. The VCO rows at ss_cold are those of band 3, which the VCO's own bench keeps there because bands 2 and 3 lie as near 500 MHz.
 
 Curves
 ------

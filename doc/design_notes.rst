@@ -34,22 +34,22 @@ Each data transition leaves a packet of pump current, +I from arm1, then -2I fro
 
 The ``packet`` bench measures this on the extracted core alone (``benches/packet.py``, ``dulce/packet.py``). It trims at 1.8 V and 27 C, forces vctrl at the corner's locked level, and drives the core with a 500 MHz bench clock from 50 ohm and data whose transitions lie four bits apart. The clock is placed where the mean net charge of the two polarities is zero, by a step of the first run's mean charge over the arm current, and a third run at the slope of the first two where more than 0.05 fC is left. Each edge is the time of the step between the arms' own steady currents at the corner and level (from the pump trim's deck) that carries the same charge, so a switching spike moves an edge by its charge, not its height.
 
-The run at tt (``signoff sim signoff/dulce.toml packet --corner tt``) gave:
+The CI run of commit c86d773 gave, for rising and falling data, transistors against the model at the same codes:
 
-=========================  ==============  ==============
-Figure                     Rising data     Falling data
-=========================  ==============  ==============
-Area, transistors (%)      -1.21           -12.18
-Area, model (%)            +1.26           -14.80
-Charge, transistors (fC)   +0.064          -0.046
-Charge, model (fC)         -0.110          +0.004
-x, transistors (ps)        +51.3           -8.4
-x, model (ps)              +50.1           -7.2
-=========================  ==============  ==============
+=========================  ===============  ===============  ===============
+Figure                     tt               ss_cold          ff_hot
+=========================  ===============  ===============  ===============
+Area, transistors (%)      -1.2, -12.2      +14.0, -7.6      -13.6, -33.5
+Area, model (%)            -0.3, -11.3      +13.8, -3.6      -15.3, -34.7
+Charge, transistors (fC)   +0.064, -0.046   -0.133, +0.088   +1.004, -0.975
+Charge, model (fC)         +0.157, -0.026   -0.106, +0.177   +1.220, -0.816
+x, transistors (ps)        -20.8, -53.4     +31.9, -41.9     -87.4, -92.4
+x, model (ps)              -22.0, -51.7     +31.6, -40.0     -88.5, -91.5
+=========================  ===============  ===============  ===============
 
-The steering nodes moved by up to 318 mV (arm3), 289 mV (sink) and 227 mV (arm1) at the edges, against the 50 mV of the project's row, because both switches of an arm are off for a moment at every edge. The pump's bias lines were back within 0.3 mV one bit after each packet. FF2's clock-to-Q from the core's clock pin is 405/342 ps (q rising/falling) against 350/325 and 347/327 ps for FF1 and FF3. The rising packet's x of 51 ps comes mostly from FF2's slow rising edge and the XORs, and the falling packet's area of 12% with an x of only -8 ps shows that x alone does not describe this core: in a packet the sink carries about 1.93 times a source arm, against 2.01 in the steady currents of the pump trim, and each polarity keeps a charge of its own. The rows ``packet_area`` and ``packet_steering`` are therefore missed at tt, and they stay in ``signoff/pending`` for the change of the detector and its switch drive.
+The clock was moved by -7.4, +63.0 and -24.6 ps from the trim's phase to null the mean charge, which left 0.009, -0.023 and 0.014 fC. The model's x agrees within 2 ps at every corner and its area within 4 points of a Hogge packet, so it now ranks fixes of the detector's timing as the transistors would. Its charges per polarity agree less well, because the model gives both polarities the same arm currents, while in the transistors' packets at tt the sink and arm3 carry 49.5 and 26.5 uA after a rising data edge against 48.3 and 24.9 uA after a falling one (middle half of each plateau, a hand run of the same bench).
 
-The model takes its detector timing from one packet run of the same deck at the corner, and its x agrees with the transistors' within 1.2 ps at tt. Its charge per polarity does not, because the model gives both polarities the same arm currents, while in the transistors' packets the sink and arm3 carry 49.5 and 26.5 uA after a rising data edge against 48.3 and 24.9 uA after a falling one (middle half of each plateau, the same run).
+FF2's clock-to-Q from the core's clock pin is 405/342 ps (q rising/falling) against 350/325 and 347/327 ps for FF1 and FF3 at tt, and 518/412 against 444/399 and 441/402 ps at ss_cold. The steering nodes move by up to 318, 372 and 260 mV at the three corners (arm3 at tt and ss_cold, the sink at ff_hot), against the project's 50 mV, because both switches of an arm are off for a moment at every XOR edge. The pump's bias lines are back within 0.6 mV one bit after each packet. A packet with a charge of its own has no area that is independent of time, so x alone does not give the area on this core (at ff_hot each polarity keeps about 1 fC). The rows ``packet_area``, ``packet_charge`` (at ff_hot) and ``packet_steering`` are missed, and they stay in ``signoff/pending`` for the change of the detector and its switch drive.
 
 Charge pump
 -----------
@@ -123,10 +123,12 @@ Run time of the whole loop
    With a 4 ps limit on the time step, 60 ns of the whole loop took 4 minutes, which projects to 38 minutes for the 570 ns run. The limit is now 20 ps, and the time step is set by the edges themselves. On the VCO alone at 0.9 V the frequency moved by 0.03 MHz against the 4 ps run, and the spread of its periods was 0.24 ps.
 
 CI run time
-   The last ``.ci/run`` before the following changes took 217.2 CPU-minutes. The ``vco`` bench now runs the VCO with its bias and lumped clock loads instead of the whole CDR, 16 CPU-seconds at tt against about 300, with its frequencies within 0.2% of the whole CDR's. The model's VCO rows moved to a short ``model_vco`` bench, so the planted VCO fault reruns about 125 CPU-seconds a corner instead of the whole model bench. The command benches share identical ngspice runs through a store keyed by the digest of their inputs, so the ``model`` bench fell from 1080 to 146 CPU-seconds over the three corners, and the faults from 640 to 269 s of wall time. Gear's method costs 16% more than the trapezoidal rule on the whole loop (a 100 ns hand run, 135 against 116 CPU-seconds). The CI run of commit 46a94f8 took 206.7 CPU-minutes in 38 minutes on a machine that also ran other work, and the ``loop`` bench alone took 133 of them (8006 CPU-seconds over the three corners). The run of commit e689c0f, with the same code on the same machine otherwise idle, took 187.0 CPU-minutes in 28 minutes. The budget of 150 therefore cannot be met while the ``loop`` bench makes three whole-loop transistor runs of the extracted core at each corner, and it stays open in ``signoff/pending``.
+   The last ``.ci/run`` before the following changes took 217.2 CPU-minutes. The ``vco`` bench now runs the VCO with its bias and lumped clock loads instead of the whole CDR, 16 CPU-seconds at tt against about 300, with its frequencies within 0.2% of the whole CDR's. The model's VCO rows moved to a short ``model_vco`` bench, so the planted VCO fault reruns about 125 CPU-seconds a corner instead of the whole model bench. The command benches share identical ngspice runs through a store keyed by the digest of their inputs, so the ``model`` bench fell from 1080 to 146 CPU-seconds over the three corners, and the faults from 640 to 269 s of wall time. Gear's method costs 16% more than the trapezoidal rule on the whole loop (a 100 ns hand run, 135 against 116 CPU-seconds). The CI run of commit 46a94f8 took 206.7 CPU-minutes in 38 minutes on a machine that also ran other work, and the ``loop`` bench alone took 133 of them (8006 CPU-seconds over the three corners). The run of commit e689c0f, with the same code on the same machine otherwise idle, took 187.0 CPU-minutes in 28 minutes. The budget of 150 therefore could not be met while the ``loop`` bench made three whole-loop transistor runs of the extracted core at each corner.
+
+   The run store broke the rule that benches share no results, and it is gone. The ``model`` bench is merged into the ``loop`` bench, which prints the model's acquisition, and the untrimmed offset comes from three 40 ns runs of the core alone at the corner (the zero of its net charge, as the delay search finds it) instead of a third whole loop. The ``packet`` bench adds about 5 CPU-minutes a corner. The CI run of commit c86d773 took 140.5 CPU-minutes in 24 minutes on 8 cores, within the budget of 150 but above the aim of 120. Its ``loop`` bench took 1488 to 1507 CPU-seconds a corner, the ``packet`` bench 289 to 353, the ``hogge`` bench 781 and the ``model_vco`` bench 97 to 109. The two whole-loop transistor runs of each corner are the bulk of it.
 
 Run store missed repeated runs
-   The first version of the run store took its digest over every file in a run's folder, outputs included, so a run repeated in the same folder never matched its stored copy. Its unit tests (``tests/test_cdr.py``) found this before any bench used it. The digest now covers the deck, ``settings.sp`` and the included files alone, with the header and netlist read by content and their comment lines, which name the bench, left out.
+   The first version of the run store took its digest over every file in a run's folder, outputs included, so a run repeated in the same folder never matched its stored copy. Its unit tests found this before any bench used it. The store has since been taken out (see the CI run time above).
 
 Band chosen by the ``vco`` bench at ss_cold
    At 1.8 V and 27 C of the ss process, bands 2 and 3 lie about the same distance from 500 MHz at vctrl 0.9 V. The ``vco`` bench read 483.0 and 515.5 MHz and kept band 3, while the trim of the ``loop`` bench read 484.3 and 516.7 MHz and kept band 2, because the two decks count their periods from different times after the start. Both bands meet the VCO rows at ss_cold.
@@ -201,6 +203,18 @@ ff_hot     19.8 and 18.3       21.2 and 21.5    158 and 165 ns   -3 and -3 ps
 =========  ==================  ===============  ===============  ===========
 
 The presets are above and below, in that order. There was no bit error. The row is met at ff_hot and missed at tt and ss_cold, and it stays in ``signoff/pending``. At tt the preset above starts beside a cycle slip again, where the figure is not stable against small changes of the run (14.4 to 37.0 ps in the hand runs of the note on ringing). At ss_cold both presets miss, by the pattern wander described above.
+
+With the detector's timing in the model, its worst starts moved, and the CI run of commit c86d773 read, with the same circuits:
+
+=========  ==================  ===============  ===============  ===========  ==============
+Corner     Transistors (ps)    Floor (ps)       Model (ps)       Lock         Offset
+=========  ==================  ===============  ===============  ===========  ==============
+tt         36.6 and 17.9       14.6 and 16.5    20.1 and 14.9    181, 169 ns  11 and 15 ps
+ss_cold    50.4 and 32.1       29.1 and 21.4    19.3 and 17.6    136, 162 ns  69 and 71 ps
+ff_hot     24.8 and 25.0       17.0 and 17.8    20.3 and 20.2    148, 146 ns  -11 and -11 ps
+=========  ==================  ===============  ===============  ===========  ==============
+
+The presets are above and below, in that order, and the floor is the last 64 bits of the window. There was no bit error, and every one of the model's 286 starts at each corner locked within 300 ns. The model's new worst start at ss_cold (0.8320 UI, rotation 32, preset above) is a worse start for the transistors than the old one, and the floor of 21 to 29 ps there shows that the pattern wander, not the settling tail, is most of the figure. No circuit changed, so these are not attempts at the row.
 
 Loop gain and ring spread
 -------------------------
@@ -431,7 +445,24 @@ Start, preset  Transistors (ps)  Model (ps)  Lock, transistors  Lock, model  Off
 0.95, below    31.2              18.9        198 ns             204 ns       75 and 353 ps
 =============  ================  ==========  =================  ===========  ===============
 
-The locked vctrl agrees within 1 mV, and so does the lock time within about 40 ns, but the transistors' jitter is 12 to 27 ps higher at every start, and the model's sampling edge sits 280 ps later than the transistors'. With the extracted core the model's offset error grew from 46 to 94 ps to about 280 ps at ss_cold and 210 ps at tt, so its starts no longer map onto the transistors' and its worst start is not the transistors' worst (42.0 ps here against 33.6 ps at the ``loop`` bench's start). The cause is in the model's detector, whose delays are measured as single numbers per path and lack the XORs' input-dependent delays and the pump switches' response. It stays open in ``signoff/pending`` as ``model_offset``.
+The locked vctrl agrees within 1 mV, and so does the lock time within about 40 ns, but the transistors' jitter is 12 to 27 ps higher at every start, and the model's sampling edge sits 280 ps later than the transistors'. With the extracted core the model's offset error grew from 46 to 94 ps to about 280 ps at ss_cold and 210 ps at tt, so its starts no longer map onto the transistors' and its worst start is not the transistors' worst (42.0 ps here against 33.6 ps at the ``loop`` bench's start). The cause is in the model's detector, whose delays are measured as single numbers per path and lack the XORs' input-dependent delays and the pump switches' response. That was the model before it took the detector's timing.
+
+With the detector timing in the model (see the notes above), ``make model-compare`` runs the transistor loop at tt and ss_cold from four starts each: the model's worst start for each preset sign and two others at rotation 0. The model's parameters come from the same bench's block runs. The floor is the peak-to-peak deviation over the last 64 bits of the 127-bit window, and the offset is the mean sampling edge from bit centre.
+
+=======  ======================  ==========  ===============  ===============  ===============  ==============
+Corner   Start, preset, rotation  Lock (ns)  Window (ps)      Floor (ps)       Offset (ps)      Offset error
+=======  ======================  ==========  ===============  ===============  ===============  ==============
+tt       0.0039, below, 0        169 / 157   17.9 / 14.9      16.5 / 8.1       +15.0 / -8.6     -23.6 ps
+tt       0.25, below, 0          149 / 114   19.8 / 11.0      16.7 / 8.2       +13.5 / -10.1    -23.6 ps
+tt       0.75, above, 0          145 / 147   15.7 / 11.5      15.7 / 8.1       +14.5 / -9.1     -23.6 ps
+tt       0.8125, above, 0        181 / 173   36.6 / 20.1      14.6 / 8.2       +11.4 / -11.5    -22.9 ps
+ss_cold  0.25, below, 0          105 / 102   33.3 / 6.3       30.4 / 5.7       +70.5 / +68.5    -2.0 ps
+ss_cold  0.75, above, 0          192 / 195   75.9 / 7.3       27.2 / 5.2       +60.7 / +70.2    +9.5 ps
+ss_cold  0.8320, above, 32       136 / 179   50.4 / 19.3      29.1 / 5.5       +68.7 / +66.8    -1.9 ps
+ss_cold  0.9570, below, 64      162 / 215   32.1 / 17.6      21.4 / 5.0       +70.7 / +68.0    -2.7 ps
+=======  ======================  ==========  ===============  ===============  ===============  ==============
+
+Each pair is transistors / model. The offset error, once 210 ps at tt and 280 ps at ss_cold, is now within 10 ps at ss_cold and 23 to 24 ps at tt, where the target is 20 ps. The floor is not met at either corner (target within 5 ps): the transistors' floor is about twice the model's at tt and four to six times at ss_cold, so some of the pattern wander is not in the model. The model's packets are taken from isolated transitions four bits apart, while in PRBS7 the packets of close transitions overlap and each XOR pulse follows the bits before it (see the cause of the pattern wander above), and the model gives every transition of one polarity the same timing. At ss_cold the window also holds a settling tail of the transistors (75.9 ps in the window against 27.2 ps in the floor), which rings longer than the model. The comparison stays open in ``signoff/pending`` as ``model_offset``, with these figures.
 
 Mismatch
 --------
