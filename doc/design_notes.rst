@@ -47,7 +47,7 @@ x, transistors (ps)        -20.8, -53.4     +31.9, -41.9     -87.4, -92.4
 x, model (ps)              -22.0, -51.7     +31.6, -40.0     -88.5, -91.5
 =========================  ===============  ===============  ===============
 
-The clock was moved by -7.4, +63.0 and -24.6 ps from the trim's phase to null the mean charge, which left 0.009, -0.023 and 0.014 fC. The model's x agrees within 2 ps at every corner and its area within 4 points of a Hogge packet, so it now ranks fixes of the detector's timing as the transistors would. Its charges per polarity agree less well, because the model gives both polarities the same arm currents, while in the transistors' packets at tt the sink and arm3 carry 49.5 and 26.5 uA after a rising data edge against 48.3 and 24.9 uA after a falling one (middle half of each plateau, a hand run of the same bench).
+The clock was moved by -7.4, +63.0 and -24.6 ps from the trim's phase to null the mean charge, which left 0.009, -0.023 and 0.014 fC. The model's x agrees within 2 ps at every corner and its area within 4 points of a Hogge packet, so it now ranks fixes of the detector's timing as the transistors would. Its charges per polarity agree less well, because the model gives both polarities the same arm currents, while in the transistors' packets at tt the sink and arm3 carry 49.5 and 26.5 uA after a rising data edge against 48.3 and 24.9 uA after a falling one (middle half of each plateau, read from the waveform of a hand run of the same bench at tt on the extracted core).
 
 FF2's clock-to-Q from the core's clock pin is 405/342 ps (q rising/falling) against 350/325 and 347/327 ps for FF1 and FF3 at tt, and 518/412 against 444/399 and 441/402 ps at ss_cold. The steering nodes move by up to 318, 372 and 260 mV at the three corners (arm3 at tt and ss_cold, the sink at ff_hot), against the project's 50 mV, because both switches of an arm are off for a moment at every XOR edge. The pump's bias lines are back within 0.6 mV one bit after each packet. A packet with a charge of its own has no area that is independent of time, so x alone does not give the area on this core (at ff_hot each polarity keeps about 1 fC). The rows ``packet_area``, ``packet_charge`` (at ff_hot) and ``packet_steering`` are missed, and they stay in ``signoff/pending`` for the change of the detector and its switch drive.
 
@@ -252,13 +252,13 @@ Detector timing in the model
    The model had ideal XORs and pump switches, and took its flip-flop delays from the core's internal clock nets, so its sampling edge sat 210 ps (tt) and 280 ps (ss_cold) from the transistors'. It now takes every detector delay from one packet run of the core at the corner: the input buffer, the data delay, the two clock buffers, the three flip-flops, each XOR's delay from input a and from input b for a rising and a falling input (to the mean of its true and inverted outputs' crossings), and the source and sink arms' turn-on and turn-off at the pump for each polarity of the data. The VCO's skew of clock_b against clock comes from a VCO run at the locked level. An XOR edge that would overtake the one still pending cancels both, as a pulse too narrow for the gate does.
 
 Arm currents of the model's packets
-   The first model with detector timing took the arm currents of the pump trim's steady runs, and found its current edges between the plateaus measured inside the packets. In a packet the arms carry about 1% more than in the steady runs at tt (24.57, -48.64 and 24.68 uA against 24.28, -48.21 and 23.66 uA), so each segment fell about 0.25 fC short, and the model placed its zero-charge sampling edge 28.0 ps after bit centre against -7.6 ps for the transistor packet run at the same codes and level. Scaling the pump table to the plateaus mended tt (-7.4 ps in a hand run of the model) but read arm3 41% high at ss_cold, where an arm turns on before its neighbour turns off and the switching spikes fall inside the plateaus, and the ``make model-compare`` run there stopped on it. The current edges are now the charge-equivalent steps between the arms' own steady currents at the run's level, in the ``packet`` bench and in the model's timing alike, so each segment of the model's packet carries the transistors' charge and no plateau is read.
+   The first model with detector timing took the arm currents of the pump trim's steady runs, and found its current edges between the plateaus measured inside the packets. In a packet the arms carry about 1% more than in the steady runs at tt (24.57, -48.64 and 24.68 uA against 24.28, -48.21 and 23.66 uA), so each segment fell about 0.25 fC short, and the model placed its zero-charge sampling edge 28.0 ps after bit centre against -7.6 ps for the transistor packet run of the extracted core at the same codes and level (a hand comparison at tt). Scaling the pump table to the plateaus mended tt (-7.4 ps in a hand run of the model) but read arm3 41% high at ss_cold, where an arm turns on before its neighbour turns off and the switching spikes fall inside the plateaus, and the ``make model-compare`` run there stopped on it. The current edges are now the charge-equivalent steps between the arms' own steady currents at the run's level, in the ``packet`` bench and in the model's timing alike, so each segment of the model's packet carries the transistors' charge and no plateau is read.
 
 Packet windows refused the model's transitions
    The first ``packet`` bench run with the model beside the transistors gave the model no value, because the model's transitions (its sample_data) lay 2.6 ps closer than four bits, by the input buffer's rise and fall difference, and the packet measurement refused windows that overlap. Windows may now overlap by 2% of a period, where the current is idle.
 
 Clock placement of the packet runs
-   One step of the mean charge over the arm current left +0.199 fC at ss_cold, because the charge there grows by 20.5 uA per unit of clock delay against an arm current of 17.8 uA. A residual charge q moves the area by about q times the packet's length, which is 3% at ss_cold. A third run now steps by the slope of the first two where more than 0.05 fC is left.
+   In the first ``packet`` bench runs at ss_cold (by hand, extracted core), one step of the mean charge over the arm current left +0.199 fC, because the charge there grows by 20.5 uA per unit of clock delay against an arm current of 17.8 uA. A residual charge q moves the area by about q times the packet's length, which is 3% at ss_cold. A third run now steps by the slope of the first two where more than 0.05 fC is left.
 
 Crossed corners
 ---------------
@@ -447,7 +447,7 @@ Start, preset  Transistors (ps)  Model (ps)  Lock, transistors  Lock, model  Off
 
 The locked vctrl agrees within 1 mV, and so does the lock time within about 40 ns, but the transistors' jitter is 12 to 27 ps higher at every start, and the model's sampling edge sits 280 ps later than the transistors'. With the extracted core the model's offset error grew from 46 to 94 ps to about 280 ps at ss_cold and 210 ps at tt, so its starts no longer map onto the transistors' and its worst start is not the transistors' worst (42.0 ps here against 33.6 ps at the ``loop`` bench's start). The cause is in the model's detector, whose delays are measured as single numbers per path and lack the XORs' input-dependent delays and the pump switches' response. That was the model before it took the detector's timing.
 
-With the detector timing in the model (see the notes above), ``make model-compare`` runs the transistor loop at tt and ss_cold from four starts each: the model's worst start for each preset sign and two others at rotation 0. The model's parameters come from the same bench's block runs. The floor is the peak-to-peak deviation over the last 64 bits of the 127-bit window, and the offset is the mean sampling edge from bit centre.
+With the detector timing in the model (see the notes above), ``make model-compare`` runs the transistor loop at tt and ss_cold from four starts each: the model's worst start for each preset sign and two others at rotation 0. The model's parameters come from the same bench's block runs. The table is from its bench run by hand (``signoff sim benches/crossings.toml compare``) at tt and ss_cold on commit 48067db, whose circuits and benches are those of the CI run of c86d773, with the extracted core and the filter, VCO and bias as schematics. The floor is the peak-to-peak deviation over the last 64 bits of the 127-bit window, and the offset is the mean sampling edge from bit centre.
 
 =======  ======================  ==========  ===============  ===============  ===============  ==============
 Corner   Start, preset, rotation  Lock (ns)  Window (ps)      Floor (ps)       Offset (ps)      Offset error

@@ -24,7 +24,6 @@ OVERLAP = 0.02
 # switching spikes enough that each level is crossed once.
 SMOOTHING = 0.1
 GRID = 2e-12
-SHORTEST = 0.125
 
 
 class Trace:
@@ -141,17 +140,6 @@ def rough_edges(trace, idle, start, stop, arm, period):
     return [found[name] for name in ("b0", "b1", "b2", "b3")]
 
 
-def plateaus(trace, idle, edges, period):
-    """Mean current over the middle half of each plateau between edges: arm1, sink and arm3."""
-    levels = []
-    for name, first, second in zip(("arm1", "sink", "arm3"), edges, edges[1:]):
-        if second - first < SHORTEST * period:
-            raise MeasureError(f"the {name} plateau from {first * 1e9:.3f} ns lasts {(second - first) * 1e12:.0f} ps")
-        quarter = (second - first) / 4
-        levels.append(trace.mean(first + quarter, second - quarter) - idle)
-    return levels
-
-
 def check_levels(levels, arm):
     arm1, sink, arm3 = levels
     if arm1 < arm / 2 or arm3 < arm / 2:
@@ -160,22 +148,21 @@ def check_levels(levels, arm):
         raise MeasureError(f"the sink draws {-sink * 1e6:.3g} uA against {2 * arm * 1e6:.3g} uA")
 
 
-def step_edges(trace, idle, start, stop, arm, period, currents=None, passes=40, tolerance=0.05e-12):
-    """B0 to B3, each the time of the step between its two levels that carries the same charge, and the levels.
+def step_edges(trace, idle, start, stop, arm, period, currents, passes=40, tolerance=0.05e-12):
+    """B0 to B3, each the time of the step between the arms' own currents (arm1, sink, arm3) that carries the
+    same charge, and those currents.
 
-    The levels are the arms' own currents where currents (arm1, sink, arm3) are given, and otherwise the
-    plateaus found between the edges. Each edge is found over the span from the middle of the level
-    before it to the middle of the one after, so a spike's net charge, not its height, moves an edge: by
-    its charge over the step. Plateaus found between the edges are not level where an arm turns on
-    before its neighbour turns off and the switching spikes fall inside them (ss_cold), so the benches
-    give the currents."""
+    Each edge is found over the span from the middle of the level before it to the middle of the one
+    after, so a spike's net charge, not its height, moves an edge: by its charge over the step. The
+    plateaus inside a packet are not read, because they are not level where an arm turns on before its
+    neighbour turns off and the switching spikes fall inside them (ss_cold)."""
     edges = rough_edges(trace, idle, start, stop, arm, period)
+    levels = list(currents)
+    check_levels(levels, arm)
+    levels = [0.0, *levels, 0.0]
 
-    # refine until neither the levels nor the spans move the edges
+    # refine until the spans no longer move the edges
     for _ in range(passes):
-        levels = list(currents) if currents is not None else plateaus(trace, idle, edges, period)
-        check_levels(levels, arm)
-        levels = [0.0, *levels, 0.0]
         bounds = [max(start, edges[0] - period / 4), *((first + second) / 2 for first, second in zip(edges, edges[1:])),
                   min(stop, edges[3] + period / 4)]
         found = []
@@ -218,7 +205,7 @@ def capturing_edge(clock_edges, transition, period):
     return clock_edges[index]
 
 
-def measure_packet(trace, transition, rising, clock_edges, arm, period=PERIOD, currents=None):
+def measure_packet(trace, transition, rising, clock_edges, arm, currents, period=PERIOD):
     """Charge, area and edges of the packet that follows one transition, its edges from the clock edge that captures it."""
     if not arm > 0:
         raise MeasureError(f"source arm current {arm!r} A is not positive")
@@ -231,7 +218,7 @@ def measure_packet(trace, transition, rising, clock_edges, arm, period=PERIOD, c
                   tuple(times), tuple(time - clock for time in times), 2 * times[2] - times[1] - times[3], tuple(levels))
 
 
-def measure_packets(time, current, transitions, rising, clock_edges, arm, period=PERIOD, currents=None):
+def measure_packets(time, current, transitions, rising, clock_edges, arm, currents, period=PERIOD):
     """Every transition's packet, from the pump current into the control node (positive when it sources).
 
     rising tells the polarity of each transition and clock_edges lists the sampling clock's rising edges.
@@ -245,7 +232,7 @@ def measure_packets(time, current, transitions, rising, clock_edges, arm, period
         if later - earlier < (SPACING - OVERLAP) * period:
             raise MeasureError(f"transitions at {earlier * 1e9:.3f} and {later * 1e9:.3f} ns are too close for two packets")
     edges = sorted(clock_edges)
-    return [measure_packet(trace, moment, bool(polarity), edges, arm, period, currents)
+    return [measure_packet(trace, moment, bool(polarity), edges, arm, currents, period)
             for moment, polarity in zip(transitions, rising)]
 
 

@@ -70,8 +70,8 @@ def packets_of(shape=steps, late=(0.0, 0.0, 0.0, 0.0), **options):
     return waveform(packets, **options)
 
 
-def measured(time, current, arm=ARM):
-    return measure_packets(time, current, TRANSITIONS, RISING, CLOCK_EDGES, arm)
+def measured(time, current, arm=ARM, currents=LEVELS):
+    return measure_packets(time, current, TRANSITIONS, RISING, CLOCK_EDGES, arm, currents)
 
 
 # Waveforms
@@ -217,10 +217,10 @@ def test_edges_that_keep_moving_are_refused():
     time, current = packets_of(lambda edges: ramps(edges, spike=3 * ARM))
     transition = TRANSITIONS[2]
     trace = Trace(time, current)
-    edges, levels = step_edges(trace, 0.0, transition - 0.5e-9, transition + 5.5e-9, ARM, PERIOD)
+    edges, levels = step_edges(trace, 0.0, transition - 0.5e-9, transition + 5.5e-9, ARM, PERIOD, LEVELS)
     assert len(edges) == 4 and len(levels) == 3
     with pytest.raises(MeasureError, match="still move"):
-        step_edges(trace, 0.0, transition - 0.5e-9, transition + 5.5e-9, ARM, PERIOD, passes=1)
+        step_edges(trace, 0.0, transition - 0.5e-9, transition + 5.5e-9, ARM, PERIOD, LEVELS, passes=1)
 
 
 def test_edges_count_from_the_capturing_clock_edge():
@@ -288,31 +288,31 @@ def test_an_arm_current_that_is_not_positive_is_refused(arm):
 def test_transitions_too_close_for_two_packets_are_refused():
     time, current = packets_of()
     with pytest.raises(MeasureError, match="too close"):
-        measure_packets(time, current, [20e-9, 26e-9], [True, False], CLOCK_EDGES, ARM)
+        measure_packets(time, current, [20e-9, 26e-9], [True, False], CLOCK_EDGES, ARM, LEVELS)
 
 
 def test_polarities_must_match_the_transitions():
     time, current = packets_of()
     with pytest.raises(MeasureError):
-        measure_packets(time, current, TRANSITIONS, RISING[:-1], CLOCK_EDGES, ARM)
+        measure_packets(time, current, TRANSITIONS, RISING[:-1], CLOCK_EDGES, ARM, LEVELS)
 
 
 def test_no_transition_is_refused():
     time, current = packets_of()
     with pytest.raises(MeasureError):
-        measure_packets(time, current, [], [], CLOCK_EDGES, ARM)
+        measure_packets(time, current, [], [], CLOCK_EDGES, ARM, LEVELS)
 
 
 def test_a_transition_without_a_clock_edge_is_refused():
     time, current = packets_of()
     with pytest.raises(MeasureError, match="clock edge"):
-        measure_packets(time, current, TRANSITIONS, RISING, CLOCK_EDGES[:10], ARM)
+        measure_packets(time, current, TRANSITIONS, RISING, CLOCK_EDGES[:10], ARM, LEVELS)
 
 
 def test_a_packet_past_the_waveform_is_refused():
     time, current = packets_of()
     with pytest.raises(MeasureError):
-        measure_packet(Trace(time[:len(time) // 2], current[:len(time) // 2]), TRANSITIONS[-1], True, CLOCK_EDGES, ARM)
+        measure_packet(Trace(time[:len(time) // 2], current[:len(time) // 2]), TRANSITIONS[-1], True, CLOCK_EDGES, ARM, LEVELS)
 
 
 # Polarity means
@@ -322,7 +322,7 @@ def test_the_means_leave_out_the_first_pair_in_either_polarity_order():
     for first in (True, False):
         rising = [(index % 2 == 0) == first for index in range(len(TRANSITIONS))]
         time, current = packets_of()
-        found = measure_packets(time, current, TRANSITIONS, rising, CLOCK_EDGES, ARM)
+        found = measure_packets(time, current, TRANSITIONS, rising, CLOCK_EDGES, ARM, LEVELS)
         for index, item in enumerate(found):
             item.charge = 1e-15 * (index + 1)
         summaries = polarity_means(found)
@@ -486,11 +486,11 @@ def test_a_packet_table_without_a_net_is_refused(tmp_path):
 def test_transitions_a_buffer_skew_apart_are_kept():
     time, current = packets_of()
     found = measure_packets(time, current, [TRANSITIONS[0], TRANSITIONS[0] + 4 * PERIOD - 20e-12],
-                            [True, False], CLOCK_EDGES, ARM)
+                            [True, False], CLOCK_EDGES, ARM, LEVELS)
     assert len(found) == 2
     with pytest.raises(MeasureError, match="too close"):
         measure_packets(time, current, [TRANSITIONS[0], TRANSITIONS[0] + 4 * PERIOD - 60e-12], [True, False],
-                        CLOCK_EDGES, ARM)
+                        CLOCK_EDGES, ARM, LEVELS)
 
 
 def charge_spike(edges, after_edge, charge, width=20e-12, levels=LEVELS):
