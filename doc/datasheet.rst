@@ -48,7 +48,7 @@ Trim codes                              chosen once at 1.8 V and 27 C, then held
 Performance
 -----------
 
-The figures below come from the last CI run of the sign-off (``signoff run signoff/dulce.toml`` and ``signoff run signoff/dulce_core.toml``, commit c86d773). The detector and pump are the extracted layout, and the filter, VCO and bias are schematics. Every transient run integrates with Gear's method. Each loop figure is the worse of two runs, one for each preset sign, from the start that gave the model's worst jitter at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low), with the codes chosen at 1.8 V and 27 C of each process.
+The figures below come from the last CI run of the sign-off (``signoff run signoff/dulce.toml`` and ``signoff run signoff/dulce_core.toml``, commit f40d982). The detector and pump are the extracted layout, and the filter, VCO and bias are schematics. Every transient run integrates with Gear's method. Each loop figure is the worse of two runs, one for each preset sign, from the start that gave the model's worst jitter at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low), with the codes chosen at 1.8 V and 27 C of each process.
 
 ==============================================  ==============  ==============  ==============  ==============
 Parameter                                       Limit           tt              ss_cold         ff_hot

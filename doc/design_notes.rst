@@ -34,7 +34,7 @@ Each data transition leaves a packet of pump current, +I from arm1, then -2I fro
 
 The ``packet`` bench measures this on the extracted core alone (``benches/packet.py``, ``dulce/packet.py``). It trims at 1.8 V and 27 C, forces vctrl at the corner's locked level, and drives the core with a 500 MHz bench clock from 50 ohm and data whose transitions lie four bits apart. The clock is placed where the mean net charge of the two polarities is zero, by a step of the first run's mean charge over the arm current, and a third run at the slope of the first two where more than 0.05 fC is left. Each edge is the time of the step between the arms' own steady currents at the corner and level (from the pump trim's deck) that carries the same charge, so a switching spike moves an edge by its charge, not its height.
 
-The CI run of commit c86d773 gave, for rising and falling data, transistors against the model at the same codes:
+The CI run of commit f40d982 gave, for rising and falling data, transistors against the model at the same codes:
 
 =========================  ===============  ===============  ===============
 Figure                     tt               ss_cold          ff_hot
@@ -125,7 +125,7 @@ Run time of the whole loop
 CI run time
    The last ``.ci/run`` before the following changes took 217.2 CPU-minutes. The ``vco`` bench now runs the VCO with its bias and lumped clock loads instead of the whole CDR, 16 CPU-seconds at tt against about 300, with its frequencies within 0.2% of the whole CDR's. The model's VCO rows moved to a short ``model_vco`` bench, so the planted VCO fault reruns about 125 CPU-seconds a corner instead of the whole model bench. The command benches share identical ngspice runs through a store keyed by the digest of their inputs, so the ``model`` bench fell from 1080 to 146 CPU-seconds over the three corners, and the faults from 640 to 269 s of wall time. Gear's method costs 16% more than the trapezoidal rule on the whole loop (a 100 ns hand run, 135 against 116 CPU-seconds). The CI run of commit 46a94f8 took 206.7 CPU-minutes in 38 minutes on a machine that also ran other work, and the ``loop`` bench alone took 133 of them (8006 CPU-seconds over the three corners). The run of commit e689c0f, with the same code on the same machine otherwise idle, took 187.0 CPU-minutes in 28 minutes. The budget of 150 therefore could not be met while the ``loop`` bench made three whole-loop transistor runs of the extracted core at each corner.
 
-   The run store broke the rule that benches share no results, and it is gone. The ``model`` bench is merged into the ``loop`` bench, which prints the model's acquisition, and the untrimmed offset comes from three 40 ns runs of the core alone at the corner (the zero of its net charge, as the delay search finds it) instead of a third whole loop. The ``packet`` bench adds about 5 CPU-minutes a corner. The CI run of commit c86d773 took 140.5 CPU-minutes in 24 minutes on 8 cores, within the budget of 150 but above the aim of 120. Its ``loop`` bench took 1488 to 1507 CPU-seconds a corner, the ``packet`` bench 289 to 353, the ``hogge`` bench 781 and the ``model_vco`` bench 97 to 109. The two whole-loop transistor runs of each corner are the bulk of it.
+   The run store broke the rule that benches share no results, and it is gone. The ``model`` bench is merged into the ``loop`` bench, which prints the model's acquisition, and the untrimmed offset comes from three 40 ns runs of the core alone at the corner (the zero of its net charge, as the delay search finds it) instead of a third whole loop. The ``packet`` bench adds about 5 CPU-minutes a corner. The CI run of commit c86d773 took 140.5 CPU-minutes in 24 minutes on 8 cores, and that of commit f40d982, with the same figures value for value, took 97.5 CPU-minutes in about 19 minutes on the same machine. Both are within the budget of 150, and the first is above the aim of 120. In the second run the ``loop`` bench took 970 to 1011 CPU-seconds a corner and the ``packet`` bench 232 to 261. The two whole-loop transistor runs of each corner are the bulk of it.
 
 Run store missed repeated runs
    The first version of the run store took its digest over every file in a run's folder, outputs included, so a run repeated in the same folder never matched its stored copy. Its unit tests found this before any bench used it. The store has since been taken out (see the CI run time above).
@@ -204,7 +204,7 @@ ff_hot     19.8 and 18.3       21.2 and 21.5    158 and 165 ns   -3 and -3 ps
 
 The presets are above and below, in that order. There was no bit error. The row is met at ff_hot and missed at tt and ss_cold, and it stays in ``signoff/pending``. At tt the preset above starts beside a cycle slip again, where the figure is not stable against small changes of the run (14.4 to 37.0 ps in the hand runs of the note on ringing). At ss_cold both presets miss, by the pattern wander described above.
 
-With the detector's timing in the model, its worst starts moved, and the CI run of commit c86d773 read, with the same circuits:
+With the detector's timing in the model, its worst starts moved, and the CI run of commit f40d982 read, with the same circuits:
 
 =========  ==================  ===============  ===============  ===========  ==============
 Corner     Transistors (ps)    Floor (ps)       Model (ps)       Lock         Offset
@@ -447,7 +447,7 @@ Start, preset  Transistors (ps)  Model (ps)  Lock, transistors  Lock, model  Off
 
 The locked vctrl agrees within 1 mV, and so does the lock time within about 40 ns, but the transistors' jitter is 12 to 27 ps higher at every start, and the model's sampling edge sits 280 ps later than the transistors'. With the extracted core the model's offset error grew from 46 to 94 ps to about 280 ps at ss_cold and 210 ps at tt, so its starts no longer map onto the transistors' and its worst start is not the transistors' worst (42.0 ps here against 33.6 ps at the ``loop`` bench's start). The cause is in the model's detector, whose delays are measured as single numbers per path and lack the XORs' input-dependent delays and the pump switches' response. That was the model before it took the detector's timing.
 
-With the detector timing in the model (see the notes above), ``make model-compare`` runs the transistor loop at tt and ss_cold from four starts each: the model's worst start for each preset sign and two others at rotation 0. The model's parameters come from the same bench's block runs. The table is from its bench run by hand (``signoff sim benches/crossings.toml compare``) at tt and ss_cold on commit 48067db, whose circuits and benches are those of the CI run of c86d773, with the extracted core and the filter, VCO and bias as schematics. The floor is the peak-to-peak deviation over the last 64 bits of the 127-bit window, and the offset is the mean sampling edge from bit centre.
+With the detector timing in the model (see the notes above), ``make model-compare`` runs the transistor loop at tt and ss_cold from four starts each: the model's worst start for each preset sign and two others at rotation 0. The model's parameters come from the same bench's block runs. The table is from its bench run by hand (``signoff sim benches/crossings.toml compare``) at tt and ss_cold on commit 48067db, whose circuits and benches are those of the CI runs of c86d773 and f40d982, with the extracted core and the filter, VCO and bias as schematics. The floor is the peak-to-peak deviation over the last 64 bits of the 127-bit window, and the offset is the mean sampling edge from bit centre.
 
 =======  ======================  ==========  ===============  ===============  ===============  ==============
 Corner   Start, preset, rotation  Lock (ns)  Window (ps)      Floor (ps)       Offset (ps)      Offset error

@@ -16,7 +16,7 @@ The detector and the pump are drawn as one core in Magic (`layout/`), and every 
 
 ## Results
 
-Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the last `.ci/run` on a clean clone (commit c86d773), and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method.
+Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the last `.ci/run` on a clean clone (commit f40d982, whose figures equal those of the run of c86d773 value for value), and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ It builds the netlists, chooses the trim codes and simulates the whole loop at t
 make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its run on a clean clone of commit c86d773 took 24 minutes and 140.5 CPU-minutes on 8 cores, within the budget of 150. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
+CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its run on a clean clone of commit f40d982 took about 19 minutes and 97.5 CPU-minutes on 8 cores, and an earlier run of commit c86d773, with the same figures, took 24 minutes and 140.5 CPU-minutes on the same machine, so the CPU time moves by about a third from run to run. Both are within the budget of 150. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
 
 ## Tools
 
