@@ -195,3 +195,35 @@ def half_period_error(time, clock, clock_b, level, start=5e-9, cycles=8):
     if len(errors) < cycles:
         raise MeasureError(f"{len(errors)} clock periods after {start * 1e9:g} ns, and {cycles} are needed")
     return sum(errors) / len(errors)
+
+
+def loop_margin(hertz, real, imaginary):
+    """DC gain in dB, phase margin in degrees and unity-gain frequency in Hz of a broken loop's gain.
+
+    The margin is read at the first unity crossing, interpolated on a log frequency scale. The gain at
+    the lowest frequency must be above unity and lie within 45 degrees of the positive real axis, as a
+    negative feedback loop broken at its inverting input gives."""
+    if not len(hertz) == len(real) == len(imaginary) or len(hertz) < 2:
+        raise MeasureError(f"{len(hertz)} frequencies, {len(real)} real and {len(imaginary)} imaginary parts")
+    values = [complex(a, b) for a, b in zip(real, imaginary)]
+    if any(value == 0 for value in values) or any(value <= 0 for value in hertz):
+        raise MeasureError("a zero loop gain or frequency")
+    gains = [20 * math.log10(abs(value)) for value in values]
+
+    # phase followed continuously from the lowest frequency
+    phases = [math.degrees(math.atan2(values[0].imag, values[0].real))]
+    for before, after in zip(values, values[1:]):
+        phases.append(phases[-1] + math.degrees(math.atan2((after / before).imag, (after / before).real)))
+    if abs(phases[0]) > 45:
+        raise MeasureError(f"the loop gain at {hertz[0]:g} Hz has a phase of {phases[0]:.1f} degrees, "
+                           "so the loop is not a negative feedback one")
+    if gains[0] <= 0:
+        raise MeasureError(f"the loop gain at {hertz[0]:g} Hz is {gains[0]:.1f} dB")
+
+    for index in range(1, len(gains)):
+        if gains[index] <= 0:
+            share = gains[index - 1] / (gains[index - 1] - gains[index])
+            unity = hertz[index - 1] * (hertz[index] / hertz[index - 1]) ** share
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return gains[0], 180 + phase, unity
+    raise MeasureError(f"the loop gain stays above unity up to {hertz[-1]:g} Hz")

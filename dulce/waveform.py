@@ -8,10 +8,11 @@ class MeasureError(Exception):
     """The waveform cannot give the figure asked for."""
 
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns {name: list of floats}, with "time" first. Every name asked for must be present."""
+    Returns {name: list of floats}, with the scale ("time", or "frequency" for an AC sweep) first.
+    Every name asked for must be present."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -21,7 +22,7 @@ def read_table(path, names):
 
     # header row of vector names
     header = [word.lower() for word in lines[0]]
-    wanted = ["time", *[name.lower() for name in names]]
+    wanted = [scale, *[name.lower() for name in names]]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} (found {', '.join(header)})")
@@ -40,7 +41,7 @@ def read_table(path, names):
         for name in wanted:
             columns[name].append(row[header.index(name)])
 
-    time = columns["time"]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time runs backwards")
+    steps = columns[scale]
+    if any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return columns

@@ -94,7 +94,7 @@ Every bench runs at tt, ss_cold and ff_hot. The command benches print their CPU 
 | `packet` | The trim, then the core alone at the corner with vctrl forced at the locked level, a 500 MHz bench clock placed where the mean net charge of a transition is zero, and data whose transitions lie four bits apart. For each polarity of the data it gives the packet's charge and area, the current edges B0 to B3 at the pump, the flip-flops' clock-to-Q, the steering nodes' excursion and the bias lines' error one bit after the packet, and the model's charge and area at the same codes beside them | packet_area, packet_charge, packet_steering |
 | `vco_latch` | VCO started from its common-mode latched state with a small differential kick | vco_latch_escape |
 | `startup` | Bias with diode loads on a 1 us supply ramp, against a second bias on a steady supply | bias_start |
-| `buffer` | Loop gain of the dump buffer broken at its input, vctrl 0.6 to 1.2 V in 50 mV steps, with the dump node's tracking error | buffer_margin |
+| `buffer` | Loop gain of the dump buffer inside the extracted core, fed by the bias block, with the gates of its inverting input pairs moved to a break node. The XOR outputs are forced so that the arms are dumped, one source is steered or the sink is steered, at vctrl 0.6 to 1.2 V in 50 mV steps. It prints the worst margin, the lowest DC loop gain (no margin below 40 dB) and the dump node's tracking error | buffer_margin |
 | `hogge` | The loop bench's trim, then the triwave loop and a Hogge connection of the same loop side by side, both started locked. The Hogge side is built from the schematic core | hogge_ratio |
 
 The core's own configuration, `signoff/dulce_core.toml`, checks its DRC, LVS and extraction and runs the `core` bench: the extracted core alone with its bias inputs fed from 5 uA sources, the pump code found at 1.8 V and 27 C, and the ratio of the sink to each source arm at vctrl 0.6, 0.9 and 1.2 V (row core_pump_ratio).
