@@ -73,7 +73,10 @@ Sink trim units drifting with temperature
    The trim units of W = 1.4 um and L = 6 um gained 7.3% of current relative to the fixed units from 27 C to -40 C, so the ratio rose 1.3% at ss_cold. Each unit is now four W = 2.5 um, L = 2 um segments in series, which move +0.9% at -40 C and -0.1% at 105 C against a fixed unit (DC check at tt).
 
 Dump node 47 mV off vctrl
-   A single class-A output stage needs 42 to 47 mV of input error to carry the sink's 50 uA (``buffer`` bench, tt). An eighth-size copy of the output now feeds a hold node on a 28 by 28 um capacitor, which drives an NMOS sink against a 35 uA source, and the dump capacitor grew to 44 by 44 um. The dump node now tracks vctrl within 1.9, 2.4 and 3.4 mV at tt, ss_cold and ff_hot with at least 66 degrees of margin and 63 dB of loop gain (``buffer``). A first sizing of the slow path left its output device in triode at 0.6 V (41.3 dB at fs_hot), and larger copy devices cut the margin at ff_hot to 59.2 degrees, so the output is W = 8 um at 35 uA with copies of W = 1 um, L = 2 um. The hold node takes about 300 ns to settle, so in the 40 ns trim runs the dump node sits 18 mV above vctrl, which moves the core's null by about 18 ps against a settled loop. It is also the first suspect for the transistor loop's long settling (see the loop dynamics), and a preset of the hold node in the trim decks and the loop deck has not been tried yet.
+   A single class-A output stage needs 42 to 47 mV of input error to carry the sink's 50 uA (``buffer`` bench, tt). An eighth-size copy of the output now feeds a hold node on a 28 by 28 um capacitor, which drives an NMOS sink against a 35 uA source, and the dump capacitor grew to 44 by 44 um. The drawn dump node now tracks vctrl within 2.0, 1.8 and 3.0 mV at tt, ss_cold and ff_hot with at least 59.6 dB of loop gain (``buffer`` bench, extracted core with the bias block). A first sizing of the slow path left its output device in triode at 0.6 V (41.3 dB at fs_hot), and larger copy devices cut the margin at ff_hot to 59.2 degrees, so the output is W = 8 um at 35 uA with copies of W = 1 um, L = 2 um. The hold node takes about 300 ns to settle, so in the 40 ns trim runs the dump node sits 18 mV above vctrl, which moves the core's null by about 18 ps against a settled loop. It is also the first suspect for the transistor loop's long settling (see the loop dynamics), and a preset of the hold node in the trim decks and the loop deck has not been tried yet.
+
+Buffer margin lost in the layout
+   On the extracted core the buffer's phase margin was 55.4, 60.7 and 49.9 degrees at tt, ss_cold and ff_hot (``buffer`` bench), against 66.3 to 72.2 degrees on the schematic (the former ``buffer`` bench, with ideal bias sources). The diode-load nodes of its input pairs (``loada``, ``loadb``, ``loadd`` and ``loade``) set its non-dominant poles, and each carried 65 to 69 fF of wiring, because its metal2 tracks ran out to a metal3 spine at the cell's east edge. These four spines now run over the rows where the tracks are shortest, clear of the core's supply risers, which leaves 18 to 24 fF on each node. The margin is now 67.9, 72.6 and 62.0 degrees (``buffer`` bench, extracted core).
 
 Trim code stepped inside one transient
    A pump search that stepped the code within one transient read the source arms at 30.2 uA against 24.8 uA, because the sink's bias node had not recovered 21 ns after the step. The search now runs one 40 ns transient a point, at codes 0000 and 1000 with a check where needed, and a ``weights`` sample takes 27 CPU-seconds instead of 64.
@@ -334,7 +337,7 @@ The crossed corners are in ``benches/crossings.toml`` and run by ``make crossing
 
 Every locked VCO limit (475 and 525 MHz) holds at every crossing, and so does the design target of at most 465 MHz at 0.6 V and at least 535 MHz at 1.2 V, with the thinnest margins at sf_cold (538.3 MHz) and fs_cold (452.3 MHz). At sf and at ff_hot_phigh even band 3 trims below 500 MHz, so the band range has no room left at the slow crossings. Kvco falls to 238.7 MHz/V at fs_hot, below the 250 MHz/V that the loop design assumes, and stays open. The bias takes 173 ns to settle at ss_cold_hv (limit 200 ns), because its start-up device is slow at -40 C while the supply is still ramping to 1.89 V.
 
-The core's benches at the crossings gave the figures below (``core_offset`` with the codes chosen at 1.8 V and 27 C, and ``weights`` over vctrl 0.6 to 1.2 V, each run once with ``--samples 0``). The dump buffer tracked vctrl within 1.3 to 3.7 mV with 66.5 to 72.4 degrees of margin and at least 52.6 dB of loop gain at every crossing (``buffer``).
+The core's benches at the crossings gave the figures below (``core_offset`` with the codes chosen at 1.8 V and 27 C, and ``weights`` over vctrl 0.6 to 1.2 V, each run once with ``--samples 0``). The drawn dump buffer, in the extracted core with the bias block, tracked vctrl within 1.5 to 3.8 mV with 62.6 to 71.6 degrees of margin and at least 48.3 dB of loop gain at every crossing, the least margin and gain at ff_hot_lv (``buffer``, each crossing run once by hand).
 
 .. list-table::
    :header-rows: 1

@@ -211,7 +211,55 @@ getcell pump_buffer_ch child 0 0 parent [to_grid $ch_x] [to_grid $ch_y]
 identify CH
 lassign [dict get $plates(pump_buffer_ch) top] hpx1 hpy1 hpx2 hpy2
 
-# Set the spines right of the rows and capacitors
+# Run the load nodes' spines over the rows
+# The diode-load nodes set the buffer's non-dominant poles, so each spine is placed where its
+# tracks are shortest rather than out at the east edge. The core's supply risers cross the cell
+# on metal3 (vss at x 15.5 from y 24.6, vdd at x 18.5 from y 60.6), so the spines keep clear of them.
+set keepouts {{14.5 16.5 24.0} {17.5 19.5 59.9}}
+set inner {}
+foreach net {loada loadb loadd loade} {
+    # span of each track and height of the spine
+    set spans {}
+    set ys {}
+    foreach key [array names tracks *,$net] {
+        lassign $tracks($key) y xs
+        set xs [lsort -real $xs]
+        lappend spans [list [lindex $xs 0] [lindex $xs end]]
+        lappend ys $y
+    }
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+
+    # shortest tracks clear of the risers and the other spines
+    set best ""
+    for {set step 30} {$step * 0.05 <= $px2} {incr step} {
+        set x [expr {$step * 0.05}]
+        set clear 1
+        foreach keepout $keepouts {
+            lassign $keepout x1 x2 y1
+            if {$x > $x1 && $x < $x2 && $high > $y1} { set clear 0 }
+        }
+        foreach spine $inner {
+            lassign $spine sx sy1 sy2
+            if {abs($x - $sx) < 0.8 && $low < $sy2 && $sy1 < $high} { set clear 0 }
+        }
+        if {!$clear} continue
+        set length 0
+        foreach span $spans {
+            lassign $span a b
+            set length [expr {$length + max(0, $a - $x) + max(0, $x - $b)}]
+        }
+        if {$best eq "" || $length < $least - 1e-6} {
+            set best $x
+            set least $length
+        }
+    }
+    set_spine $net $best
+    lappend inner [list $best $low $high]
+    puts [format "pump_buffer: %s spine at x %.2f, %.1f um of track beside its devices" $net $best $least]
+}
+
+# Set the other spines right of the rows and capacitors
 set spine_x [expr {max($right, $ch_x + $hx2) + 2.0}]
 set index 0
 foreach net {vss out hold vdd bias_buffer inp inn} {
