@@ -73,10 +73,10 @@ Sink trim units drifting with temperature
    The trim units of W = 1.4 um and L = 6 um gained 7.3% of current relative to the fixed units from 27 C to -40 C, so the ratio rose 1.3% at ss_cold. Each unit is now four W = 2.5 um, L = 2 um segments in series, which move +0.9% at -40 C and -0.1% at 105 C against a fixed unit (DC check at tt).
 
 Dump node 47 mV off vctrl
-   A single class-A output stage needs 42 to 47 mV of input error to carry the sink's 50 uA (``buffer`` bench, tt). An eighth-size copy of the output now feeds a hold node on a 28 by 28 um capacitor, which drives an NMOS sink against a 35 uA source, and the dump capacitor grew to 44 by 44 um. The drawn dump node now tracks vctrl within 2.0, 1.8 and 3.0 mV at tt, ss_cold and ff_hot with at least 59.6 dB of loop gain (``buffer`` bench, extracted core with the bias block). A first sizing of the slow path left its output device in triode at 0.6 V (41.3 dB at fs_hot), and larger copy devices cut the margin at ff_hot to 59.2 degrees, so the output is W = 8 um at 35 uA with copies of W = 1 um, L = 2 um. The hold node takes about 300 ns to settle, so in the 40 ns trim runs the dump node sits 18 mV above vctrl, which moves the core's null by about 18 ps against a settled loop. It is also the first suspect for the transistor loop's long settling (see the loop dynamics), and a preset of the hold node in the trim decks and the loop deck has not been tried yet.
+   A single class-A output stage needs 42 to 47 mV of input error to carry the sink's 50 uA (``buffer`` bench, tt). An eighth-size copy of the output now feeds a hold node on a 28 by 28 um capacitor, which drives an NMOS sink against a 35 uA source, and the dump capacitor grew to 44 by 44 um. The drawn dump node now tracks vctrl within 2.0, 1.8 and 3.0 mV at tt, ss_cold and ff_hot with at least 59.6 dB of loop gain (``buffer`` bench on the extracted core with the bias block, hand runs of ``signoff sim`` at the three corners). A first sizing of the slow path left its output device in triode at 0.6 V (41.3 dB at fs_hot), and larger copy devices cut the margin at ff_hot to 59.2 degrees, so the output is W = 8 um at 35 uA with copies of W = 1 um, L = 2 um. The hold node takes about 300 ns to settle, so in the 40 ns trim runs the dump node sits 18 mV above vctrl, which moves the core's null by about 18 ps against a settled loop. It is also the first suspect for the transistor loop's long settling (see the loop dynamics), and a preset of the hold node in the trim decks and the loop deck has not been tried yet.
 
 Buffer margin lost in the layout
-   On the extracted core the buffer's phase margin was 55.4, 60.7 and 49.9 degrees at tt, ss_cold and ff_hot (``buffer`` bench), against 66.3 to 72.2 degrees on the schematic (the former ``buffer`` bench, with ideal bias sources). The diode-load nodes of its input pairs (``loada``, ``loadb``, ``loadd`` and ``loade``) set its non-dominant poles, and each carried 65 to 69 fF of wiring, because its metal2 tracks ran out to a metal3 spine at the cell's east edge. These four spines now run over the rows where the tracks are shortest, clear of the core's supply risers, which leaves 18 to 24 fF on each node. The margin is now 67.9, 72.6 and 62.0 degrees (``buffer`` bench, extracted core).
+   On the extracted core the buffer's phase margin was 55.4, 60.7 and 49.9 degrees at tt, ss_cold and ff_hot (hand runs of the ``buffer`` bench before the change), against 66.3 to 72.2 degrees on the schematic (the former ``buffer`` bench, with ideal bias sources, in the CI run of commit f40d982). The diode-load nodes of its input pairs (``loada``, ``loadb``, ``loadd`` and ``loade``) set its non-dominant poles, and each carried 65 to 69 fF of wiring, because its metal2 tracks ran out to a metal3 spine at the cell's east edge. These four spines now run over the rows where the tracks are shortest, clear of the core's supply risers, which leaves 18 to 24 fF on each node. The margin is now 67.9, 72.6 and 62.0 degrees (``buffer`` bench, extracted core, CI run of commit b46c913). Two further attempts read no better at ff_hot and were not kept: the mirror nodes' spines moved over the rows as well (61.9 degrees), and the load spines spaced 1.4 um apart instead of 0.8 um (61.9 degrees).
 
 Trim code stepped inside one transient
    A pump search that stepped the code within one transient read the source arms at 30.2 uA against 24.8 uA, because the sink's bias node had not recovered 21 ns after the step. The search now runs one 40 ns transient a point, at codes 0000 and 1000 with a check where needed, and a ``weights`` sample takes 27 CPU-seconds instead of 64.

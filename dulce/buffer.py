@@ -49,7 +49,7 @@ def break_loop(text):
     nets = set()
     for index, line in enumerate(body):
         fields = line.split()
-        if not fields or not fields[0][0] in "xXmM" or len(fields) < 6:
+        if len(fields) < 6 or fields[0][0] not in "xXmM":
             continue
         drain, gate, source = fields[1:4]
         nets.update(fields[1:5])
