@@ -16,7 +16,7 @@ The detector and the pump are drawn as one core in Magic (`layout/`), and every 
 
 ## Results
 
-Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the last `.ci/run` on a clean clone (commit b46c913), and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method.
+Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the `.ci/run` on a clean clone of commit b46c913 (the later run of 2f8d19f, which changed only documents and one test in the loop break, gave the same lock, jitter, offset, power, packet and buffer figures), and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ It builds the netlists, chooses the trim codes and simulates the whole loop at t
 make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its run on a clean clone of commit b46c913 took about 16 minutes and 100.7 CPU-minutes on 8 cores, within the budget of 150. The CPU time moves by about a third from run to run, as two earlier runs with equal figures read 97.5 and 140.5 CPU-minutes on the same machine. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
+CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its runs on clean clones of commits b46c913 and 2f8d19f took about 16 and 14 minutes and 100.7 and 91.9 CPU-minutes on 8 cores, within the budget of 150. The CPU time moves by about a third from run to run, as two earlier runs with equal figures read 97.5 and 140.5 CPU-minutes on the same machine. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
 
 ## Tools
 
