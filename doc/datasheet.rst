@@ -65,7 +65,9 @@ VCO at 1.2 V, band held (MHz)                   at least 525    604.1           
 Bias start after the supply passes 1.71 V (ns)  at most 200     0               0               0
 ==============================================  ==============  ==============  ==============  ==============
 
-The jitter limit is not met at tt and ss_cold. The recovered clock wanders with the data, because each transition's packet of pump current keeps an area of up to 27% of a Hogge packet's on this core. The untrimmed edge is taken from the core alone at the corner, where its net charge is zero. In 20 mismatch samples at tt the sink over each source arm lies between 1.966 and 2.042. The band codes chosen were 2, 2 and 1, the pump code 7 and the delay code 11 at tt, ss_cold and ff_hot. The VCO rows at ss_cold are those of band 3, which the VCO's own bench keeps there because bands 2 and 3 lie as near 500 MHz.
+Lock time is the first sampling edge after which every sampling edge stays within 0.05 UI (100 ps) of the locked phase, the mean phase of the 127 bits from 300 ns. It counts from the start of the run, where vctrl starts at its preset and the data stays idle for 16 ns. A tighter band gives a later lock time from the same run.
+
+The jitter limit is not met at tt and ss_cold. The jitter figures come from the model's worst start for each preset sign and are not a bound: other starts read more at ss_cold, for example a start whose first sampling edges fall on the detector's wrap, where the loop waits before it slips a cycle and is still ringing down in the window. From another start at ss_cold, 0.75 UI at rotation 0 with the preset above, the transistors read 75.9 ps in the window (``make model-compare`` by hand on commit 48067db, extracted core with an earlier drawing of the dump buffer; the design notes give the table). The recovered clock wanders with the data, because each transition's packet of pump current keeps an area of up to 27% of a Hogge packet's on this core. The untrimmed edge is taken from the core alone at the corner, where its net charge is zero. In 20 mismatch samples at tt the sink over each source arm lies between 1.966 and 2.042. The band codes chosen were 2, 2 and 1, the pump code 7 and the delay code 11 at tt, ss_cold and ff_hot. The VCO rows at ss_cold are those of band 3, which the VCO's own bench keeps there because bands 2 and 3 lie as near 500 MHz.
 
 Curves
 ------

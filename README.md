@@ -16,11 +16,11 @@ The detector and the pump are drawn as one core in Magic (`layout/`), and every 
 
 ## Results
 
-Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the `.ci/run` on a clean clone of commit b46c913 (the later run of 2f8d19f, which changed only documents and one test in the loop break, gave the same lock, jitter, offset, power, packet and buffer figures), and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method.
+Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the `.ci/run` on a clean clone of commit b46c913 (the later run of 2f8d19f, which changed only documents and one test in the loop break, gave the same lock, jitter, offset, power, packet and buffer figures), and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method. The jitter rows are from those starts and are not a bound over every start (see the datasheet's Performance section).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Lock time from a 10 mV preset, worst start (ns) | at most 300 | 182.5 | 157.5 | 147.4 | extracted | `loop` |
+| Lock time from a 10 mV preset, worst start, as the datasheet's Performance section defines it (ns) | at most 300 | 182.5 | 157.5 | 147.4 | extracted | `loop` |
 | Bit errors in the 127 bits from 300 ns | 0 | 0 | 0 | 0 | extracted | `loop` |
 | Data-dependent jitter over those bits (ps peak to peak) | at most 30 | **36.3** | **46.4** | 22.2 | extracted | `loop` |
 | Floor of that jitter, last 64 bits (ps) | printed | 15.3 | 30.4 | 15.7 | extracted | `loop` |
