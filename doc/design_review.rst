@@ -217,7 +217,7 @@ The filter of 12 kohm, 6 pF and 1 pF and the model with the VCO's lag were given
 Review of the drawn core
 ------------------------
 
-The drawn core, the model and the datasheet were run whole on a clean clone, the six loop waveforms were measured again with code of the review's own (agreeing within 0.01 ps), and the model was run with its block parameters changed one at a time. The cases D1 to D6 are that review's, and D7 was found later by a run of the drawn buffer. It found the cause of the jitter in the drawn detector's timing, not in the loop filter, so these fixes measure that timing and teach it to the model before the detector is changed.
+The drawn core, the model and the datasheet were run whole on a clean clone, the six loop waveforms were measured again with code of the review's own (agreeing within 0.01 ps), and the model was run with its block parameters changed one at a time. The cases D1 to D6 are that review's, and D7 was found later by a run of the drawn buffer. That review found the cause of the jitter in the drawn detector's timing, not in the loop filter, so these fixes measure that timing and teach it to the model before the detector is changed.
 
 .. list-table::
    :header-rows: 1
