@@ -52,16 +52,16 @@ The clock was moved by -7.4, +63.0 and -24.6 ps from the trim's phase to null th
 FF2's clock-to-Q from the core's clock pin is 405/342 ps (q rising/falling) against 350/325 and 347/327 ps for FF1 and FF3 at tt, and 518/412 against 444/399 and 441/402 ps at ss_cold. The steering nodes move by up to 318, 372 and 260 mV at the three corners (arm3 at tt and ss_cold, the sink at ff_hot), against the project's 50 mV, because both switches of an arm are off for a moment at every XOR edge. The pump's bias lines are back within 0.6 mV one bit after each packet. A packet with a charge of its own has no area that is independent of time, so x alone does not give the area on this core (at ff_hot each polarity keeps about 1 fC). The rows ``packet_area``, ``packet_charge`` (at ff_hot) and ``packet_steering`` are missed, and they stay in ``signoff/pending`` for the change of the detector and its switch drive.
 
 Attempts on the detector's timing
-   Three changes of the drawn detector and its switch drive were tried on the extracted core of commit 1d4f429 with device sizes and devices edited by hand in its netlist, so their figures are from a hand-edited extracted netlist, neither a schematic nor a drawn layout. Each was run with ``benches/packet.py`` (and two with ``benches/loop.py``) by hand at the three corners, beside runs of ``signoff sim signoff/dulce.toml packet`` and ``loop`` on the unchanged core, which gave the same figures as the CI run of 1d4f429. None was kept, and nothing was drawn.
+   Three changes of the drawn detector and its switch drive were tried on the extracted core of commit 1d4f429 with device sizes and devices edited by hand in its netlist, so their figures are from a hand-edited extracted netlist, neither a schematic nor a drawn layout. Each was run with ``benches/packet.py`` by hand, the first also with ``benches/loop.py``, beside runs of ``signoff sim signoff/dulce.toml packet`` and ``loop`` on the unchanged core, which gave the same figures as the CI run of 1d4f429. None was kept, and nothing was drawn.
 
-   1. Symmetric timing by sizing: every flip-flop's output inverter at W = 2.5 um (NMOS) and 5.04 um (PMOS), and in each XOR the inverter of input a at 1.0 and 0.84 um, the inverter of input b at 0.64 and 0.84 um and the four mux devices that pass b inverted at 0.64 and 0.84 um. On a standalone XOR deck driven like the flip-flops, the gate's delay from a rising and from a falling input then agreed within 8 ps at the three corners, against 15 to 73 ps with the present sizes. In the core the flip-flops' clock-to-Q agreed within 25 ps between rising and falling q, and at tt and ff_hot the two polarities' charges agreed within 0.09 fC (against 0.10 and 1.58 fC), but x moved to -118 and -98 ps at tt and -139 and -122 ps at ff_hot, so the area grew to 26 to 35% of a Hogge packet at both corners. At ss_cold the polarities split again (x -146 and -47 ps, 3.3 fC apart). The loop read 32.2 and 21.4 ps at tt (36.3 and 17.3 ps unchanged, floors 16.8 and 17.3 against 11.6 and 15.3 ps) and 28.6 and 28.8 ps at ff_hot (22.2 ps unchanged), and at ss_cold the loop bench's packet run for the model's timing gave no value, because its edges still moved by 16 ps after 40 refining passes. The common part of x is the pump's: with the present detector the model's arm delays (source arms on -15 ps and off +19 ps, sink on -8 to +25 ps and off -30 to -1 ps at tt) alone put about -70 ps into x, and the loop's floor follows the area.
-   2. Make-before-break by cross-coupled gates: each source arm's pair driven by two NOR gates (y = NOR of the XNOR node and y_b, y_b = NOR of the XOR node and y) and the sink's pair by two NAND gates, in place of the XOR's output inverters. The steering nodes then moved by 51 mV at tt (318 mV unchanged), but the two polarities' charges drew 3.7 fC apart and the area reached 31%. With each edge set by whichever of the two mux nodes switches first, the nodes' own delays decide, and for an edge of input b these differ by 15 to 30 ps between the polarities with opposite signs on the two nodes (standalone deck), which the output inverters average out and the gates do not. Outputs taken from the XNOR node alone read 5.1 fC apart.
-   3. The same gates with weak cross-coupled inverters between the true and inverted copies of each XOR input (W = 0.49 and 0.54 um), with the copies resized on the standalone deck until every node delay agreed within 10 ps between polarities at the three corners. At tt the steering nodes moved by 48 mV, the area was -8.1 and -13.7% and the charges 0.49 fC apart, and at ff_hot 64 mV, -15.3 and -19.0% and 0.43 fC. At ss_cold the pump's steady run at the locked level read the sink at -0.002 of the sources after its operating point needed gmin stepping, so the latched copies did not settle to the inputs, and no packet was measured.
+   1. Symmetric timing by sizing: every flip-flop's output inverter at W = 2.5 um (NMOS) and 5.04 um (PMOS), and in each XOR the inverter of input a at 1.0 and 0.84 um, the inverter of input b at 0.64 and 0.84 um and the four mux devices that pass b inverted at 0.64 and 0.84 um. On a standalone XOR deck driven like the resized flip-flops, the two input inverters alone (mux unchanged) brought the gate's mean output delay from a rising and from a falling input within 8.3 ps of each other at the three corners, against up to 28, 49 and 17 ps at tt, ss_cold and ff_hot with the present sizes. In the core the flip-flops' clock-to-Q differed by at most 27 ps between rising and falling q at tt and ff_hot and 35 ps at ss_cold (63 ps for FF2 at tt unchanged), and at tt and ff_hot the two polarities' charges agreed within 0.09 fC (against 0.10 and 1.58 fC), but x moved to -118 and -98 ps at tt and -139 and -122 ps at ff_hot, so the area grew to 26 to 35% of a Hogge packet at both corners. At ss_cold the polarities split again (x -146 and -47 ps, 3.3 fC apart), read with a damped refinement of the packet edges that was tried by hand and not kept, because the bench's own refinement did not settle there. The loop read 32.2 and 21.4 ps at tt (36.3 and 17.3 ps unchanged, floors 16.8 and 17.3 against 11.6 and 15.3 ps) and 28.6 and 28.8 ps at ff_hot (22.2 ps unchanged), and at ss_cold the loop bench's packet run for the model's timing gave no value, because its edges still moved by 16 ps after 40 refining passes (and by 0.9 ps after 100 damped ones). Much of the common part of x comes from the pump's own switching: with the present detector the model's arm delays at tt (source arms on -15 ps and off +19 ps, sink on -8 to +25 ps and off -30 to -1 ps) put about -70 ps into x by a hand estimate from B1, B2 and B3, and the loop's floors rose with the area.
+   2. Make-before-break by cross-coupled gates: each source arm's pair driven by two NOR gates (y = NOR of the XNOR node and y_b, y_b = NOR of the XOR node and y) and the sink's pair by two NAND gates, in place of the XOR's output inverters. The steering nodes then moved by 51 mV at tt (318 mV unchanged), but the two polarities' charges drew 3.7 fC apart and the area reached 31% (tt only). With the sizes of attempt 1 the gates read 45 to 62 mV and 1.0 to 2.9 fC apart at the three corners. With each edge set by whichever of the two mux nodes switches first, the nodes' own delays decide, and for an edge of input b these differ by 13 to 30 ps between the polarities with opposite signs on the two nodes (standalone deck with the input inverters of attempt 1), which the output inverters average out and the gates do not. Outputs taken from the XNOR node alone, with the flip-flops of attempt 1, read 5.1 to 5.7 fC apart.
+   3. The same gates and the flip-flops of attempt 1, with weak cross-coupled inverters between the true and inverted copies of each XOR input (W = 0.49 and 0.54 um), with the copies resized on the standalone deck until every node delay agreed within 10 ps between polarities at the three corners. At tt the steering nodes moved by 48 mV, the area was -8.1 and -13.7% and the charges 0.49 fC apart, and at ff_hot 64 mV, -15.3 and -19.0% and 0.43 fC. At ss_cold the pump's steady run at the locked level read the sink at -0.002 of the sources after its operating point needed gmin stepping, so the latched copies did not settle to the inputs, and no packet was measured.
 
    The charge rows need a detector whose every node keeps its delay for both polarities before its switches are driven make-before-break, and the area row needs the pump's own turn-on and turn-off delays balanced between the source arms and the sink. Neither was found with the present XOR and flip-flops.
 
 Start on the detector's wrap
-   From the ``loop`` bench's worst start at tt (0.8125 UI, rotation 0, preset above) the transistors' sampling edges stay within 70 ps of the data transitions, where the detector wraps, from 20 to 40 ns, while the model at the same start and block parameters leaves that point before 30 ns (hand runs of the bench's deck with the detector's nets written, and of the model at the bench's parameters). The transistors' approach then trails the model's by 10 to 20 ns, overshoots to +48 ps at 200 ns where the model reaches +4 ps, and still swings by 24 ps at the window's start, which is most of the 36.3 ps at tt (floor 11.6 ps). The model samples its data at one instant for both polarities, while FF1's setup time at its pins differs by about 100 ps between rising and falling data (see the trim procedure below), so near the wrap the transistors can correct one polarity one way and the other the other way. This is a suspect that was not tested further.
+   From the ``loop`` bench's worst start at tt (0.8125 UI, rotation 0, preset above) the transistors' sampling edges stay within 80 ps of the data transitions, where the detector wraps, from 20 to 40 ns, while the model at the same start and block parameters leaves that point before 30 ns (hand runs of the bench's deck with the detector's nets written, and of the model at the bench's parameters). The transistors' approach then trails the model's by 10 to 20 ns, overshoots to +48 ps at 200 ns where the model reaches +4 ps, and still swings by 24 ps at the window's start, which is most of the 36.3 ps at tt (floor 11.6 ps). The model samples its data at one instant for both polarities, while FF1's setup time at its pins differs by about 100 ps between rising and falling data (see the trim procedure below), so near the wrap the transistors can correct one polarity one way and the other the other way. This is a suspect that was not tested further.
 
 Charge pump
 -----------
