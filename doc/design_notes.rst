@@ -51,6 +51,19 @@ The clock was moved by -7.4, +63.0 and -24.6 ps from the trim's phase to null th
 
 FF2's clock-to-Q from the core's clock pin is 405/342 ps (q rising/falling) against 350/325 and 347/327 ps for FF1 and FF3 at tt, and 518/412 against 444/399 and 441/402 ps at ss_cold. The steering nodes move by up to 318, 372 and 260 mV at the three corners (arm3 at tt and ss_cold, the sink at ff_hot), against the project's 50 mV, because both switches of an arm are off for a moment at every XOR edge. The pump's bias lines are back within 0.6 mV one bit after each packet. A packet with a charge of its own has no area that is independent of time, so x alone does not give the area on this core (at ff_hot each polarity keeps about 1 fC). The rows ``packet_area``, ``packet_charge`` (at ff_hot) and ``packet_steering`` are missed, and they stay in ``signoff/pending`` for the change of the detector and its switch drive.
 
+With each XOR input on its own inverter, the ``packet`` bench on the drawn core (``signoff sim`` by hand at the three corners) reads:
+
+=========================  ===============  ===============  ===============
+Figure                     tt               ss_cold          ff_hot
+=========================  ===============  ===============  ===============
+Area, transistors (%)      -11.4, -34.7     +4.6, -51.7      -22.1, -38.2
+Charge, transistors (fC)   +0.921, -0.904   +1.585, -1.657   +0.949, -0.949
+x, transistors (ps)        -87.2, -92.4     -81.6, -94.1     -119.7, -121.4
+Steering nodes (mV)        275              312              257
+=========================  ===============  ===============  ===============
+
+Every XOR input path is now 45 to 80 ps slower for a falling input than for a rising one (the model's parameters from the same runs), and the paths that set B0 and B3 differ most, so the polarities' charges drew apart. The loop's floors did not follow them (see the loop dynamics). Input inverters with a PMOS of 2.5 um and of 3.5 um read 0.64 and 0.06 fC apart at tt, 1.88 and 0.88 fC at ss_cold and 1.01 and 0.59 fC at ff_hot on a hand-edited extracted netlist, but they moved the delay code to 10 and 11 and left the area at 18 to 49%, so they were not kept.
+
 Attempts on the detector's timing
    Three changes of the drawn detector and its switch drive were tried on the extracted core of commit 1d4f429 with device sizes and devices edited by hand in its netlist, so their figures are from a hand-edited extracted netlist, neither a schematic nor a drawn layout. Each was run with ``benches/packet.py`` by hand, the first also with ``benches/loop.py``, beside runs of ``signoff sim signoff/dulce.toml packet`` and ``loop`` on the unchanged core, which gave the same figures as the CI run of 1d4f429. None was kept, and nothing was drawn.
 
@@ -61,7 +74,14 @@ Attempts on the detector's timing
    The charge rows need a detector whose every node keeps its delay for both polarities before its switches are driven make-before-break, and the area row needs the pump's own turn-on and turn-off delays balanced between the source arms and the sink. Neither was found with the present XOR and flip-flops.
 
 Start on the detector's wrap
-   From the ``loop`` bench's worst start at tt (0.8125 UI, rotation 0, preset above) the transistors' sampling edges stay within 80 ps of the data transitions, where the detector wraps, from 20 to 40 ns, while the model at the same start and block parameters leaves that point before 30 ns (hand runs of the bench's deck with the detector's nets written, and of the model at the bench's parameters). The transistors' approach then trails the model's by 10 to 20 ns, overshoots to +48 ps at 200 ns where the model reaches +4 ps, and still swings by 24 ps at the window's start, which is most of the 36.3 ps at tt (floor 11.6 ps). The model samples its data at one instant for both polarities, while FF1's setup time at its pins differs by about 100 ps between rising and falling data (see the trim procedure below), so near the wrap the transistors can correct one polarity one way and the other the other way. This is a suspect that was not tested further.
+   From the ``loop`` bench's worst start at tt (0.8125 UI, rotation 0, preset above) the transistors' sampling edges stay within 80 ps of the data transitions, where the detector wraps, from 20 to 40 ns, while the model at the same start and block parameters leaves that point before 30 ns (hand runs of the bench's deck with the detector's nets written, and of the model at the bench's parameters). The transistors' approach then trails the model's by 10 to 20 ns, overshoots to +48 ps at 200 ns where the model reaches +4 ps, and still swings by 24 ps at the window's start, which is most of the 36.3 ps at tt (floor 11.6 ps). The model samples its data at one instant for both polarities, while FF1's setup time at its pins differs by about 100 ps between rising and falling data (see the trim procedure below), so near the wrap the transistors can correct one polarity one way and the other the other way. A copy of the model with FF1's data delayed by 100 ps and by 400 ps on falling edges only, which stands for that setup difference and more, gave the same run from the worst start at tt to the last digit (hand runs at the block parameters of the present core's ``loop`` run), so the setup difference does not explain the stay in the model, and the cause was not found.
+
+Pattern memory of the shared XOR inputs
+   Each XOR passes its input b to its mux nodes through pass gates, and q2 was input b of both XOR2 and XOR3 as well as FF3's data. The core alone at ss_cold, with a 500 MHz bench clock, vctrl forced at the locked level, the ``loop`` bench's codes and data that repeats one short pattern for 48 bits and then the next (hand runs of the ``packet`` bench's deck with its data and saved nets changed), gave a net charge per transition that depended on the neighbouring bits: -0.75 fC with the transitions four bits apart, -0.90 fC two bits apart, +0.50 fC for an isolated one and -0.45 fC for an isolated zero. That spread of 1.41 fC is about 80 ps of sampling phase at the arm current of 17.8 uA, and it is the pattern wander that set the loop's floor at ss_cold (see the loop dynamics). At its crossing plus 150 ps q2 had reached only 1.29 V, and it crept up to 1.67 V over the next 1.5 ns while FF2's output stage charged both muxes through their pass gates. It dipped by 95 mV when XOR2's select swapped while q2 was connected, and after an isolated one this delayed XOR3's falling output by 58 ps.
+   Each XOR input now drives an inverter of its own (NMOS W = 1 um, PMOS W = 1.68 um, as a flip-flop's output stage), which feeds the gate's inverter and pass gate, so a flip-flop output sees only inverter gates. Both inputs are inverted, so the outputs keep their sense. On a hand-edited extracted netlist the spread fell to 0.57 fC, and on the drawn core the same patterns read -0.86 to -0.43 fC, a spread of 0.44 fC. The flip-flops' clock-to-Q at tt fell from 350/325, 405/342 and 347/327 ps (q rising/falling, FF1 to FF3) to 294/306, 300/310 and 292/309 ps (``packet`` bench on the drawn core, ``signoff sim`` by hand), because their outputs no longer charge the muxes. The loop's results are under the loop dynamics.
+
+Offset drift after the input inverters
+   With the input inverters alone, the delayed data drove one inverter gate instead of XOR1's pass network, the delay search chose code 12, and more of the data path's delay came from the starved stage, whose current follows the bias's T/R. The core's offset at ss_cold rose from 61.3 to 89.4 ps (``core_offset`` bench of ``benches/crossings.toml``, by hand on the extracted netlist before and after a hand edit), and the loop's from 70.5 to 110.2 ps, over the limit of 100 ps (``loop`` bench by hand on the hand-edited netlist). Two fixed inverters now follow the starved stage inside the delay line (NMOS W = 0.42 um and PMOS W = 0.84 um, then 1.26 and 3.5 um), so the starved stage carries less of the delay, and the search lands on code 8 at every process. With the same two stages placed by hand at XOR1's input, ``core_offset`` read 40.6 ps at ss_cold, and the drawn core reads 66.9 ps in the loop at ss_cold.
 
 Charge pump
 -----------
@@ -158,7 +178,7 @@ The loop filter is R = 12 kohm, C1 = 6 pF and C2 = 1 pF. The pump (25 uA a sourc
 
 With a transition density of 0.5 the detector gives 0.5·I of mean current per UI of phase error. At the nominal loop gain the natural frequency is sqrt(0.5·I·Kvco/C1) = 2.5e7 rad/s (4.0 MHz). The zero lies at 2.2 MHz and the C2 pole at 15.5 MHz. With the VCO's lag the crossover lies at 4.7, 6.4 and 7.3 MHz at ss_cold, tt and ff_hot, with 42.5, 41.3 and 41.8 degrees of phase margin, against 32 to 34 degrees for the filter of 16 kohm, 4 pF and 1 pF.
 
-The second-order formula (R/2)·sqrt(0.5·I·Kvco·C1) gives a damping of 0.9, but it leaves out C2 and the lag, and it does not describe this loop. A phase margin near 42 degrees goes with a damping near 0.4, and that is what the transistors show: the swings of the phase error fall by about 0.35 a half cycle, and the lock plot of the datasheet overshoots by about half of its first excursion. The slowest closed-loop mode of the continuous-time loop with the lag decays at 2.3e7 per second or faster at each of the three corners, so a 1 ns excursion still shrinks below 5 ps within the 250 ns that lock allows (figures from the loop's characteristic polynomial at each corner's arm current, Kvco, lag and passives). The review of the drawn core (case D6 of the design review) reports a study of 89 filters on the model at a CI run's block parameters, with the loop gain held at tt's value, with the VCO's lag cut to 1 ns and with the present spread of loop gain, in which none read more than 2 ps better than this filter at its worst start, and holding the loop gain over the corners raised the worst start at ss_cold from 20.0 to 29.6 ps even with matched flip-flops. That study was not repeated here. The filter stays, and the jitter floor is set by the area of each transition's packet (see the packet measurement below).
+The second-order formula (R/2)·sqrt(0.5·I·Kvco·C1) gives a damping of 0.9, but it leaves out C2 and the lag, and it does not describe this loop. A phase margin near 42 degrees goes with a damping near 0.4, and that is what the transistors show: the swings of the phase error fall by about 0.35 a half cycle, and the lock plot of the datasheet overshoots by about half of its first excursion. The slowest closed-loop mode of the continuous-time loop with the lag decays at 2.3e7 per second or faster at each of the three corners, so a 1 ns excursion still shrinks below 5 ps within the 250 ns that lock allows (figures from the loop's characteristic polynomial at each corner's arm current, Kvco, lag and passives). The review of the drawn core (case D6 of the design review) reports a study of 89 filters on the model at a CI run's block parameters, with the loop gain held at tt's value, with the VCO's lag cut to 1 ns and with the present spread of loop gain, in which none read more than 2 ps better than this filter at its worst start, and holding the loop gain over the corners raised the worst start at ss_cold from 20.0 to 29.6 ps even with matched flip-flops. That study was not repeated here. The filter stays. The jitter floor was set by the pattern memory of the XOR inputs until each input got its own inverter (see the detector's notes).
 
 C2 sets two things against each other. Each packet's first segment moves vctrl by I·(T/2)/C2 (25 mV with 1 pF), and the sampling edge inside the packet moves with it, so a smaller C2 gives more jitter once the loop has settled. In the model, settled and at a benign start, this jitter reads 14.3, 10.0 and 18.2 ps at tt, ss_cold and ff_hot with this filter, and 31, 20 and 43 ps with 18 kohm, 3 pF and 0.5 pF. A larger C2 lowers the phase margin. For a given natural frequency and ratio of C1 to C2 the ripple is fixed, so the remaining freedom is the zero, and a lower R keeps the crossover away from the VCO's lag.
 
@@ -205,7 +225,7 @@ Pump x0.8, 14 k, 6 p, 0.75 p  ss_cold  51.1 and 36.0     35.1, no value  200 ns 
 There was no bit error in any run. No candidate was better than attempt 4 at both tt and ss_cold, so the filter and the bias of attempt 4 stay. At ss_cold the sampling phase in the window follows the share of transitions among the previous 32 bits in all ten runs of attempts 4 to 6 (correlation 0.75 to 0.85 and 96 to 169 ps per unit of density, from the runs' waveforms), whatever the filter, the pump current, the start or the rotation. A straight-line fit of the phase against that share spans 30 to 35 ps of the window in nine of the ten runs, and 53 ps in the last. At tt the preset below shows no such dependence (correlation at most 0.32 in magnitude), and the model has none (10 ps settled at ss_cold). The slope did not fall with 1.4 times the pump current, so the charge behind it scales with that current, as an error of the detector's timing would, and a fixed leakage would not. The filter and the pump bias alone are therefore not expected to meet the row at ss_cold, which needs a change in the drawn detector or pump. These runs used the trapezoidal rule (see the note on its ringing under Benches).
 
 Cause of the pattern wander
-   A run of the extracted core alone at ss_cold, with a 500 MHz bench clock, vctrl forced at 0.95 V, PRBS7 and the ``loop`` bench's trim codes, gave the width of each XOR pulse at the pump's inputs, transition by transition (hand run of ``benches/decks/procedure.sp`` with more nets written, Gear's method). XOR1 lasted about 1145 ps after the data edges of one polarity and 955 ps after the other, and XOR3 between 1064 and 1159 ps, depending on the bits before it. The pump's bias lines had not recovered 2 ns after a transition (vbnc 19 mV low, the sink's node 9 mV low). The charge of a transition is therefore zero on average but alternates with the data's polarity, by about a source arm's current times 80 ps (1.5 fC at ss_cold). That charge reaches C1 through R and moves the VCO's phase by Kvco·R·Q, which is of the order of 10 ps at tt and ss_cold, and the loop takes it back only over its own time constant, so the phase follows the pattern as the correlation above shows. The widths come from the XORs, whose delay from a rising input differs from that from a falling one by up to 120 ps (XOR2 from q1: 276 and 399 ps at tt), because their output inverters drive the pump's switches and 10 fF of wiring. The next step is a detector whose XOR pulses keep their width for both data polarities, for example outputs buffered with equal rise and fall times, and pump bias lines that settle within a bit. Both change the drawn core, and neither was made here.
+   A run of the extracted core alone at ss_cold, with a 500 MHz bench clock, vctrl forced at 0.95 V, PRBS7 and the ``loop`` bench's trim codes, gave the width of each XOR pulse at the pump's inputs, transition by transition (hand run of ``benches/decks/procedure.sp`` with more nets written, Gear's method). XOR1 lasted about 1145 ps after the data edges of one polarity and 955 ps after the other, and XOR3 between 1064 and 1159 ps, depending on the bits before it. The pump's bias lines had not recovered 2 ns after a transition (vbnc 19 mV low, the sink's node 9 mV low). The charge of a transition is therefore zero on average but alternates with the data's polarity, by about a source arm's current times 80 ps (1.5 fC at ss_cold). That charge reaches C1 through R and moves the VCO's phase by Kvco·R·Q, which is of the order of 10 ps at tt and ss_cold, and the loop takes it back only over its own time constant, so the phase follows the pattern as the correlation above shows. The widths come from the XORs, whose delay from a rising input differs from that from a falling one by up to 120 ps (XOR2 from q1: 276 and 399 ps at tt), because their output inverters drive the pump's switches and 10 fF of wiring. The next step is a detector whose XOR pulses keep their width for both data polarities, for example outputs buffered with equal rise and fall times, and pump bias lines that settle within a bit. Both change the drawn core, and neither was made here. The widths were later traced to the XORs' shared inputs (see the detector's notes).
 
 With every deck on Gear's method (see the note on trapezoidal ringing under Benches), the CI run of commit 46a94f8 read, from the model's worst start and rotation for each preset sign on the extracted core:
 
@@ -230,6 +250,20 @@ ff_hot     24.8 and 25.0       17.0 and 17.8    20.3 and 20.2    148, 146 ns  -1
 =========  ==================  ===============  ===============  ===========  ==============
 
 The presets are above and below, in that order, and the floor is the last 64 bits of the window. There was no bit error, and every one of the model's 286 starts at each corner locked within 300 ns. The model's new worst start at ss_cold (0.8320 UI, rotation 32, preset above) is a worse start for the transistors than the old one, and the floor of 21 to 29 ps there shows that the pattern wander, not the settling tail, is most of the figure. No circuit changed, so these are not attempts at the row.
+
+With each XOR input on its own inverter and the delay line's two fixed stages (see the detector's notes), ``signoff sim signoff/dulce.toml loop`` on the drawn core, run by hand at the three corners, read:
+
+=========  ==================  ===============  ===============  ===========  ==============
+Corner     Transistors (ps)    Floor (ps)       Model (ps)       Lock         Offset
+=========  ==================  ===============  ===============  ===========  ==============
+tt         30.9 and 20.6       10.7 and 9.9     23.3 and 19.1    179, 169 ns  17 and 20 ps
+ss_cold    21.1 and 11.3       7.0 and 8.4      20.4 and 18.6    135, 173 ns  66 and 67 ps
+ff_hot     20.8 and 20.6       18.6 and 17.8    24.7 and 24.6    148, 146 ns  16 and 16 ps
+=========  ==================  ===============  ===============  ===========  ==============
+
+The presets are above and below, in that order, and there was no bit error. This is the fourth change of the detector aimed at the row and the first that was kept. The row is now met at ss_cold and ff_hot and missed at tt by 0.9 ps. At tt and ss_cold the floors lie within 2.2 ps of the model's at the same starts (12.9 ps at tt, 6.9 and 7.1 ps at ss_cold), so the pattern wander that the model lacked is gone. At tt the preset above starts beside a cycle slip (0.8125 UI, rotation 0). The transistors slip about 10 ns later than the model, overshoot to +40 ps at 200 ns where the model reaches +2 ps, and still swing from -18 to +7 ps over the first 60 ns of the window. Hand-edited extracted netlists with the same two changes read 29.8 and 29.2 ps from that start, so the figure at tt moves by about a picosecond with the details of the drawing.
+
+Seven changes of the filter and the pump were then run on the model at the present core's block parameters, over the bench's whole start sweep at each corner: R at 1.2 and 0.85 times, C1 at 1.3 times, C2 at 0.7 and 1.3 times, the pump current at 1.25 times, and R, C1 and C2 at 1.15, 1.2 and 0.85 times together. With the present filter the model's worst starts read 23.3, 20.4 and 24.7 ps at tt, ss_cold and ff_hot. R at 0.85 times lowered tt to 17.6 ps but raised ss_cold to 61.8 ps, and every other change read worse at two corners or more, so the filter was not changed.
 
 Loop gain and ring spread
 -------------------------

@@ -62,6 +62,21 @@ proc joined {device} {
     path metal1 0.17 [list [dict get $device left_stub] [dict get $device y] [dict get $device right_stub] [dict get $device y]]
 }
 
+# Draw the two fixed output stages
+lassign [column [spec 1.26 0.15] [spec 3.5 0.15]] mo3 mo4
+lassign [column [spec 0.42 0.15] [spec 0.84 0.15]] mo1 mo2
+foreach {nmos pmos} [list $mo3 $mo4 $mo1 $mo2] {
+    to_rail $nmos left $height
+    to_rail $pmos left $height
+    common_gate $nmos $pmos
+    straight $nmos $pmos right
+}
+set output_x [dict get $mo3 right_stub]
+via1 $output_x $bias_y
+via1 [dict get $mo3 x] $trim_b_y
+via1 [dict get $mo1 right_stub] $trim_b_y
+track $trim_b_y [dict get $mo3 x] [dict get $mo1 right_stub]
+
 # Draw the output and starved inverters
 lassign [column [spec 1.26 0.15] [spec 3.5 0.15]] m3 m4
 to_rail $m3 left $height
@@ -70,8 +85,9 @@ common_gate $m3 $m4
 straight $m3 $m4 right
 set mid_start [dict get $m3 x]
 via1 [dict get $m3 x] $mid_y
-set output_x [dict get $m3 right_stub]
-via1 $output_x $bias_y
+via1 [dict get $mo1 x] $trim_t_y
+via1 [dict get $m3 right_stub] $trim_t_y
+track $trim_t_y [dict get $mo1 x] [dict get $m3 right_stub]
 
 lassign [column [spec 1.5 0.15] [spec 3.5 0.15]] m2 m1
 common_gate $m2 $m1

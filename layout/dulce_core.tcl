@@ -40,7 +40,7 @@ proc supply_stack {x y} {
 # six wires fan in as mirror images about x = 0.
 set pin_end 141.0
 set levels {142.0 142.8 143.6 144.4 145.2}
-set detector_x -24.67
+set detector_x -29.47
 set detector_y [expr {[lindex $levels end] + 2.0}]
 set detector_top [expr {$detector_y + 32.0}]
 set west -35.98
@@ -48,16 +48,16 @@ place dulce_pump xpump 0 0
 place dulce_detector xdet $detector_x $detector_y
 
 # Fan the XOR outputs in to the switch inputs on metal3
-# Every wire takes 5.75 um across, the offset of the outer pair. The inner
+# Every wire takes 8.15 um across, the offset of the outer pair. The inner
 # two pairs first step outward and then come back in on a lower level, so
 # that all six have the same length. The levels are nested so that no wire
 # crosses another.
 set fan {
-    xor1   8.92  -10 {}
-    xor1_b 15.22 -6  {2 1}
-    xor2   21.52 -2  {4 3}
+    xor1   11.32 -10 {}
+    xor1_b 17.62 -6  {2 1}
+    xor2   26.32 -2  {4 3}
 }
-set across 5.75
+set across 8.15
 foreach {net detector_pin pump_pin turn} $fan {
     foreach side {-1 1} {
         set top_x [expr {$side * -($detector_x + $detector_pin)}]
@@ -110,9 +110,9 @@ foreach dx {-0.3 0.3} {
 set vdd_y [expr {$detector_y + 9.5}]
 set vdd_x 63.0
 set vdd_lane 121.2
-rect metal1 [expr {$detector_x + 76.0}] [expr {$vdd_y - 0.5}] [expr {$detector_x + 80.6}] [expr {$vdd_y + 0.5}]
-supply_stack [expr {$detector_x + 79.9}] $vdd_y
-rect metal4 [expr {$detector_x + 79.4}] [expr {$vdd_y - 0.5}] [expr {$vdd_x + 0.5}] [expr {$vdd_y + 0.5}]
+rect metal1 [expr {$detector_x + 78.4}] [expr {$vdd_y - 0.5}] [expr {$detector_x + 83.0}] [expr {$vdd_y + 0.5}]
+supply_stack [expr {$detector_x + 82.3}] $vdd_y
+rect metal4 [expr {$detector_x + 81.8}] [expr {$vdd_y - 0.5}] [expr {$vdd_x + 0.5}] [expr {$vdd_y + 0.5}]
 draw_path metal3 1.0 $vdd_x $vdd_lane $vdd_x $vdd_y
 foreach dx {-0.3 0.3} {
     via2 [expr {$vdd_x + $dx}] $vdd_lane
@@ -120,9 +120,9 @@ foreach dx {-0.3 0.3} {
 }
 
 # Bring retimed data up to the north edge
-set data_x [expr {$detector_x + 78.0}]
+set data_x [expr {$detector_x + 80.4}]
 set data_y [expr {$detector_y + 10.5}]
-draw_path metal2 0.3 [expr {$detector_x + 76.6}] $data_y $data_x $data_y
+draw_path metal2 0.3 [expr {$detector_x + 79.0}] $data_y $data_x $data_y
 via2 $data_x $data_y
 draw_path metal3 0.3 $data_x $data_y $data_x $detector_top
 
@@ -139,11 +139,11 @@ foreach {name layer x y} [list \
     data_in metal3 [expr {$detector_x + 3.85}] $detector_top \
     clock metal4 $west [expr {$detector_y + 13.5}] clock_b metal4 $west [expr {$detector_y + 14.5}] \
     vctrl metal3 3.5 0 bias_pump metal3 5.0 0 bias_buffer metal3 6.5 0 \
-    bias_delay metal3 [expr {$detector_x + 73.515}] $detector_top \
-    delay_trim3 metal3 [expr {$detector_x + 38.93}] $detector_top \
-    delay_trim2 metal3 [expr {$detector_x + 25.78}] $detector_top \
-    delay_trim1 metal3 [expr {$detector_x + 16.97}] $detector_top \
-    delay_trim0 metal3 [expr {$detector_x + 10.30}] $detector_top \
+    bias_delay metal3 [expr {$detector_x + 75.915}] $detector_top \
+    delay_trim3 metal3 [expr {$detector_x + 41.33}] $detector_top \
+    delay_trim2 metal3 [expr {$detector_x + 28.18}] $detector_top \
+    delay_trim1 metal3 [expr {$detector_x + 19.37}] $detector_top \
+    delay_trim0 metal3 [expr {$detector_x + 12.7}] $detector_top \
     pump_trim3 metal3 8.0 0 pump_trim2 metal3 9.5 0 pump_trim1 metal3 11.0 0 pump_trim0 metal3 12.5 0 \
     data_out metal3 $data_x $detector_top] {
     if {$layer eq "metal4"} {

@@ -64,7 +64,7 @@ set row_c 21.0
 set top 32.0
 
 foreach index {1 2 3 4} {
-    place det_xor xxor$index [expr {$left + 12.6 * ($index - 1)}] $row_a
+    place det_xor xxor$index [expr {$left + 15.0 * ($index - 1)}] $row_a
 }
 set x $left
 foreach {cell name} {det_clock_buffer xclock_b_buffer det_clock_buffer xclock_buffer
@@ -76,8 +76,8 @@ foreach {cell name} {det_clock_buffer xclock_b_buffer det_clock_buffer xclock_bu
 set row_b_end $x
 place det_input_buffer xdata_buffer $left $row_c
 place det_delay xdelay [expr {$left + 4.2}] $row_c
-set row_c_end [expr {$left + 4.2 + 67.6}]
-set row_a_end [expr {$left + 4 * 12.6}]
+set row_c_end [expr {$left + 4.2 + 70.0}]
+set row_a_end [expr {$left + 4 * 15.0}]
 set right [expr {$row_c_end + 2.0}]
 
 # Strap vss on the west side and vdd on the east

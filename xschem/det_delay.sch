@@ -94,8 +94,35 @@ T {wide so that the sources set
 the current} 130 90 0 0 0.2 0.2 {layer=4}
 T {stronger PMOS for equal edges
 from a slow input} 3370 -100 0 0 0.2 0.2 {layer=4}
-T {restores the edge into two XOR
-inputs} 3370 60 0 0 0.2 0.2 {layer=4}
+T {restores the edge from the
+starved stage} 3370 60 0 0 0.2 0.2 {layer=4}
+T {small fixed stage, so that less of
+the delay follows the starving current} 3970 60 0 0 0.2 0.2 {layer=4}
+T {twice the NMOS} 3970 -100 0 0 0.2 0.2 {layer=4}
+T {drives the delayed data to XOR1} 4370 60 0 0 0.2 0.2 {layer=4}
+T {stronger PMOS for equal edges} 4370 -100 0 0 0.2 0.2 {layer=4}
+N 3820 -80 3820 0 {}
+N 3820 0 3820 80 {}
+N 3860 -50 3860 0 {}
+N 3860 0 3860 50 {}
+N 3860 -660 3860 -110 {}
+N 3860 -110 3860 -80 {}
+N 3860 80 3860 110 {}
+N 3860 110 3860 660 {}
+N 4220 -80 4220 0 {}
+N 4220 0 4220 80 {}
+N 4260 -50 4260 0 {}
+N 4260 0 4260 50 {}
+N 4260 -660 4260 -110 {}
+N 4260 -110 4260 -80 {}
+N 4260 80 4260 110 {}
+N 4260 110 4260 660 {}
+N 3260 -660 3860 -660 {}
+N 3860 -660 4260 -660 {}
+N 3260 660 3860 660 {}
+N 3860 660 4260 660 {}
+N 3860 0 4220 0 {}
+N 4260 0 4600 0 {}
 N -700 -450 -700 -420 {}
 N -700 -420 -700 450 {}
 N -980 420 -980 450 {}
@@ -127,7 +154,7 @@ N 500 0 780 0 {}
 N 780 0 1060 0 {}
 N 1060 0 1340 0 {}
 N 1340 0 3220 0 {}
-N 3260 0 3380 0 {}
+N 3260 0 3820 0 {}
 N 3260 -660 3260 -110 {}
 N 3260 110 3260 660 {}
 N 500 -110 500 0 {}
@@ -522,7 +549,7 @@ C {ipin.sym} 1860 980 0 0 {name=p3 lab=trim3}
 C {ipin.sym} 960 980 0 0 {name=p4 lab=trim2}
 C {ipin.sym} 60 980 0 0 {name=p5 lab=trim1}
 C {ipin.sym} -840 980 0 0 {name=p6 lab=trim0}
-C {opin.sym} 3380 0 0 0 {name=p7 lab=y}
+C {opin.sym} 4600 0 0 0 {name=p7 lab=y}
 C {iopin.sym} -1200 -660 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -1200 660 0 1 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 480 0 0 {name=MB1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -660,3 +687,9 @@ C {lab_pin.sym} 910 -320 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 910 320 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1790 -320 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1790 320 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 80 0 0 {name=MO1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 -80 0 0 {name=MO2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 80 0 0 {name=MO3 L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -80 0 0 {name=MO4 L=0.15 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 3600 0 0 0 {name=l65 sig_type=std_logic lab=chain_1}
+C {lab_wire.sym} 4000 0 0 0 {name=l66 sig_type=std_logic lab=chain_2}

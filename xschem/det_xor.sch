@@ -26,6 +26,37 @@ T {twice the NMOS for equal edges} 730 540 0 0 0.2 0.2 {layer=4}
 T {drives two mux data inputs} 730 700 0 0 0.2 0.2 {layer=4}
 T {sized with the NMOS for equal edges} 2290 540 0 0 0.2 0.2 {layer=4}
 T {drives a steering gate and 10 fF} 2290 700 0 0 0.2 0.2 {layer=4}
+T {keeps the mux off the driving
+flip-flop output} -700 170 0 0 0.2 0.2 {layer=4}
+T {as the flip-flop output stage} -700 -60 0 0 0.2 0.2 {layer=4}
+T {keeps the mux off the driving
+flip-flop output} -700 730 0 0 0.2 0.2 {layer=4}
+T {as the flip-flop output stage} -700 500 0 0 0.2 0.2 {layer=4}
+T {Both inputs are inverted first, so the outputs keep their sense.} -700 -200 0 0 0.3 0.3 {}
+N -640 80 -520 80 {}
+N -520 0 -520 80 {}
+N -520 80 -520 160 {}
+N -480 30 -480 80 {}
+N -480 80 -480 130 {}
+N -480 80 -420 80 {}
+N -480 -80 -480 -30 {}
+N -480 -30 -480 0 {}
+N -480 160 -480 190 {}
+N -480 190 -480 240 {}
+N -480 -80 -240 -80 {}
+N -480 240 -240 240 {}
+N -640 640 -520 640 {}
+N -520 560 -520 640 {}
+N -520 640 -520 720 {}
+N -480 590 -480 640 {}
+N -480 640 -480 690 {}
+N -480 640 -420 640 {}
+N -480 480 -480 530 {}
+N -480 530 -480 560 {}
+N -480 720 -480 750 {}
+N -480 750 -480 800 {}
+N -480 480 -240 480 {}
+N -480 800 -240 800 {}
 N 20 30 20 50 {}
 N 20 30 280 30 {}
 N 280 30 280 50 {}
@@ -136,8 +167,8 @@ N 1540 640 1630 640 {}
 N 1800 640 1890 640 {}
 N 2180 530 2180 560 {}
 N 2180 720 2180 750 {}
-C {ipin.sym} -240 130 0 0 {name=p1 lab=a}
-C {ipin.sym} -240 690 0 0 {name=p2 lab=b}
+C {ipin.sym} -640 80 0 0 {name=p1 lab=a}
+C {ipin.sym} -640 640 0 0 {name=p2 lab=b}
 C {opin.sym} 2280 80 0 0 {name=p3 lab=y}
 C {opin.sym} 2280 640 0 0 {name=p4 lab=y_b}
 C {iopin.sym} -240 -80 0 1 {name=p5 lab=vdd}
@@ -198,3 +229,11 @@ C {lab_pin.sym} 1070 640 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1330 640 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1630 640 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1890 640 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -500 160 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=M22 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 720 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 560 0 0 {name=M24 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -420 80 0 1 {name=l37 sig_type=std_logic lab=a_inverted}
+C {lab_pin.sym} -240 130 0 0 {name=l38 sig_type=std_logic lab=a_inverted}
+C {lab_pin.sym} -420 640 0 1 {name=l39 sig_type=std_logic lab=b_inverted}
+C {lab_pin.sym} -240 690 0 0 {name=l40 sig_type=std_logic lab=b_inverted}
