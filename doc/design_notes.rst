@@ -62,7 +62,7 @@ x, transistors (ps)        -87.2, -92.4     -81.6, -94.1     -119.7, -121.4
 Steering nodes (mV)        275              312              257
 =========================  ===============  ===============  ===============
 
-Every XOR input path is now 45 to 80 ps slower for a falling input than for a rising one (the model's parameters from the same runs), and the paths that set B0 and B3 differ most, so the polarities' charges drew apart. The loop's floors did not follow them (see the loop dynamics). Input inverters with a PMOS of 2.5 um and of 3.5 um read 0.64 and 0.06 fC apart at tt, 1.88 and 0.88 fC at ss_cold and 1.01 and 0.59 fC at ff_hot on a hand-edited extracted netlist, but they moved the delay code to 10 and 11 and left the area at 18 to 49%, so they were not kept.
+Every XOR input path is now 45 to 80 ps slower for a falling input than for a rising one (the model's parameters from the same runs), and the paths that set B0 and B3 differ most, so the polarities' charges drew apart. The loop's floors did not follow them (see the loop dynamics). Input inverters with a PMOS of 2.5 um and of 3.5 um read 0.64 and 0.06 fC apart at tt, 1.88 and 0.88 fC at ss_cold and 1.01 and 0.59 fC at ff_hot on a hand-edited extracted netlist, but they moved the delay code to 10 and 11 and left the area at 18 to 49%. In the loop (``loop`` bench by hand on the same netlists) they read 34.8 and 38.6 ps at tt, with floors of 12.0 and 13.1 ps, and the 3.5 um PMOS moved the offset at ss_cold to 107.6 ps, so neither was kept.
 
 Attempts on the detector's timing
    Three changes of the drawn detector and its switch drive were tried on the extracted core of commit 1d4f429 with device sizes and devices edited by hand in its netlist, so their figures are from a hand-edited extracted netlist, neither a schematic nor a drawn layout. Each was run with ``benches/packet.py`` by hand, the first also with ``benches/loop.py``, beside runs of ``signoff sim signoff/dulce.toml packet`` and ``loop`` on the unchanged core, which gave the same figures as the CI run of 1d4f429. None was kept, and nothing was drawn.
