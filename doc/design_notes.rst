@@ -51,7 +51,7 @@ The clock was moved by -7.4, +63.0 and -24.6 ps from the trim's phase to null th
 
 FF2's clock-to-Q from the core's clock pin is 405/342 ps (q rising/falling) against 350/325 and 347/327 ps for FF1 and FF3 at tt, and 518/412 against 444/399 and 441/402 ps at ss_cold. The steering nodes move by up to 318, 372 and 260 mV at the three corners (arm3 at tt and ss_cold, the sink at ff_hot), against the project's 50 mV, because both switches of an arm are off for a moment at every XOR edge. The pump's bias lines are back within 0.6 mV one bit after each packet. A packet with a charge of its own has no area that is independent of time, so x alone does not give the area on this core (at ff_hot each polarity keeps about 1 fC). The rows ``packet_area``, ``packet_charge`` (at ff_hot) and ``packet_steering`` are missed, and they stay in ``signoff/pending`` for the change of the detector and its switch drive.
 
-With each XOR input on its own inverter, the ``packet`` bench on the drawn core (``signoff sim`` by hand at the three corners) reads:
+With each XOR input on its own inverter, the ``packet`` bench on the drawn core (``signoff sim`` by hand at the three corners, and the same in the CI run of commit 6403b55) reads:
 
 =========================  ===============  ===============  ===============
 Figure                     tt               ss_cold          ff_hot
@@ -62,7 +62,7 @@ x, transistors (ps)        -87.2, -92.4     -81.6, -94.1     -119.7, -121.4
 Steering nodes (mV)        275              312              257
 =========================  ===============  ===============  ===============
 
-Every XOR input path is now 45 to 80 ps slower for a falling input than for a rising one (the model's parameters from the same runs), and the paths that set B0 and B3 differ most, so the polarities' charges drew apart. The loop's floors did not follow them (see the loop dynamics). Input inverters with a PMOS of 2.5 um and of 3.5 um read 0.64 and 0.06 fC apart at tt, 1.88 and 0.88 fC at ss_cold and 1.01 and 0.59 fC at ff_hot on a hand-edited extracted netlist, but they moved the delay code to 10 and 11 and left the area at 18 to 49%. In the loop (``loop`` bench by hand on the same netlists) they read 34.8 and 38.6 ps at tt, with floors of 12.0 and 13.1 ps, and the 3.5 um PMOS moved the offset at ss_cold to 107.6 ps, so neither was kept.
+At tt every XOR input path is now 45 to 80 ps slower for a falling input than for a rising one (the model's parameters from the same run), and the edges B0 and B3 move by 111 and 75 ps between the polarities against 45 and 57 ps for B1 and B2, so the polarities' charges drew apart. The loop's floors did not follow them (see the loop dynamics). Input inverters with a PMOS of 2.5 um and of 3.5 um read 0.64 and 0.06 fC apart at tt, 1.88 and 0.88 fC at ss_cold and 1.01 and 0.59 fC at ff_hot on a hand-edited extracted netlist, but they moved the delay code to 10 and 11 and left the area at up to 49%. In the loop (``loop`` bench by hand on the same netlists) they read 34.8 and 38.6 ps at tt, with floors of 12.0 and 13.1 ps, and the 3.5 um PMOS moved the offset at ss_cold to 107.6 ps, so neither was kept.
 
 Attempts on the detector's timing
    Three changes of the drawn detector and its switch drive were tried on the extracted core of commit 1d4f429 with device sizes and devices edited by hand in its netlist, so their figures are from a hand-edited extracted netlist, neither a schematic nor a drawn layout. Each was run with ``benches/packet.py`` by hand, the first also with ``benches/loop.py``, beside runs of ``signoff sim signoff/dulce.toml packet`` and ``loop`` on the unchanged core, which gave the same figures as the CI run of 1d4f429. None was kept, and nothing was drawn.
@@ -77,7 +77,7 @@ Start on the detector's wrap
    From the ``loop`` bench's worst start at tt (0.8125 UI, rotation 0, preset above) the transistors' sampling edges stay within 80 ps of the data transitions, where the detector wraps, from 20 to 40 ns, while the model at the same start and block parameters leaves that point before 30 ns (hand runs of the bench's deck with the detector's nets written, and of the model at the bench's parameters). The transistors' approach then trails the model's by 10 to 20 ns, overshoots to +48 ps at 200 ns where the model reaches +4 ps, and still swings by 24 ps at the window's start, which is most of the 36.3 ps at tt (floor 11.6 ps). The model samples its data at one instant for both polarities, while FF1's setup time at its pins differs by about 100 ps between rising and falling data (see the trim procedure below), so near the wrap the transistors can correct one polarity one way and the other the other way. A copy of the model with FF1's data delayed by 100 ps and by 400 ps on falling edges only, which stands for that setup difference and more, gave the same run from the worst start at tt to the last digit (hand runs at the block parameters of the present core's ``loop`` run), so the setup difference does not explain the stay in the model, and the cause was not found.
 
 Pattern memory of the shared XOR inputs
-   Each XOR passes its input b to its mux nodes through pass gates, and q2 was input b of both XOR2 and XOR3 as well as FF3's data. The core alone at ss_cold, with a 500 MHz bench clock, vctrl forced at the locked level, the ``loop`` bench's codes and data that repeats one short pattern for 48 bits and then the next (hand runs of the ``packet`` bench's deck with its data and saved nets changed), gave a net charge per transition that depended on the neighbouring bits: -0.75 fC with the transitions four bits apart, -0.90 fC two bits apart, +0.50 fC for an isolated one and -0.45 fC for an isolated zero. That spread of 1.41 fC is about 80 ps of sampling phase at the arm current of 17.8 uA, and it is the pattern wander that set the loop's floor at ss_cold (see the loop dynamics). At its crossing plus 150 ps q2 had reached only 1.29 V, and it crept up to 1.67 V over the next 1.5 ns while FF2's output stage charged both muxes through their pass gates. It dipped by 95 mV when XOR2's select swapped while q2 was connected, and after an isolated one this delayed XOR3's falling output by 58 ps.
+   Each XOR passes its input b to its mux nodes through pass gates, and q2 was input b of both XOR2 and XOR3 as well as FF3's data. The core alone at ss_cold, with a 500 MHz bench clock, vctrl forced at the locked level, the ``loop`` bench's codes and data that repeats one short pattern for 48 bits and then the next (hand runs of the ``packet`` bench's deck with its data and saved nets changed), gave a net charge per transition that depended on the neighbouring bits: -0.75 fC with the transitions four bits apart, -0.90 fC two bits apart, +0.50 fC for an isolated one and -0.45 fC for an isolated zero. That spread of 1.40 fC is about 80 ps of sampling phase at the arm current of 17.8 uA, and it is the pattern wander that set the loop's floor at ss_cold (see the loop dynamics). At its crossing plus 150 ps q2 had reached only 1.29 V, and it crept up to 1.67 V over the next 0.9 ns while FF2's output stage charged both muxes through their pass gates. It dipped by 95 mV when XOR2's select swapped while q2 was connected, and after an isolated one this delayed XOR3's falling output by 58 ps.
    Each XOR input now drives an inverter of its own (NMOS W = 1 um, PMOS W = 1.68 um, as a flip-flop's output stage), which feeds the gate's inverter and pass gate, so a flip-flop output sees only inverter gates. Both inputs are inverted, so the outputs keep their sense. On a hand-edited extracted netlist the spread fell to 0.57 fC, and on the drawn core the same patterns read -0.86 to -0.43 fC, a spread of 0.44 fC. The flip-flops' clock-to-Q at tt fell from 350/325, 405/342 and 347/327 ps (q rising/falling, FF1 to FF3) to 294/306, 300/310 and 292/309 ps (``packet`` bench on the drawn core, ``signoff sim`` by hand), because their outputs no longer charge the muxes. The loop's results are under the loop dynamics.
 
 Offset drift after the input inverters
@@ -251,7 +251,7 @@ ff_hot     24.8 and 25.0       17.0 and 17.8    20.3 and 20.2    148, 146 ns  -1
 
 The presets are above and below, in that order, and the floor is the last 64 bits of the window. There was no bit error, and every one of the model's 286 starts at each corner locked within 300 ns. The model's new worst start at ss_cold (0.8320 UI, rotation 32, preset above) is a worse start for the transistors than the old one, and the floor of 21 to 29 ps there shows that the pattern wander, not the settling tail, is most of the figure. No circuit changed, so these are not attempts at the row.
 
-With each XOR input on its own inverter and the delay line's two fixed stages (see the detector's notes), ``signoff sim signoff/dulce.toml loop`` on the drawn core, run by hand at the three corners, read:
+With each XOR input on its own inverter and the delay line's two fixed stages (see the detector's notes), ``signoff sim signoff/dulce.toml loop`` on the drawn core, run by hand at the three corners, read as follows, and the CI run of commit 6403b55 gave the same figures:
 
 =========  ==================  ===============  ===============  ===========  ==============
 Corner     Transistors (ps)    Floor (ps)       Model (ps)       Lock         Offset
@@ -261,7 +261,7 @@ ss_cold    21.1 and 11.3       7.0 and 8.4      20.4 and 18.6    135, 173 ns  66
 ff_hot     20.8 and 20.6       18.6 and 17.8    24.7 and 24.6    148, 146 ns  16 and 16 ps
 =========  ==================  ===============  ===============  ===========  ==============
 
-The presets are above and below, in that order, and there was no bit error. This is the fourth change of the detector aimed at the row and the first that was kept. The row is now met at ss_cold and ff_hot and missed at tt by 0.9 ps. At tt and ss_cold the floors lie within 2.2 ps of the model's at the same starts (12.9 ps at tt, 6.9 and 7.1 ps at ss_cold), so the pattern wander that the model lacked is gone. At tt the preset above starts beside a cycle slip (0.8125 UI, rotation 0). The transistors slip about 10 ns later than the model, overshoot to +40 ps at 200 ns where the model reaches +2 ps, and still swing from -18 to +7 ps over the first 60 ns of the window. Hand-edited extracted netlists with the same two changes read 29.8 and 29.2 ps from that start, so the figure at tt moves by about a picosecond with the details of the drawing.
+The presets are above and below, in that order, and there was no bit error. This is the fourth change of the detector aimed at the row and the first that was kept. The row is now met at ss_cold and ff_hot and missed at tt by 0.9 ps. At tt and ss_cold the floors lie within 3.0 ps of the model's at the same starts (12.9 ps at tt, 6.9 and 7.1 ps at ss_cold), so the pattern wander that the model lacked is gone. At tt the preset above starts beside a cycle slip (0.8125 UI, rotation 0). The transistors slip later than the model, overshoot to +40 ps at 200 ns where the model reaches +2 ps, and still swing from -18 to +7 ps over the first 60 ns of the window. From that start, hand-edited extracted netlists read 29.8 ps with the input inverters alone and 29.2 ps with both changes (the fixed stages placed at XOR1's input), so the figure at tt moves by about a picosecond with the details of the drawing.
 
 Seven changes of the filter and the pump were then run on the model at the present core's block parameters, over the bench's whole start sweep at each corner: R at 1.2 and 0.85 times, C1 at 1.3 times, C2 at 0.7 and 1.3 times, the pump current at 1.25 times, and R, C1 and C2 at 1.15, 1.2 and 0.85 times together. With the present filter the model's worst starts read 23.3, 20.4 and 24.7 ps at tt, ss_cold and ff_hot. R at 0.85 times lowered tt to 17.6 ps but raised ss_cold to 61.8 ps, and every other change read worse at two corners or more, so the filter was not changed.
 

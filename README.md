@@ -16,26 +16,26 @@ The detector and the pump are drawn as one core in Magic (`layout/`), and every 
 
 ## Results
 
-Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the `.ci/run` on a clean clone of commit b46c913 (the later run of 2f8d19f, which changed only documents and one test in the loop break, gave the same lock, jitter, offset, power, packet and buffer figures), and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method. The jitter rows are from those starts and are not a bound over every start (see the datasheet's Performance section).
+Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff/dulce_core.toml` in the `.ci/run` on a clean clone of commit 6403b55, and is the worst of its run at the corner, from the bench named in the last column. The Netlist column says whether the figure comes from the extracted core (with the filter, VCO and bias as schematics), from the schematic alone, or from the model. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, passives high) and ff_hot (ff, 1.89 V, 105 C, passives low). Trim codes are chosen at 1.8 V and 27 C of each process corner and held. The loop rows are the worse of two transistor runs, one for each preset sign, each from the start and rotation of the sequence that gave the model's worst jitter at the corner. Every transient deck integrates with Gear's method. The jitter rows are from those starts and are not a bound over every start (see the datasheet's Performance section).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Lock time from a 10 mV preset, worst start, as the datasheet's Performance section defines it (ns) | at most 300 | 182.5 | 157.5 | 147.4 | extracted | `loop` |
+| Lock time from a 10 mV preset, worst start, as the datasheet's Performance section defines it (ns) | at most 300 | 178.8 | 172.6 | 147.5 | extracted | `loop` |
 | Bit errors in the 127 bits from 300 ns | 0 | 0 | 0 | 0 | extracted | `loop` |
-| Data-dependent jitter over those bits (ps peak to peak) | at most 30 | **36.3** | **46.4** | 22.2 | extracted | `loop` |
-| Floor of that jitter, last 64 bits (ps) | printed | 15.3 | 30.4 | 15.7 | extracted | `loop` |
-| Sampling edge from bit centre after trim (ps) | -100 to 100 | 15.0 | 70.5 | -17.3 | extracted | `loop` |
-| Offset at the untrimmed codes, core alone (ps) | printed | -60.9 | -28.4 | -43.2 | extracted | `loop` |
-| Locked supply power (mW) | at most 5 at tt | 3.26 | 2.45 | 4.53 | extracted | `loop` |
-| Locked vctrl, model against transistors (mV) | at most 25 | 0.3 | 1.5 | 0.7 | model and extracted | `loop` |
+| Data-dependent jitter over those bits (ps peak to peak) | at most 30 | **30.9** | 21.1 | 20.8 | extracted | `loop` |
+| Floor of that jitter, last 64 bits (ps) | printed | 10.7 | 8.4 | 18.6 | extracted | `loop` |
+| Sampling edge from bit centre after trim (ps) | -100 to 100 | 19.8 | 66.9 | 15.7 | extracted | `loop` |
+| Offset at the untrimmed codes, core alone (ps) | printed | 20.3 | 65.3 | 31.6 | extracted | `loop` |
+| Locked supply power (mW) | at most 5 at tt | 3.30 | 2.48 | 4.56 | extracted | `loop` |
+| Locked vctrl, model against transistors (mV) | at most 25 | 0.4 | 1.5 | 0.8 | model and extracted | `loop` |
 | Starts of the model's sweep that lock after 300 ns or never | 0, own row | 0 of 286 | 0 of 286 | 0 of 286 | model | `loop` |
-| Packet area over a Hogge packet's, rising and falling data (%) | at most 3, own row | **0.5, 11.5** | **14.1, 7.4** | **10.6, 27.3** | extracted | `packet` |
-| The same in the model | | 0.2, 11.2 | 13.8, 3.6 | 13.1, 29.2 | model | `packet` |
-| Rising against falling packet charge (fC) | at most 0.3, own row | 0.10 | 0.23 | **1.58** | extracted | `packet` |
-| Largest steering node excursion (mV) | at most 50, own row | **318** | **372** | **262** | extracted | `packet` |
-| Sink over each source arm after trim, vctrl 0.6 to 1.2 V | 1.90 to 2.10 | 1.988 to 2.026 | 1.998 to 2.037 | 1.982 to 2.015 | extracted | `weights` |
-| The same in 20 mismatch samples | 1.90 to 2.10 | 1.966 to 2.042 | | | extracted | `weights` |
-| The same on the core alone, bias from 5 uA sources | 1.90 to 2.10 | 1.988 to 2.026 | 1.991 to 2.024 | 1.959 to 2.004 | extracted | `core` |
+| Packet area over a Hogge packet's, rising and falling data (%) | at most 3, own row | **11.4, 34.7** | **4.6, 51.7** | **22.1, 38.2** | extracted | `packet` |
+| The same in the model | | 9.4, 33.2 | 11.4, 45.5 | 23.6, 40.5 | model | `packet` |
+| Rising against falling packet charge (fC) | at most 0.3, own row | **1.82** | **3.24** | **1.90** | extracted | `packet` |
+| Largest steering node excursion (mV) | at most 50, own row | **275** | **312** | **257** | extracted | `packet` |
+| Sink over each source arm after trim, vctrl 0.6 to 1.2 V | 1.90 to 2.10 | 1.988 to 2.026 | 1.997 to 2.034 | 1.982 to 2.015 | extracted | `weights` |
+| The same in 20 mismatch samples | 1.90 to 2.10 | 1.965 to 2.035 | | | extracted | `weights` |
+| The same on the core alone, bias from 5 uA sources | 1.90 to 2.10 | 1.988 to 2.026 | 1.991 to 2.025 | 1.959 to 2.004 | extracted | `core` |
 | VCO at vctrl 0.6 V, band held (MHz) | at most 475 | 419.1 | 424.0 | 401.1 | schematic | `vco` |
 | VCO at vctrl 1.2 V, band held (MHz) | at least 525 | 604.1 | 588.0 | 569.1 | schematic | `vco` |
 | Kvco over 0.6 to 1.2 V (MHz/V) | | 308.4 | 273.3 | 280.2 | schematic | `vco` |
@@ -45,10 +45,10 @@ Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff
 | Dump buffer phase margin (degrees) | at least 60 | 67.9 | 72.6 | 62.0 | extracted | `buffer` |
 | Model's VCO at 0.6 and 1.2 V, band held (MHz) | own rows, as the VCO's | 420.2, 604.4 | 394.6, 560.5 | 402.5, 570.9 | model | `model_vco` |
 | Model acquisition from 0.5% off (ns) | 2000, printed | 157.2 | 199.4 | 125.1 | model | `loop` |
-| Model's worst jitter over its sweep (ps) | | 20.0 | 19.4 | 17.8 | model | `loop` |
-| Triwave over Hogge jitter, same loop started locked | 0.5, printed | 0.50 (24.6 against 48.9 ps) | | | extracted | `hogge` |
+| Model's worst jitter over its sweep (ps) | | 23.3 | 20.4 | 24.7 | model | `loop` |
+| Triwave over Hogge jitter, same loop started locked | 0.5, printed | 0.39 (20.3 against 52.1 ps) | | | extracted | `hogge` |
 
-The core passes DRC with no error and matches its schematic in LVS (360 devices, 18 ports), with 2371 fF of extracted wiring. The codes chosen were band 2, 2 and 1, pump 7 and delay 11 at tt, ss_cold and ff_hot. At ss_cold the `vco` bench kept band 3, which lies as near 500 MHz as band 2 there (see the design notes). The rows in bold are not met, and they stand in `signoff/pending` with the rest of what is open. The jitter follows the area that each transition's packet keeps at the pump, which the `packet` bench measures on the core alone. The design notes give the loop's design, its six attempts, the packets' measurement, the comparison of the model with the transistors, the crossed corners and the mismatch spreads.
+The core passes DRC with no error and matches its schematic in LVS (380 devices, 18 ports), with 2407 fF of extracted wiring. The codes chosen were band 2, 2 and 1, pump 7 and delay 8 at tt, ss_cold and ff_hot. At ss_cold the `vco` bench kept band 3, which lies as near 500 MHz as band 2 there (see the design notes). The rows in bold are not met, and they stand in `signoff/pending` with the rest of what is open. The jitter at tt is the last swing of a cycle slip from the model's worst start, and the floors of the last 64 bits lie close to the model's (see the datasheet's Performance section). The design notes give the loop's design, its attempts, the packets' measurement, the comparison of the model with the transistors, the crossed corners and the mismatch spreads.
 
 ## Getting started
 
@@ -64,7 +64,7 @@ It builds the netlists, chooses the trim codes and simulates the whole loop at t
 make check
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its runs on clean clones of commits b46c913 and 2f8d19f took about 16 and 14 minutes and 100.7 and 91.9 CPU-minutes on 8 cores, within the budget of 150. The CPU time moves by about a third from run to run, as two earlier runs with equal figures read 97.5 and 140.5 CPU-minutes on the same machine. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
+CI runs `.ci/run`, which installs what it uses, runs `make check`, prints `signoff/pending` and ends with the CPU time of the whole run. Its run on a clean clone of commit 6403b55 took about 19 minutes and 79.5 CPU-minutes on 8 cores, within the budget of 150. The CPU time moves by about a third from run to run, as two earlier runs with equal figures read 97.5 and 140.5 CPU-minutes on the same machine. It ended in SIGNOFF OPEN for `dulce` and SIGNOFF PASS for `dulce_core`, with every planted fault caught (four of four).
 
 ## Tools
 
