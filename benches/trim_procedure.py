@@ -275,7 +275,7 @@ def along(table, at, inverse=False):
 
 def lock_null(conditions, codes):
     """The benches' null in lock as a fractional code, from the net charge with the clock at bit centre
-    at the codes about their choice. The runs that the delay search made are taken from the run store."""
+    at the codes about their choice. Each code is run again here, apart from the delay search's own runs."""
     phase = codes.notes["phase"]
     charges = {code: cdr.core_point(conditions, f"delay_{code}", phase, code, codes.pump, True)[1]
                for code in range(max(0, codes.delay - 1), min(CODES, codes.delay + 2))}

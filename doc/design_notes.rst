@@ -27,6 +27,9 @@ Replica of the flip-flop output stage
 Wiring of the drawn detector
    The drawn detector is 77 by 32 um, and its longer nets carry several times the wire capacitance that the schematic estimated: 15.7 and 16.7 fF on q1 and q2 (3 fF estimated), 12 and 13 fF on the two clock trees (3 fF), 10.4 fF on the delayed data (2 fF) and 9.7 fF on each XOR output (5 fF), all from the extracted core. At tt with the bias block the delay line's delay rose from 127 to 263 ps, FF1's clock-to-Q from about 125 to 230 ps and the input buffer's from 135 to 175 ps. The delay trim still finds its null, at code 1011 at tt and ss_cold and 1100 at ff_hot, against 1001 and 1010 on the schematic. The flip-flops were not resized for the new loads.
 
+Core routing tied to the detector's old edge
+   When the delay line grew by two columns (2.4 um), the detector grew to 79.2 um and the core showed 5 DRC errors, because ``layout/dulce_core.tcl`` places the vdd strap, the data_out route and the north-edge ports of the delay line at fixed offsets from the detector's origin. The offsets were moved by 2.4 um, and the core is clean in DRC and matches in LVS. They are still fixed numbers, so any change of the detector's width must move them as well. The first drawing of the two stages in ``det_delay.sch`` also left their gates unconnected (nets net3 to net6 in the netlist), which reading the netlist found before any run.
+
 Packets at the pump
 -------------------
 
@@ -518,7 +521,7 @@ Mismatch
 
 Two make targets run fixed-seed mismatch samples at tt outside CI. ``make offset-mismatch`` runs the ``core_offset`` bench, which chooses the pump and delay codes at 1.8 V and 27 C and converts the net-charge null of the core to picoseconds from bit centre. Of its 20 samples, 18 gave a value, from -11.6 to +14.7 ps (mean -1.2 ps, standard deviation 5.6 ps), and the two others were stopped before they finished. ``make skew-mismatch`` runs the ``skew`` bench on the VCO with its bias and loads. Of its 20 samples, 16 finished on the VCO as it was before its latches were enlarged, with a skew between clock and clock_b from 0.2 to 10.6 ps in magnitude, and the run was not repeated on the final VCO.
 
-The skew counts three times in the triwave, so the two spreads add up to about ±47 ps in the worst case. With the corner drift of the loop's offset (+13 to +49 ps from bit centre at the three corners, ``loop`` bench) this stays inside the 100 ps limit, by about 4 ps at ss_cold in the worst case.
+The skew counts three times in the triwave, so the two spreads add up to about ±47 ps in the worst case. The loop's offset now reads 19.8, 66.9 and 15.7 ps at tt, ss_cold and ff_hot (CI run of commit 6403b55), so in that worst case the edge at ss_cold would lie about 114 ps from bit centre, beyond the 100 ps of the offset row. This is an estimate only: both spreads were taken at tt, the core's on the detector before its XOR input inverters, and neither was run again at ss_cold or on the present core. The specification's offset row is judged without mismatch, and it is met at every corner.
 
 Leaf schematics
 ---------------
