@@ -55,7 +55,7 @@ Parameter                                       Limit           tt              
 ==============================================  ==============  ==============  ==============  ==============
 Lock time from a 10 mV preset (ns)              at most 300     178.8           172.6           147.5
 Bit errors in 127 bits after lock               0               0               0               0
-Data-dependent jitter, peak to peak (ps)        at most 30      30.9            21.1            20.8
+Data-dependent jitter, peak to peak (ps)        at most 30      30.9            21.1 (63.2)     20.8
 Sampling edge from bit centre, trimmed (ps)     -100 to 100     19.8            66.9            15.7
 Sampling edge from bit centre, untrimmed (ps)   printed         20.3            65.3            31.6
 Locked supply power (mW)                        at most 5 (tt)  3.30            2.48            4.56
@@ -67,7 +67,7 @@ Bias start after the supply passes 1.71 V (ns)  at most 200     0               
 
 Lock time is the first sampling edge after which every sampling edge stays within 0.05 UI (100 ps) of the locked phase, the mean phase of the 127 bits from 300 ns. It counts from the start of the run, where vctrl starts at its preset and the data stays idle for 16 ns. A tighter band gives a later lock time from the same run.
 
-The jitter limit is not met at tt, by 0.9 ps. The jitter figures come from the model's worst start for each preset sign and are not a bound: other starts can read more, for example a start whose first sampling edges fall on the detector's wrap, where the loop waits before it slips a cycle and is still ringing down in the window. At tt the preset above starts beside such a slip, and most of its 30.9 ps is the last swing of that slip, while the last 64 bits of its window read 10.7 ps. Each transition's packet of pump current still keeps a net area of up to 52% of a Hogge packet's, and its charge alternates with the polarity of the data by up to 3.2 fC, but at tt and ss_cold the floors of the last 64 bits lie within 3.0 ps of the model's from the same starts, although the model gives every transition of one polarity the same packet. The untrimmed edge is taken from the core alone at the corner, where its net charge is zero. In 20 mismatch samples at tt the sink over each source arm lies between 1.965 and 2.035. The band codes chosen were 2, 2 and 1, the pump code 7 and the delay code 8 at tt, ss_cold and ff_hot. The VCO rows at ss_cold are those of band 3, which the VCO's own bench keeps there because bands 2 and 3 lie as near 500 MHz.
+The jitter limit is not met at tt, by 0.9 ps from the model's worst start, nor at ss_cold, where starts whose first sampling edges fall 18 to 84 ps after the data transitions read up to 63.2 ps with the preset above (extracted core, hand runs of the ``loop`` deck); the table gives that figure in brackets. The jitter figures come from the model's worst start for each preset sign and are not a bound: other starts can read more, for example a start whose first sampling edges fall on the detector's wrap, where the loop waits before it slips a cycle and is still ringing down in the window. At tt the preset above starts beside such a slip, and most of its 30.9 ps is the last swing of that slip, while the last 64 bits of its window read 10.7 ps. Each transition's packet of pump current still keeps a net area of up to 52% of a Hogge packet's, and its charge alternates with the polarity of the data by up to 3.2 fC, but at tt and ss_cold the floors of the last 64 bits lie within 3.0 ps of the model's from the same starts, although the model gives every transition of one polarity the same packet. The untrimmed edge is taken from the core alone at the corner, where its net charge is zero. In 20 mismatch samples at tt the sink over each source arm lies between 1.965 and 2.035. The band codes chosen were 2, 2 and 1, the pump code 7 and the delay code 8 at tt, ss_cold and ff_hot. The VCO rows at ss_cold are those of band 3, which the VCO's own bench keeps there because bands 2 and 3 lie as near 500 MHz.
 
 Curves
 ------

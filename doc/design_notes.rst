@@ -264,7 +264,7 @@ ss_cold    21.1 and 11.3       7.0 and 8.4      20.4 and 18.6    135, 173 ns  66
 ff_hot     20.8 and 20.6       18.6 and 17.8    24.7 and 24.6    148, 146 ns  16 and 16 ps
 =========  ==================  ===============  ===============  ===========  ==============
 
-The presets are above and below, in that order, and there was no bit error. This is the fourth change of the detector aimed at the row and the first that was kept. The row is now met at ss_cold and ff_hot and missed at tt by 0.9 ps. At tt and ss_cold the floors lie within 3.0 ps of the model's at the same starts (12.9 ps at tt, 6.9 and 7.1 ps at ss_cold), so the pattern wander that the model lacked is gone. At tt the preset above starts beside a cycle slip (0.8125 UI, rotation 0). The transistors slip later than the model, overshoot to +40 ps at 200 ns where the model reaches +2 ps, and still swing from -18 to +7 ps over the first 60 ns of the window. From that start, hand-edited extracted netlists read 29.8 ps with the input inverters alone and 29.2 ps with both changes (the fixed stages placed at XOR1's input), so the figure at tt moves by about a picosecond with the details of the drawing.
+The presets are above and below, in that order, and there was no bit error. This is the fourth change of the detector aimed at the row and the first that was kept. The row is met at ss_cold and ff_hot from the model's worst starts only, and missed at tt by 0.9 ps. It is also missed at ss_cold from starts beside the wrap: with the preset above and the first sampling edges 18 to 84 ps after the data transitions, hand runs of the ``loop`` deck on the extracted core read 27.3 to 36.4 ps at rotation 64 and 34.1 to 63.2 ps at rotation 0 of the sequence, each with a cycle slip, lock by 189 ns, no bit error and 6.8 to 14.0 ps in the last 64 bits. At tt and ss_cold the floors lie within 3.0 ps of the model's at the same starts (12.9 ps at tt, 6.9 and 7.1 ps at ss_cold), so the pattern wander that the model lacked is gone. At tt the preset above starts beside a cycle slip (0.8125 UI, rotation 0). The transistors slip later than the model, overshoot to +40 ps at 200 ns where the model reaches +2 ps, and still swing from -18 to +7 ps over the first 60 ns of the window. From that start, hand-edited extracted netlists read 29.8 ps with the input inverters alone and 29.2 ps with both changes (the fixed stages placed at XOR1's input), so the figure at tt moves by about a picosecond with the details of the drawing.
 
 Seven changes of the filter and the pump were then run on the model at the present core's block parameters, over the bench's whole start sweep at each corner: R at 1.2 and 0.85 times, C1 at 1.3 times, C2 at 0.7 and 1.3 times, the pump current at 1.25 times, and R, C1 and C2 at 1.15, 1.2 and 0.85 times together. With the present filter the model's worst starts read 23.3, 20.4 and 24.7 ps at tt, ss_cold and ff_hot. R at 0.85 times lowered tt to 17.6 ps but raised ss_cold to 61.8 ps, and every other change read worse at two corners or more, so the filter was not changed.
 

@@ -263,3 +263,8 @@ The drawn core, the model and the datasheet were run whole on a clean clone, the
      - serious
      - Load-node spines moved over the rows.
      - ``buffer`` bench on the extracted core, row ``buffer_margin``.
+   * - D8
+     - Jitter at ss_cold read as met, from the model's worst start only; starts beside the detector's wrap reach 63.2 ps.
+     - serious
+     - Documents and pending row give it.
+     - Hand runs of the ``loop`` deck at ss_cold.

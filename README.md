@@ -22,7 +22,7 @@ Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff
 |---|---|---|---|---|---|---|
 | Lock time from a 10 mV preset, worst start, as the datasheet's Performance section defines it (ns) | at most 300 | 178.8 | 172.6 | 147.5 | extracted | `loop` |
 | Bit errors in the 127 bits from 300 ns | 0 | 0 | 0 | 0 | extracted | `loop` |
-| Data-dependent jitter over those bits (ps peak to peak) | at most 30 | **30.9** | 21.1 | 20.8 | extracted | `loop` |
+| Data-dependent jitter over those bits (ps peak to peak) | at most 30 | **30.9** | **21.1 (63.2)** | 20.8 | extracted | `loop` |
 | Floor of that jitter, last 64 bits (ps) | printed | 10.7 | 8.4 | 18.6 | extracted | `loop` |
 | Sampling edge from bit centre after trim (ps) | -100 to 100 | 19.8 | 66.9 | 15.7 | extracted | `loop` |
 | Offset at the untrimmed codes, core alone (ps) | printed | 20.3 | 65.3 | 31.6 | extracted | `loop` |
@@ -48,7 +48,7 @@ Each figure comes from `signoff run signoff/dulce.toml` and `signoff run signoff
 | Model's worst jitter over its sweep (ps) | | 23.3 | 20.4 | 24.7 | model | `loop` |
 | Triwave over Hogge jitter, same loop started locked | 0.5, printed | 0.39 (20.3 against 52.1 ps) | | | extracted | `hogge` |
 
-The core passes DRC with no error and matches its schematic in LVS (380 devices, 18 ports), with 2407 fF of extracted wiring. The codes chosen were band 2, 2 and 1, pump 7 and delay 8 at tt, ss_cold and ff_hot. At ss_cold the `vco` bench kept band 3, which lies as near 500 MHz as band 2 there (see the design notes). The rows in bold are not met, and they stand in `signoff/pending` with the rest of what is open. The jitter at tt is the last swing of a cycle slip from the model's worst start, and the floors of the last 64 bits lie close to the model's (see the datasheet's Performance section). The design notes give the loop's design, its attempts, the packets' measurement, the comparison of the model with the transistors, the crossed corners and the mismatch spreads.
+The core passes DRC with no error and matches its schematic in LVS (380 devices, 18 ports), with 2407 fF of extracted wiring. The codes chosen were band 2, 2 and 1, pump 7 and delay 8 at tt, ss_cold and ff_hot. At ss_cold the `vco` bench kept band 3, which lies as near 500 MHz as band 2 there (see the design notes). The rows in bold are not met, and they stand in `signoff/pending` with the rest of what is open. The jitter row is also not met at ss_cold from starts whose first sampling edges fall just after the data transitions: with the preset above these read up to 63.2 ps (the figure in brackets; extracted core, hand runs of the `loop` deck). The jitter at tt is the last swing of a cycle slip from the model's worst start, and the floors of the last 64 bits lie close to the model's (see the datasheet's Performance section). The design notes give the loop's design, its attempts, the packets' measurement, the comparison of the model with the transistors, the crossed corners and the mismatch spreads.
 
 ## Getting started
 
